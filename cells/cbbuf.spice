@@ -1,5 +1,5 @@
 * common-base input buffer with quadrant select
-.subckt cbbuf ip qp in qn vi_p vi_n vq_p vq_n sign_i sign_q ib_cb vcc vddl gnd
+.subckt cbbuf ip qp in qn vi_p vi_n vq_p vq_n ci_p ci_n cq_p cq_n raili railq sign_i sign_q ib_cb vcc vddl gnd
 
 * port series resistors, about 10 ohm beside 1/gm, re and rb/beta of the conducting device
 xrsip ip eip gnd rppd w=12u l=0.2u
@@ -7,11 +7,16 @@ xrsqp qp eqp gnd rppd w=12u l=0.2u
 xrsin in ein gnd rppd w=12u l=0.2u
 xrsqn qn eqn gnd rppd w=12u l=0.2u
 
-* emitter resistors, 0.65 v at 0.8 ma
-xreip eip gnd gnd rppd w=2u l=6.1u
-xreqp eqp gnd gnd rppd w=2u l=6.1u
-xrein ein gnd gnd rppd w=2u l=6.1u
-xreqn eqn gnd gnd rppd w=2u l=6.1u
+* emitter sinks, fifteen fingers of the ib_cb diode for fourteen times its current at the sinks' lower drain voltage
+* the sinks hold the cb current through a sign change, so a droop of the on-level moves only the emitters
+xseip eip mb sip gnd sg13_lv_nmos w=32.1u l=0.3u ng=15 as=5.5p ad=5.5p ps=40u pd=40u
+xreip sip gnd gnd rppd w=6u l=1.3u
+xseqp eqp mb sqp gnd sg13_lv_nmos w=32.1u l=0.3u ng=15 as=5.5p ad=5.5p ps=40u pd=40u
+xreqp sqp gnd gnd rppd w=6u l=1.3u
+xsein ein mb sin gnd sg13_lv_nmos w=32.1u l=0.3u ng=15 as=5.5p ad=5.5p ps=40u pd=40u
+xrein sin gnd gnd rppd w=6u l=1.3u
+xseqn eqn mb sqn gnd sg13_lv_nmos w=32.1u l=0.3u ng=15 as=5.5p ad=5.5p ps=40u pd=40u
+xreqn sqn gnd gnd rppd w=6u l=1.3u
 
 * i branch, line a conducts for sign_i low
 * two emitters halve the 28 ohm emitter resistance of a single one
@@ -26,17 +31,18 @@ xqqpb cq_n bqb eqp gnd npn13G2 nx=2
 xqqna cq_p bqb eqn gnd npn13G2 nx=2
 xqqnb cq_n bqa eqn gnd npn13G2 nx=2
 
-* collector rails, a drop from vcc keeps the cb collector-emitter under 1.6 v at fast_cold
-xrdi vcc raili gnd rppd w=2u l=3.1u
-xrdq vcc railq gnd rppd w=2u l=3.1u
+* collector rails one vbe below vcc, which falls as the ptat emitter level falls and holds the
+* collector-emitter under 1.6 v at fast_cold with the collector-base above 0 v at slow_hot
+xqdi vcc vcc raili gnd npn13G2 nx=4
+xqdq vcc vcc railq gnd npn13G2 nx=4
 xcri raili gnd cap_cmim w=36u l=36u
 xcrq railq gnd cap_cmim w=36u l=36u
 
-* collector loads of about 90 ohm, the vga input capacitance sets the node's pole near 15 ghz
-xrcip raili ci_p gnd rppd w=4u l=1.1u
-xrcin raili ci_n gnd rppd w=4u l=1.1u
-xrcqp railq cq_p gnd rppd w=4u l=1.1u
-xrcqn railq cq_n gnd rppd w=4u l=1.1u
+* collector loads of about 220 ohm beside the resonator in cbtank, which carries their dc
+xrcip raili ci_p gnd rppd w=4u l=2.8u
+xrcin raili ci_n gnd rppd w=4u l=2.8u
+xrcqp railq cq_p gnd rppd w=4u l=2.8u
+xrcqn railq cq_n gnd rppd w=4u l=2.8u
 
 * coupling to the vga bases
 xccip ci_p vi_p cap_cmim w=26u l=26u
@@ -54,14 +60,21 @@ xweqp eqp gnd cparasitic c=4f
 xwein ein gnd cparasitic c=4f
 xweqn eqn gnd cparasitic c=4f
 
-* on-level, eight times ib_cb into a replica of one conducting cb device
-* the mirror is wide so that its output stays saturated with under 0.9 v across it at slow_hot
-xmbn ib_cb ib_cb gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmmn pg ib_cb gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* sink mirror, one finger of a sink for ib_cb
+xmbn ib_cb ib_cb sbn gnd sg13_lv_nmos w=2.14u l=0.3u ng=1 as=0.73p ad=0.73p ps=4.8u pd=4.8u
+xrbn sbn gnd gnd rppd w=0.5u l=1.55u
+xrmb ib_cb mb gnd rppd w=0.5u l=10u
+xcmb mb gnd cap_cmim w=10u l=10u
+
+* on-level, a one-emitter replica at the density of a conducting cb device
+* the hv cascode keeps the lv mirror under 0.6 v while the pmos diode sits near vcc - 1 v
+xmmn mm ib_cb smn gnd sg13_lv_nmos w=2.14u l=0.3u ng=1 as=0.73p ad=0.73p ps=4.8u pd=4.8u
+xrmn smn gnd gnd rppd w=0.5u l=1.55u
+xmcn pg vddl mm gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6p ad=6p ps=42u pd=42u
 xmpd pg pg vcc vcc sg13_hv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=50u pd=50u
 xmpo von pg vcc vcc sg13_hv_pmos w=192u l=1u ng=32 as=57.6p ad=57.6p ps=396u pd=396u
-xqrep von von erep gnd npn13G2 nx=2
-xrrep erep gnd gnd rppd w=2u l=6.1u
+xqrep von von erep gnd npn13G2 nx=1
+xrrep erep gnd gnd rppd w=1u l=2.95u
 
 * reservoir for the line charge of a sign change, two plates because a mim side stops at 75 um
 xcona von gnd cap_cmim w=56u l=56u

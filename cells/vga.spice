@@ -6,16 +6,16 @@
 xqsp out_p in_p tail_s gnd npn13G2 nx=8
 xqsn out_n in_n tail_s gnd npn13G2 nx=8
 
-* dump quad, two emitters each at twice the density of the signal pair, the input sees the same current in every code
+* dump quad, four emitters each, so the dump runs at the signal pair's density and the input sees the same current in every code
 * each input drives both outputs equally, so the dump adds no differential signal
-xqdpp out_p in_p tail_d gnd npn13G2 nx=2
-xqdpn out_n in_p tail_d gnd npn13G2 nx=2
-xqdnp out_p in_n tail_d gnd npn13G2 nx=2
-xqdnn out_n in_n tail_d gnd npn13G2 nx=2
+xqdpp out_p in_p tail_d gnd npn13G2 nx=4
+xqdpn out_n in_p tail_d gnd npn13G2 nx=4
+xqdnp out_p in_n tail_d gnd npn13G2 nx=4
+xqdnn out_n in_n tail_d gnd npn13G2 nx=4
 
 * neutralisation of the signal pair's base-collector capacitance
-xcnp in_p out_n cap_cmim w=1.6u l=1.6u
-xcnn in_n out_p cap_cmim w=1.6u l=1.6u
+xcnp in_p out_n cap_cmim w=1.0u l=1.0u
+xcnn in_n out_p cap_cmim w=1.0u l=1.0u
 
 * base bias replica, 22 times the adder load at 1/22 of the tail tracks the output common mode
 xrrep vcc rep gnd rsil w=0.5u l=94u

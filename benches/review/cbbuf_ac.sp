@@ -21,8 +21,10 @@ rqn kqn 0 50
 cqp kqp qp 10p
 cqn kqn qn 10p
 
-xdut ip qp in qn rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0
-+ ib_cb ib_i ib_q vcc vddl 0 core
+xdut ip qp in qn sum_p sum_n ci_p ci_n cq_p cq_n raili railq
++ sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0 ib_cb ib_i ib_q vcc vddl 0 core
+xtank ci_p ci_n cq_p cq_n raili railq cbtank
+xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 xnext rfout_p rfout_n 0 tb_next_driver
 rlp rfout_p 0 50
 rln rfout_n 0 50
@@ -39,25 +41,24 @@ foreach code 1 2 3 4 5 6 7
   * transimpedance from the port current to the vga bases
   let port_current = (v(sip) - v(kip)) / 50
   let transfer = mag((v(xdut.vi_p) - v(xdut.vi_n)) / port_current)
-  let corner_level = transfer[0] / sqrt(2)
-  meas ac pole_ghz when transfer=corner_level fall=1
+  meas ac node_ohm_38g find transfer at=38g
   let output_phase = cph(v(rfout_p) - v(rfout_n))
   meas ac phase_at_38g find output_phase at=38g
-  set pole_text = "$&pole_ghz"
+  set node_text = "$&node_ohm_38g"
   set phase_text = "$&phase_at_38g"
   setplot const
   destroy all
   let phase_38[$code] = $phase_text * 180 / pi
   if $code eq 1
-    let pole_code1 = $pole_text / 1e9
+    let node_code1 = $node_text
   end
   if $code eq 7
-    let pole_code7 = $pole_text / 1e9
+    let node_code7 = $node_text
   end
 end
 let spread = vecmax(phase_38[1,7]) - vecmin(phase_38[1,7])
-echo "cb_pole_ghz_code1 = $&pole_code1"
-echo "cb_pole_ghz_code7 = $&pole_code7"
+echo "cb_node_ohm_38g_code1 = $&node_code1"
+echo "cb_node_ohm_38g_code7 = $&node_code7"
 echo "branch_phase_spread_deg = $&spread"
 .endc
 .end

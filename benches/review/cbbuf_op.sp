@@ -12,7 +12,8 @@ rsi si sign_i 1k
 rsq sq sign_q 1k
 
 * ports float at dc as behind the hybrids, the vga inputs carry their bias resistors
-xdut ip qp in qn vi_p vi_n vq_p vq_n sign_i sign_q ib_cb vcc vddl 0 cbbuf
+xdut ip qp in qn vi_p vi_n vq_p vq_n ci_p ci_n cq_p cq_n raili railq sign_i sign_q ib_cb vcc vddl 0 cbbuf
+xtank ci_p ci_n cq_p cq_n raili railq cbtank
 rvip vi_p 0 2k
 rvin vi_n 0 2k
 rvqp vq_p 0 2k
@@ -23,10 +24,10 @@ rvqn vq_n 0 2k
 .control
 set num_threads=1
 op
-* the on current is judged against the delivered ib_cb times the mirror ratio of 8
+* the on current is judged against the delivered ib_cb times the mirror ratio of 14
 set delivered = "$&i(v.xbias.vscb)"
 setplot const
-let target = $delivered * 8
+let target = $delivered * 14
 let on_error_max = 0
 let off_max = 0
 let von_min = 10
