@@ -1,13 +1,14 @@
 # crispvector flows; every simulation goes through signoff
 CONFIG := signoff/crispvector.toml
 REVIEW := signoff/review.toml
+DRAWN := signoff/dac.toml
 BENCH ?= vm
 CORNER ?= tt
 REVIEW_BENCHES := cbbuf_op cbbuf_flip cbbuf_ac dac_law dac_loop dac_startup front_sp
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 SWEEP := build/sweep/tt
 
-.PHONY: check test signoff bench review-bench tables review-runs corners clean
+.PHONY: check test layout signoff bench review-bench tables review-runs corners clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -15,11 +16,16 @@ check: test signoff
 test:
 	python3 -m pytest -q tests
 
+# the drawn blocks, one gds a cell under build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
 # the pending list is printed first, so every unmet row and unbuilt part shows in the log
-signoff:
+signoff: layout
 	cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run $(REVIEW)
+	signoff run $(DRAWN)
 
 # one bench at one corner while designing, nominal sample only
 bench:
