@@ -22,7 +22,8 @@ code. The two VGAs sum their collector currents into rsil loads behind series pe
 ```
 
 This is the first whole circuit. Every block is transistors and kit passives, simulated at the schematic level
-with estimated wire loads. Nothing is drawn yet.
+with estimated wire loads. Of the core, only the DACs and the adder loads are drawn so far, each as a cell of its
+own.
 
 ## Results
 
@@ -69,12 +70,37 @@ The raw state is `{sign_i, mag_i, sign_q, mag_q}` with sign_i as bit 7. Magnitud
 units of a DAC to its signal pair and the rest to its dump quad. A set sign bit turns its branch by 180 degrees.
 The state vector is I at 0 degrees plus Q at -90 degrees.
 
+## Drawn blocks
+
+`make layout` runs `layout/core.py`, a KLayout script that places the kit's PCells and draws the wires, and writes
+one GDS a cell under `build/gds`. The DAC cell is one row of columns, each an npn13G2 over its rppd and its lv
+NMOS switch. The fourteen units of the signal and dump sets are interleaved so that every bit's units are mirrored
+about the middle of the array, with s0 and d0 astride it, and a grounded dummy unit closes each end. The
+keep-alives, the replica and the reference leg sit in columns of the same row, and the long bias resistors, the
+reference switch and the bit complements in a row below the gate lines. The adder loads are two rsil bars mirrored
+about a substrate tie strip.
+
+`signoff run signoff/dac.toml` checks both cells against their schematics and runs the steering-law bench on the
+extracted DAC at the five corners.
+
+| Check | dac | adder_load |
+|---|---|---|
+| DRC, the kit's KLayout deck | no error | no error |
+| LVS | matches the schematic without its estimated base-line wire load (pending) | matches |
+| Area | 14966 um2 | 420 um2 |
+| Steering-law error, codes 1 to 7, extracted | 0.26 to 0.36 %, worst at fast_hot | |
+| Highest HBT collector-emitter voltage, extracted | 1.41 V at fast_hot | |
+
+The extracted netlist carries no `selft=0`, so its HBTs self-heat. A copy of the DAC schematic without `selft=0`,
+run through `signoff sim` with `--schematic`, gives the same law error (0.31 % at tt, 0.36 % at fast_hot), against
+1.38 % at tt for the schematic as it stands.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, and it is the project's sign-off. Only
 a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
-It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with numpy, scikit-rf,
-matplotlib and pytest.
+It also needs ngspice 45, KLayout 0.30, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with
+numpy, scikit-rf, matplotlib and pytest.
 
 On a fresh machine, from the project's root:
 
@@ -89,6 +115,7 @@ make check
 | Target | Does |
 |---|---|
 | `make check` | pytest, then every configuration whole |
+| `make layout` | the drawn cells, one GDS a cell under `build/gds` |
 | `make bench BENCH=vm CORNER=tt` | one bench at one corner, nominal sample only |
 | `make review-bench BENCH=cbbuf_op CORNER=slow_hot` | one review deck at one corner |
 | `make tables` | sweeps all 256 states at tt and writes the code tables |
@@ -103,6 +130,7 @@ make check
 | `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks |
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
-| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits) and `review` (the project's own rows), and `pending` |
+| `layout` | the KLayout script that draws the cells |
+| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows) and `dac` (the drawn cells), and `pending` |
 | `tests` | pytest tests, inputs written here in `tests/cases`, planted faults in `tests/faults` |
 | `doc` | the design review and the design notes |
