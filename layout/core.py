@@ -44,10 +44,13 @@ def fill(low, high, size, space):
     return [snap(start + k * (size + space)) for k in range(count)]
 
 
+# a cell being drawn; a block placed inside a larger one keeps its port metal but not its labels
 class Sheet:
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, ports=True, prefix=""):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.ports = ports
+        self.prefix = prefix
         self.devices = {}
 
     def layer(self, name, purpose=0):
@@ -89,14 +92,16 @@ class Sheet:
         return Placed(self.layout, device, trans)
 
     def label(self, name, metal, x, y):
-        self.cell.shapes(self.layer(metal, 25)).insert(pya.DText(name, pya.DTrans(snap(x), snap(y))))
+        text = pya.DText(self.prefix + name, pya.DTrans(snap(x), snap(y)))
+        self.cell.shapes(self.layer(metal, 25)).insert(text)
 
     def port(self, name, metal, x1, y1, x2, y2):
         box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
         self.cell.shapes(self.layer(metal)).insert(box)
-        self.cell.shapes(self.layer(metal, 2)).insert(box)
-        self.cell.shapes(self.layer(metal, 2)).insert(pya.DText(name, pya.DTrans(box.center())))
-        self.label(name, metal, box.center().x, box.center().y)
+        if self.ports:
+            self.cell.shapes(self.layer(metal, 2)).insert(box)
+            self.cell.shapes(self.layer(metal, 2)).insert(pya.DText(name, pya.DTrans(box.center())))
+            self.cell.shapes(self.layer(metal, 25)).insert(pya.DText(name, pya.DTrans(box.center())))
 
 
 class Placed:
@@ -330,8 +335,8 @@ def inverter(sheet, x, pmos, nmos, name):
     sheet.stack("metal1", "metal2", middle - 0.02, tap + 0.08, middle + 0.82, tap + 0.92)
 
 
-def draw_dac(layout):
-    sheet = Sheet(layout, "dac")
+def draw_dac(layout, cell_name="dac", ports=True, prefix=""):
+    sheet = Sheet(layout, cell_name, ports, prefix)
     unit = dict(pitch=12.0, nx=2, resistor=(6, 1.3), switch=(30, 15))
     keep = dict(pitch=10.0, nx=1, resistor=(1, 2.4), switch=(4, 2))
 
@@ -489,8 +494,8 @@ def draw_dac(layout):
     return sheet.cell
 
 
-def draw_adder_load(layout):
-    sheet = Sheet(layout, "adder_load")
+def draw_adder_load(layout, cell_name="adder_load", ports=True):
+    sheet = Sheet(layout, cell_name, ports)
     width, length = 4.0, 34.0
     load = sheet.device("rsil", w=f"{width}u", l=f"{length}u")
 
@@ -513,16 +518,15 @@ def draw_adder_load(layout):
     return sheet.cell
 
 
+# each block in a layout of its own, written as build/gds/NAME.gds
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    cells = [draw_dac(layout), draw_adder_load(layout)]
-    for cell in cells:
-        options = pya.SaveLayoutOptions()
-        options.select_cell(cell.cell_index())
-        layout.write(os.path.join(OUTPUT, cell.name + ".gds"), options)
+    for draw in (draw_dac, draw_adder_load):
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        cell = draw(layout)
+        layout.write(os.path.join(OUTPUT, cell.name + ".gds"))
 
 
 main()
