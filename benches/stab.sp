@@ -19,8 +19,8 @@ setplot const
 let common_mode = 0
 foreach mode dm cm
   if common_mode > 0
-    alterparam balun_gp = 1
-    alterparam balun_gn = 1
+    alterparam balun_gn = 0.5
+    alterparam balun_cc = 1u
     reset
   end
   setplot const

@@ -11,7 +11,7 @@ from .impedance import worst_spread
 from .phase import TIE_DEG, band_figures, circular_mean_deg, wrap_deg
 from .schedule import FUNC_INDICES, FUNC_TONE_HZ, P1DB_TONE_HZ, func_window
 from .spicefiles import parse_listing, parse_print_all, read_raw, terminal_voltages
-from .stability import mu_minimum
+from .stability import mu_minimum, reads_open
 from .tables import read_code_table
 from .touchstone import read_states, read_two_port
 from .waveform import read_wrdata, relative_phase_deg, resample, tone, window_grid
@@ -57,6 +57,12 @@ def post_stab(folder):
     minima = {}
     for mode in ("dm", "cm"):
         networks = read_states(folder / "stab", prefix=f"{mode}_s", freqs=first.f)
+        for state, network in networks.items():
+            if reads_open(network.s):
+                raise InputError(
+                    f"{folder / 'stab' / f'{mode}_s{state_name(state)}.s2p'}: both ports read open at every "
+                    "frequency, so the testbench carries no current through the circuit"
+                )
         minima[mode] = mu_minimum(networks)
     lowest = min(minima.values(), key=lambda minimum: minimum[0])
     return [

@@ -1,5 +1,9 @@
 import numpy as np
 
+# a testbench that forces a port current to zero reads |S| of 0.99998 and |S21| near 1e-11
+OPEN_TOLERANCE = 1e-3
+OPEN_ISOLATION = 1e-6
+
 
 def mu(s):
     """Edwards-Sinsky mu of two-port S-parameters shaped (..., 2, 2)."""
@@ -22,3 +26,11 @@ def mu_minimum(networks):
         if best is None or candidate[0] < best[0]:
             best = candidate
     return best
+
+
+def reads_open(s, tolerance=OPEN_TOLERANCE, isolation=OPEN_ISOLATION):
+    """True if both ports reflect fully and nothing passes forward, at every frequency."""
+    s = np.asarray(s)
+    reflecting = (np.abs(np.abs(s[..., 0, 0]) - 1) <= tolerance) & (np.abs(np.abs(s[..., 1, 1]) - 1) <= tolerance)
+    isolated = np.abs(s[..., 1, 0]) <= isolation
+    return bool(np.all(reflecting & isolated))

@@ -192,6 +192,29 @@ def test_stab_refuses_bad_input(post, stab_case, synth, fault):
     assert result.figures == {}
 
 
+def write_open_ports(folder, synth, name):
+    s = synth.two_port(np.full(len(STAB_HZ), 1e-11), s11=0.99998, s12=1e-11, s22=-0.99998j)
+    synth.write_s2p(folder / "stab" / name, STAB_HZ, s)
+
+
+@pytest.mark.parametrize("name", ["cm_s00.s2p", "cm_s9c.s2p", "dm_sff.s2p"])
+def test_stab_refuses_open_ports(post, stab_case, synth, name):
+    write_open_ports(stab_case, synth, name)
+    result = post("stab", stab_case)
+    assert result.code != 0
+    assert result.figures == {}
+    assert name in result.message and "open" in result.message
+
+
+def test_stab_accepts_a_port_open_at_some_frequencies(post, stab_case, synth):
+    s = synth.two_port(np.full(len(STAB_HZ), 1e-11), s11=0.99998, s12=1e-11, s22=-0.99998j)
+    s[5] = [[0.2, 0.01], [0.5, 0.2]]
+    synth.write_s2p(stab_case / "stab" / "cm_s9c.s2p", STAB_HZ, s)
+    result = post("stab", stab_case)
+    assert result.code == 0, result.message
+    assert result.figures["mu_min_state"] == 0x9C
+
+
 # input impedance
 
 

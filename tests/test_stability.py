@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import skrf
 
-from crispvector.stability import mu, mu_minimum
+from crispvector.stability import mu, mu_minimum, reads_open
 
 
 def matrix(s11, s12, s21, s22):
@@ -39,3 +39,30 @@ def test_minimum_over_states_and_frequency():
     value, state, freq = mu_minimum(networks)
     assert value == pytest.approx(0.75 / 0.675)
     assert (state, freq) == (2, 31e9)
+
+
+def open_two_port(points=5):
+    return np.array([matrix(0.99998, 1e-11, 1e-11j, -0.99998j)] * points)
+
+
+def test_open_two_port_reads_open():
+    assert reads_open(open_two_port())
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda s: s.__setitem__((2, 1, 0), 0.05),
+        lambda s: s.__setitem__((4, 0, 0), 0.9),
+        lambda s: s.__setitem__((0, 1, 1), 0.5j),
+    ],
+)
+def test_one_live_point_is_not_open(change):
+    s = open_two_port()
+    change(s)
+    assert not reads_open(s)
+
+
+def test_lossless_input_with_gain_is_not_open():
+    # a dc-blocked input reflects almost fully at low frequency, but the signal still passes
+    assert not reads_open(np.array([matrix(0.9999, 1e-4, 0.01, 0.9999)] * 3))

@@ -1,7 +1,8 @@
 * testbench port parts, outside the IP
 
 * ideal balun, a port at s drives p and n with gains gp and gn
-* differential mode gp = 0.5, gn = -0.5 (port z0 100), common mode gp = gn = 1 (port z0 25)
+* differential mode gp = 0.5, gn = -0.5 (100 ohm differential for a port z0 of 100)
+* common mode gp = gn = 0.5 with c grounded (25 ohm common mode for a port z0 of 100)
 .subckt tb_balun s p n c gnd gp=0.5 gn=-0.5
 ep p xp s gnd {gp}
 vsp xp c 0
