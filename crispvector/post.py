@@ -9,7 +9,8 @@ from .compression import compression_point
 from .errors import InputError, MeasureError
 from .impedance import worst_spread
 from .phase import TIE_DEG, band_figures, circular_mean_deg, wrap_deg
-from .schedule import FUNC_INDICES, FUNC_TONE_HZ, P1DB_TONE_HZ, func_window
+from .noise import noise_figure_db
+from .schedule import FUNC_INDICES, FUNC_TONE_HZ, NOISE_BAND, NOISE_TONE_HZ, P1DB_TONE_HZ, func_window
 from .spicefiles import parse_listing, parse_print_all, read_raw, terminal_voltages
 from .stability import mu_minimum, reads_open
 from .tables import read_code_table
@@ -178,6 +179,39 @@ def post_p1db(folder):
     ]
 
 
+def read_band_values(path, states, freq):
+    """Read lines STATE FREQ_HZ VALUE holding exactly the given states at freq, into {state: value}."""
+    values = {}
+    for number, line, tokens in _rows(path, 3):
+        try:
+            state, at, value = int(tokens[0]), float(tokens[1]), float(tokens[2])
+        except ValueError:
+            raise InputError(f"{path}:{number}: garbled line {line!r}") from None
+        if state not in states or not np.isfinite(value) or not np.isclose(at, freq, rtol=1e-6, atol=0):
+            raise InputError(f"{path}:{number}: bad state, frequency or value in {line!r}")
+        if state in values:
+            raise InputError(f"{path}:{number}: state {state} repeated")
+        values[state] = value
+    missing = [state for state in states if state not in values]
+    if missing:
+        raise InputError(f"{path}: lacks {len(missing)} table states, first 0x{missing[0]:02x}")
+    return values
+
+
+def post_noise(folder):
+    states = read_code_table(CODE_TABLE)[NOISE_BAND]
+    densities = read_band_values(folder / "noise.txt", states, NOISE_TONE_HZ)
+    if min(densities.values()) <= 0:
+        raise InputError(f"{folder / 'noise.txt'}: a noise density is not positive")
+    figures = {state: float(noise_figure_db(densities[state])) for state in states}
+    worst = max(states, key=lambda state: figures[state])
+    return [
+        _figure("nf_db", figures[worst]),
+        _figure("nf_best_db", min(figures.values())),
+        _figure("nf_worst_state", worst),
+    ]
+
+
 VCE_GROUPS = {"vga": ".xvga", "cb": ".xcb.xq", "dac": ".xdac"}
 
 
@@ -280,6 +314,7 @@ BENCHES = {
     "zin": post_zin,
     "func": post_func,
     "p1db": post_p1db,
+    "noise": post_noise,
     "vce": post_vce,
     "flip": post_flip,
 }

@@ -1,4 +1,4 @@
-# shared by the pwl writer in tables and the func post script
+# shared by the table writer and the post scripts
 FUNC_BAND = 2
 FUNC_INDICES = tuple(range(0, 32, 4))
 FUNC_HOLD_S = 3e-9
@@ -7,6 +7,9 @@ FUNC_WINDOW_S = 1e-9
 FUNC_TONE_HZ = 38e9
 
 P1DB_TONE_HZ = 38e9
+
+NOISE_BAND = 2
+NOISE_TONE_HZ = 38e9
 
 
 def func_window(entry):

@@ -385,6 +385,75 @@ def short_p1db(folder):
     (folder / "p1db.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
 
 
+# noise figure
+
+KT0_100 = 4 * 1.380649e-23 * 290.0 * 100.0
+NOISE_STATES = list(range(0x40, 0x60))
+
+
+def write_band_table(folder, bands):
+    edges = ["24,30", "30,37", "37,43.5"]
+    rows = [f"{band},{edges[band]},{index},0x{state:02x}" for band, states in enumerate(bands) for index, state in enumerate(states)]
+    (folder / "tables").mkdir(exist_ok=True)
+    (folder / "tables" / "code_tables.csv").write_text("\n".join(["# case", TABLE_HEADER] + rows) + "\n")
+
+
+def noise_lines(worst, second, order=1):
+    densities = {state: 0.5 * np.sqrt(KT0_100) for state in NOISE_STATES}
+    densities[worst] = np.sqrt(3 * KT0_100)
+    densities[second] = np.sqrt(KT0_100)
+    return [f"{state} 3.8E+10 {densities[state]:.6E}" for state in NOISE_STATES[::order]]
+
+
+@pytest.fixture
+def noise_case(tmp_path, monkeypatch):
+    write_band_table(tmp_path, [range(0x00, 0x20), range(0x20, 0x40), NOISE_STATES])
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "noise.txt").write_text("\n".join(noise_lines(0x47, 0x52)) + "\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("worst, second", [(0x47, 0x52), (0x52, 0x47)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_figures(post, noise_case, worst, second, order):
+    (noise_case / "noise.txt").write_text("\n".join(noise_lines(worst, second, order)) + "\n")
+    result = post("noise", noise_case)
+    assert result.code == 0, result.message
+    # added noise three times the 290 k source's gives a factor of 4
+    assert result.figures["nf_db"] == pytest.approx(10 * np.log10(4.0), abs=1e-4)
+    assert result.figures["nf_best_db"] == pytest.approx(10 * np.log10(1.25), abs=1e-4)
+    assert result.figures["nf_worst_state"] == worst
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda lines: lines[:-1],
+        lambda lines: lines + lines[3:4],
+        lambda lines: lines[:3] + ["12 3.8E+10 1.0E-09"] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].replace("3.8E+10", "3.7E+10")] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].replace("E-", "X-", 1)] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0] + " 0"] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0] + " nan"] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:],
+        lambda lines: [],
+    ],
+)
+def test_noise_refuses_bad_input(post, noise_case, change):
+    (noise_case / "noise.txt").write_text("\n".join(change(noise_lines(0x47, 0x52))) + "\n")
+    result = post("noise", noise_case)
+    assert result.code != 0
+    assert result.figures == {}
+    assert result.message
+
+
+def test_noise_missing(post, noise_case):
+    (noise_case / "noise.txt").unlink()
+    result = post("noise", noise_case)
+    assert result.code != 0
+    assert "noise.txt" in result.message
+
+
 # collector-emitter voltage
 
 LISTING = """\

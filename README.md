@@ -42,16 +42,18 @@ at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 | Stability factor mu, 1 to 110 GHz, every state | above 1 | 1.318 | not rerun | stab |
 | Supply current, worst state | at most 30 mA | 26.7 mA | tt only | idd |
 | HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.47 V, fast_cold | vce |
-| Noise figure, 38 GHz (stretch) | at most 16 dB | 18.0 dB | 20.2 dB, slow_hot | noise |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 18.1 dB | not rerun | noise |
 | Function, eight table states switched at 38 GHz | at most 11.25 deg | 2.26 deg | 3.22 deg, slow_hot | func |
 
 The stab bench judges the differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each
 side), and mu_min is the lower of the two. At tt the differential two-port's lowest mu is 1.318 (1 GHz) and the
 common-mode one's is 1.326, from `make bench BENCH=stab CORNER=tt` on the schematic. The other corners have not
-been run with these common-mode ports. At compression the CB emitter current swings 124 percent of its bias
-at tt. The input port of the buffer reads 59.3 ohm at -5.4 degrees at 38 GHz (zin, tt). Rows that are not met
-stand in `signoff/pending` with their figures, as do the parts not built yet: the model and its agreement row,
-the control logic and its flow, the drawn core and the datasheet.
+been run with these common-mode ports. The noise figure takes the source at 290 K at every corner, and is 18.12 dB
+at tt in the worst state of the 37 to 43.5 GHz table (schematic). The other corners have not been run with it. At
+compression the CB emitter current swings 124 percent of its bias at tt. The input port of the buffer reads 59.3
+ohm at -5.4 degrees at 38 GHz (zin, tt). Rows that are not met stand in `signoff/pending` with their figures, as do
+the parts not built yet: the model and its agreement row, the control logic and its flow, the drawn core and the
+datasheet.
 
 ## Ports
 
