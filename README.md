@@ -77,15 +77,20 @@ The state vector is I at 0 degrees plus Q at -90 degrees.
 
 The project needs `signoff`, the sign-off command installed on the machine, and it is the project's sign-off. Only
 a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
-It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with numpy, scikit-rf,
+It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 or later with numpy, scikit-rf,
 matplotlib and pytest.
 
-On a fresh machine, from the project's root:
+Debian's python3 refuses `pip install` outside a virtual environment, so the packages go into `build/venv`
+(Debian's python3-venv package provides the venv module). On a fresh machine, from the project's root:
 
 ```
-python3 -m pip install scikit-rf numpy matplotlib pytest
+python3 -m venv build/venv
+build/venv/bin/python3 -m pip install scikit-rf numpy matplotlib pytest
+export PATH=$PWD/build/venv/bin:$PATH
 make check
 ```
+
+`.ci/run` does the same from a fresh clone, installing python3-venv with apt-get where the venv module is missing.
 
 `make check` is the test command. It runs the measurement tests and then `signoff run` on each configuration in
 `signoff/`.
