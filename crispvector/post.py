@@ -10,7 +10,7 @@ from .errors import InputError, MeasureError
 from .impedance import worst_spread
 from .phase import TIE_DEG, band_figures, circular_mean_deg, wrap_deg
 from .noise import noise_figure_db
-from .schedule import FUNC_INDICES, FUNC_TONE_HZ, NOISE_BAND, NOISE_TONE_HZ, P1DB_TONE_HZ, func_window
+from .schedule import FUNC_INDICES, FUNC_TONE_HZ, NOISE_BAND, NOISE_TONE_HZ, P1DB_BAND, P1DB_TONE_HZ, func_window
 from .spicefiles import parse_listing, parse_print_all, read_raw, terminal_voltages
 from .stability import mu_minimum, reads_open
 from .tables import read_code_table
@@ -18,6 +18,9 @@ from .touchstone import read_states, read_two_port
 from .waveform import read_wrdata, relative_phase_deg, resample, tone, window_grid
 
 CODE_TABLE = Path("tables/code_tables.csv")
+
+# ngspice prints six digits
+TIE_DB = 1e-4
 ZIN_PORTS = ("ip", "qp", "in", "qn")
 
 
@@ -156,7 +159,34 @@ def read_steps(path):
     return steps
 
 
+def read_stepped_state(path):
+    text = _read(path).split()
+    if len(text) != 1:
+        raise InputError(f"{path}: expected one state, found {len(text)} fields")
+    try:
+        return int(text[0])
+    except ValueError:
+        raise InputError(f"{path}: garbled state {text[0]!r}") from None
+
+
+def weakest_check(gains, stepped, path):
+    """The stepped state must hold the lowest small-signal gain of the table, to print precision."""
+    if stepped not in gains:
+        raise InputError(f"{path}: stepped state {stepped} is not in the table")
+    weakest = min(gains, key=lambda state: gains[state])
+    if gains[stepped] > gains[weakest] + TIE_DB:
+        raise MeasureError(
+            f"{path}: stepped state 0x{stepped:02x} at {gains[stepped]:.4f} dB, but 0x{weakest:02x} "
+            f"has the lowest small-signal gain, {gains[weakest]:.4f} dB"
+        )
+
+
 def post_p1db(folder):
+    states = read_code_table(CODE_TABLE)[P1DB_BAND]
+    gains = read_band_values(folder / "p1db_gains.txt", states, P1DB_TONE_HZ)
+    stepped = read_stepped_state(folder / "p1db_state.txt")
+    weakest_check(gains, stepped, folder / "p1db_state.txt")
+
     _, (time, vout, current) = read_wrdata(folder / "p1db.txt", 3)
     steps = read_steps(folder / "p1db_steps.txt")
     windows = [(start + (stop - start) / 2, stop) for start, stop, _ in steps]
@@ -176,6 +206,8 @@ def post_p1db(folder):
         _figure("op1db_dbm", point.output_dbm),
         _figure("gain_db", point.gain_db),
         _figure("cb_swing_pct", float(swing)),
+        _figure("small_signal_gain_db", gains[stepped]),
+        f"stepped state: 0x{stepped:02x}, band {P1DB_BAND} index {states.index(stepped)}",
     ]
 
 

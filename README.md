@@ -38,7 +38,7 @@ at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 | Mean gain of the 32 states | at least -8 dB | -6.82 dB | -10.20 dB, slow_hot | vm |
 | Maximum phase error (stretch) | below 5.625 deg | 6.03 deg | 7.46 deg, slow_cold | vm |
 | Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 0.15 %, 0.13 deg | 0.23 %, 0.14 deg | zin |
-| Output P1dB, 38 GHz, stepped-power transient | at least -8 dBm | -14.1 dBm | -16.6 dBm, slow_cold | p1db |
+| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -15.0 dBm | not rerun | p1db |
 | Stability factor mu, 1 to 110 GHz, every state | above 1 | 1.318 | not rerun | stab |
 | Supply current, worst state | at most 30 mA | 26.7 mA | tt only | idd |
 | HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.47 V, fast_cold | vce |
@@ -47,13 +47,14 @@ at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 
 The stab bench judges the differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each
 side), and mu_min is the lower of the two. At tt the differential two-port's lowest mu is 1.318 (1 GHz) and the
-common-mode one's is 1.326, from `make bench BENCH=stab CORNER=tt` on the schematic. The other corners have not
-been run with these common-mode ports. The noise figure takes the source at 290 K at every corner, and is 18.12 dB
-at tt in the worst state of the 37 to 43.5 GHz table (schematic). The other corners have not been run with it. At
-compression the CB emitter current swings 124 percent of its bias at tt. The input port of the buffer reads 59.3
-ohm at -5.4 degrees at 38 GHz (zin, tt). Rows that are not met stand in `signoff/pending` with their figures, as do
-the parts not built yet: the model and its agreement row, the control logic and its flow, the drawn core and the
-datasheet.
+common-mode one's is 1.326. The noise figure takes the source at 290 K at every corner, and is 18.12 dB at tt in
+the worst state of the 37 to 43.5 GHz table. p1db finds, at each corner, the state of the 37 to 43.5 GHz table with
+the lowest small-signal gain at 38 GHz and steps that one. At tt it is 0x0d (index 7), which compresses at -15.0
+dBm with the CB emitter current swinging 124 percent of its bias. The stab, noise and p1db figures here come from
+single schematic runs at tt (`make bench`), and those benches have not been run at the other corners since. The
+input port of the buffer reads 59.3 ohm at -5.4 degrees at 38 GHz (zin, tt). Rows that are not met stand in
+`signoff/pending` with their figures, as do the parts not built yet: the model and its agreement row, the control
+logic and its flow, the drawn core and the datasheet.
 
 ## Ports
 
