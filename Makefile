@@ -28,12 +28,11 @@ bench:
 review-bench:
 	signoff sim $(REVIEW) $(BENCH) --corner $(CORNER)
 
-# code tables from the whole circuit swept at typical; the vm post script needs the old
-# table and may fail on a first sweep, so only the 256 written files are trusted here
+# code tables from all 256 states of the whole circuit swept at typical
 tables:
-	-signoff sim $(CONFIG) vm --corner tt --samples 0
+	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	rm -rf $(SWEEP) && mkdir -p $(dir $(SWEEP))
-	cp -r build/signoff/crispvector.sim.vm/spec/vm/tt/sp $(SWEEP)
+	cp -r build/signoff/crispvector.sim.sweep/spec/sweep/tt/sp $(SWEEP)
 	python3 -m crispvector.tables $(SWEEP)
 
 # the review decks at typical, each log kept under build/review

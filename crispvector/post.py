@@ -31,14 +31,15 @@ def _figure(name, value):
 
 
 def post_vm(folder):
-    networks = read_states(folder / "sp", freqs=SWEEP_HZ)
-    s21 = np.array([networks[state].s[:, 1, 0] for state in range(STATE_COUNT)])
     table = read_code_table(CODE_TABLE)
+    judged = sorted({state for states in table.values() for state in states})
+    networks = read_states(folder / "sp", freqs=SWEEP_HZ, states=judged)
 
     bands = []
     for band in range(len(BANDS)):
         mask = band_mask(SWEEP_HZ, band)
-        bands.append(band_figures(SWEEP_HZ[mask], s21[list(table[band])][:, mask]))
+        s21 = np.array([networks[state].s[:, 1, 0] for state in table[band]])
+        bands.append(band_figures(SWEEP_HZ[mask], s21[:, mask]))
     summaries = [figures.summary() for figures in bands]
     phases = [summary["rms_phase_deg"] for summary in summaries]
     worst = next(band for band, phase in enumerate(phases) if phase >= max(phases) - TIE_DEG)

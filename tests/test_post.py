@@ -103,6 +103,15 @@ def test_vm_figures(post, vm_case):
     assert len(figures) == 6 + 12
 
 
+def test_vm_needs_only_the_table_states(post, vm_case):
+    whole = post("vm", vm_case).figures
+    for state in range(0x20, 0x100):
+        (vm_case / "sp" / f"s{state:02x}.s2p").unlink()
+    result = post("vm", vm_case)
+    assert result.code == 0, result.message
+    assert result.figures == whole
+
+
 def test_vm_matches_the_predicted_tables(post, ideal_sweep, tmp_path, monkeypatch):
     from crispvector.tables import main as tables_main
 
@@ -118,9 +127,9 @@ def test_vm_matches_the_predicted_tables(post, ideal_sweep, tmp_path, monkeypatc
 @pytest.mark.parametrize(
     "fault",
     [
-        lambda run: (run / "sp" / "s7a.s2p").unlink(),
-        lambda run: cut_line(run / "sp" / "s7a.s2p"),
-        lambda run: garble_line(run / "sp" / "s7a.s2p"),
+        lambda run: (run / "sp" / "s1a.s2p").unlink(),
+        lambda run: cut_line(run / "sp" / "s1a.s2p"),
+        lambda run: garble_line(run / "sp" / "s1a.s2p"),
         lambda run: (Path("tables") / "code_tables.csv").unlink(),
         lambda run: (Path("tables") / "code_tables.csv").write_text(TABLE_HEADER + "\n0,24,30,0,0x00\n"),
     ],

@@ -1,3 +1,4 @@
+from pathlib import Path
 import re
 
 import numpy as np
@@ -117,3 +118,12 @@ def test_read_code_table_refuses_bad_rows(tmp_path, change):
 def test_read_code_table_missing(tmp_path):
     with pytest.raises(InputError, match="absent.csv"):
         read_code_table(tmp_path / "absent.csv")
+
+
+def test_committed_band_states_follow_the_code_table():
+    # vm sweeps the states named in band_states.spice and judges those of code_tables.csv
+    root = Path(__file__).resolve().parents[1] / "tables"
+    table = read_code_table(root / "code_tables.csv")
+    lines = (root / "band_states.spice").read_text().splitlines()
+    expected = [f"let b{band}_s{index} = {table[band][index]}" for band in range(3) for index in range(32)]
+    assert lines[2:-1] == expected

@@ -45,16 +45,17 @@ at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 | Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 18.1 dB | not rerun | noise |
 | Function, eight table states switched at 38 GHz | at most 11.25 deg | 2.26 deg | 3.22 deg, slow_hot | func |
 
-The stab bench judges the differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each
-side), and mu_min is the lower of the two. At tt the differential two-port's lowest mu is 1.318 (1 GHz) and the
-common-mode one's is 1.326. The noise figure takes the source at 290 K at every corner, and is 18.12 dB at tt in
-the worst state of the 37 to 43.5 GHz table. p1db finds, at each corner, the state of the 37 to 43.5 GHz table with
-the lowest small-signal gain at 38 GHz and steps that one. At tt it is 0x0d (index 7), which compresses at -15.0
-dBm with the CB emitter current swinging 124 percent of its bias. The stab, noise and p1db figures here come from
-single schematic runs at tt (`make bench`), and those benches have not been run at the other corners since. The
-input port of the buffer reads 59.3 ohm at -5.4 degrees at 38 GHz (zin, tt). Rows that are not met stand in
-`signoff/pending` with their figures, as do the parts not built yet: the model and its agreement row, the control
-logic and its flow, the drawn core and the datasheet.
+vm simulates the 79 distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no
+row reads, so `signoff run` leaves it out and `make tables` runs it. The stab bench judges the differential
+two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the lower of the two.
+At tt the differential two-port's lowest mu is 1.318 (1 GHz) and the common-mode one's is 1.326. The noise figure
+takes the source at 290 K at every corner, and is 18.12 dB at tt in the worst state of the 37 to 43.5 GHz table.
+p1db finds, at each corner, the state of the 37 to 43.5 GHz table with the lowest small-signal gain at 38 GHz and
+steps that one. At tt it is 0x0d (index 7), which compresses at -15.0 dBm with the CB emitter current swinging 124
+percent of its bias. The stab, noise and p1db figures here come from single schematic runs at tt (`make bench`),
+and those benches have not been run at the other corners since. The input port of the buffer reads 59.3 ohm at -5.4
+degrees at 38 GHz (zin, tt). Rows that are not met stand in `signoff/pending` with their figures, as do the parts
+not built yet: the model and its agreement row, the control logic and its flow, the drawn core and the datasheet.
 
 ## Ports
 
@@ -101,7 +102,7 @@ make check
 | `make check` | pytest, then every configuration whole |
 | `make bench BENCH=vm CORNER=tt` | one bench at one corner, nominal sample only |
 | `make review-bench BENCH=cbbuf_op CORNER=slow_hot` | one review deck at one corner |
-| `make tables` | sweeps all 256 states at tt and writes the code tables |
+| `make tables` | sweeps all 256 states at tt (bench `sweep`) and writes the code tables |
 | `make review-runs` | every review deck at tt, logs under `build/review` |
 | `make corners` | every bench at every corner, logs and failures under `build/corners` |
 
