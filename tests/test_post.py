@@ -103,6 +103,15 @@ def test_vm_figures(post, vm_case):
     assert len(figures) == 6 + 12
 
 
+def test_vm_needs_only_the_table_states(post, vm_case):
+    whole = post("vm", vm_case).figures
+    for state in range(0x20, 0x100):
+        (vm_case / "sp" / f"s{state:02x}.s2p").unlink()
+    result = post("vm", vm_case)
+    assert result.code == 0, result.message
+    assert result.figures == whole
+
+
 def test_vm_matches_the_predicted_tables(post, ideal_sweep, tmp_path, monkeypatch):
     from crispvector.tables import main as tables_main
 
@@ -118,9 +127,9 @@ def test_vm_matches_the_predicted_tables(post, ideal_sweep, tmp_path, monkeypatc
 @pytest.mark.parametrize(
     "fault",
     [
-        lambda run: (run / "sp" / "s7a.s2p").unlink(),
-        lambda run: cut_line(run / "sp" / "s7a.s2p"),
-        lambda run: garble_line(run / "sp" / "s7a.s2p"),
+        lambda run: (run / "sp" / "s1a.s2p").unlink(),
+        lambda run: cut_line(run / "sp" / "s1a.s2p"),
+        lambda run: garble_line(run / "sp" / "s1a.s2p"),
         lambda run: (Path("tables") / "code_tables.csv").unlink(),
         lambda run: (Path("tables") / "code_tables.csv").write_text(TABLE_HEADER + "\n0,24,30,0,0x00\n"),
     ],
@@ -190,6 +199,29 @@ def test_stab_refuses_bad_input(post, stab_case, synth, fault):
     result = post("stab", stab_case)
     assert result.code != 0
     assert result.figures == {}
+
+
+def write_open_ports(folder, synth, name):
+    s = synth.two_port(np.full(len(STAB_HZ), 1e-11), s11=0.99998, s12=1e-11, s22=-0.99998j)
+    synth.write_s2p(folder / "stab" / name, STAB_HZ, s)
+
+
+@pytest.mark.parametrize("name", ["cm_s00.s2p", "cm_s9c.s2p", "dm_sff.s2p"])
+def test_stab_refuses_open_ports(post, stab_case, synth, name):
+    write_open_ports(stab_case, synth, name)
+    result = post("stab", stab_case)
+    assert result.code != 0
+    assert result.figures == {}
+    assert name in result.message and "open" in result.message
+
+
+def test_stab_accepts_a_port_open_at_some_frequencies(post, stab_case, synth):
+    s = synth.two_port(np.full(len(STAB_HZ), 1e-11), s11=0.99998, s12=1e-11, s22=-0.99998j)
+    s[5] = [[0.2, 0.01], [0.5, 0.2]]
+    synth.write_s2p(stab_case / "stab" / "cm_s9c.s2p", STAB_HZ, s)
+    result = post("stab", stab_case)
+    assert result.code == 0, result.message
+    assert result.figures["mu_min_state"] == 0x9C
 
 
 # input impedance
@@ -312,8 +344,22 @@ def limited_peak(power_dbm):
     return 2.0 * volts / (1 + drive**4) ** 0.25
 
 
+P1DB_STATES = list(range(0x60, 0x80))
+
+
+def p1db_gains(weakest, second, order=1):
+    gains = {state: -6.0 + 0.01 * position for position, state in enumerate(P1DB_STATES)}
+    gains[weakest], gains[second] = -9.5, -9.4
+    return "\n".join(f"{state} 3.8E+10 {gains[state]:.6g}" for state in P1DB_STATES[::order]) + "\n"
+
+
 @pytest.fixture
-def p1db_case(tmp_path):
+def p1db_case(tmp_path, monkeypatch):
+    write_band_table(tmp_path, [range(0x00, 0x20), range(0x20, 0x40), P1DB_STATES])
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "p1db_gains.txt").write_text(p1db_gains(0x6b, 0x74))
+    (tmp_path / "p1db_state.txt").write_text("107\n")
+
     time = uneven_time(len(P1DB_POWERS) * 1e-9)
     step = np.minimum((time // 1e-9).astype(int), len(P1DB_POWERS) - 1)
     omega = 2 * np.pi * TONE_HZ
@@ -337,6 +383,22 @@ def test_p1db_figures(post, p1db_case):
     assert result.figures["op1db_dbm"] == pytest.approx(exact, abs=0.1)
     assert result.figures["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=2e-3)
     assert result.figures["cb_swing_pct"] == pytest.approx(100 * (0.1 + 0.01 * nearest), rel=2e-3)
+    assert result.figures["small_signal_gain_db"] == pytest.approx(-9.5)
+    assert "stepped state: 0x6b, band 2 index 11\n" in result.out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("weakest, second", [(0x6b, 0x74), (0x74, 0x6b)])
+def test_p1db_needs_the_weakest_state(post, p1db_case, weakest, second, order):
+    (p1db_case / "p1db_gains.txt").write_text(p1db_gains(weakest, second, order))
+    result = post("p1db", p1db_case)
+    if weakest == 0x6b:
+        assert result.code == 0, result.message
+        assert result.figures["small_signal_gain_db"] == pytest.approx(-9.5)
+    else:
+        assert result.code != 0
+        assert result.figures == {}
+        assert "0x74" in result.message
 
 
 @pytest.mark.parametrize(
@@ -348,6 +410,14 @@ def test_p1db_figures(post, p1db_case):
         lambda folder: garble_line(folder / "p1db.txt", 300),
         lambda folder: (folder / "p1db_steps.txt").write_text("0 1 -30\n1 2\n"),
         lambda folder: (folder / "p1db_steps.txt").write_text("0 1 -30\n1 2 -29\n2 3 -28\n3 4 -27\n"),
+        lambda folder: (folder / "p1db_gains.txt").unlink(),
+        lambda folder: (folder / "p1db_state.txt").unlink(),
+        lambda folder: (folder / "p1db_state.txt").write_text("1O7\n"),
+        lambda folder: (folder / "p1db_state.txt").write_text("36\n"),
+        lambda folder: (folder / "p1db_state.txt").write_text(""),
+        lambda folder: (folder / "p1db_gains.txt").write_text(p1db_gains(0x6b, 0x74).replace("96 3.8E+10", "96 3.7E+10")),
+        lambda folder: (folder / "p1db_gains.txt").write_text("".join(p1db_gains(0x6b, 0x74).splitlines(True)[1:])),
+        lambda folder: (folder / "p1db_gains.txt").write_text(p1db_gains(0x6b, 0x74).replace("99 3.8E+10", "99 3.8F+10")),
     ],
 )
 def test_p1db_refuses_bad_input(post, p1db_case, fault):
@@ -360,6 +430,75 @@ def test_p1db_refuses_bad_input(post, p1db_case, fault):
 def short_p1db(folder):
     lines = (folder / "p1db.txt").read_text().splitlines()
     (folder / "p1db.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+
+
+# noise figure
+
+KT0_100 = 4 * 1.380649e-23 * 290.0 * 100.0
+NOISE_STATES = list(range(0x40, 0x60))
+
+
+def write_band_table(folder, bands):
+    edges = ["24,30", "30,37", "37,43.5"]
+    rows = [f"{band},{edges[band]},{index},0x{state:02x}" for band, states in enumerate(bands) for index, state in enumerate(states)]
+    (folder / "tables").mkdir(exist_ok=True)
+    (folder / "tables" / "code_tables.csv").write_text("\n".join(["# case", TABLE_HEADER] + rows) + "\n")
+
+
+def noise_lines(worst, second, order=1):
+    densities = {state: 0.5 * np.sqrt(KT0_100) for state in NOISE_STATES}
+    densities[worst] = np.sqrt(3 * KT0_100)
+    densities[second] = np.sqrt(KT0_100)
+    return [f"{state} 3.8E+10 {densities[state]:.6E}" for state in NOISE_STATES[::order]]
+
+
+@pytest.fixture
+def noise_case(tmp_path, monkeypatch):
+    write_band_table(tmp_path, [range(0x00, 0x20), range(0x20, 0x40), NOISE_STATES])
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "noise.txt").write_text("\n".join(noise_lines(0x47, 0x52)) + "\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("worst, second", [(0x47, 0x52), (0x52, 0x47)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_figures(post, noise_case, worst, second, order):
+    (noise_case / "noise.txt").write_text("\n".join(noise_lines(worst, second, order)) + "\n")
+    result = post("noise", noise_case)
+    assert result.code == 0, result.message
+    # added noise three times the 290 k source's gives a factor of 4
+    assert result.figures["nf_db"] == pytest.approx(10 * np.log10(4.0), abs=1e-4)
+    assert result.figures["nf_best_db"] == pytest.approx(10 * np.log10(1.25), abs=1e-4)
+    assert result.figures["nf_worst_state"] == worst
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda lines: lines[:-1],
+        lambda lines: lines + lines[3:4],
+        lambda lines: lines[:3] + ["12 3.8E+10 1.0E-09"] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].replace("3.8E+10", "3.7E+10")] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].replace("E-", "X-", 1)] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0] + " 0"] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0] + " nan"] + lines[4:],
+        lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:],
+        lambda lines: [],
+    ],
+)
+def test_noise_refuses_bad_input(post, noise_case, change):
+    (noise_case / "noise.txt").write_text("\n".join(change(noise_lines(0x47, 0x52))) + "\n")
+    result = post("noise", noise_case)
+    assert result.code != 0
+    assert result.figures == {}
+    assert result.message
+
+
+def test_noise_missing(post, noise_case):
+    (noise_case / "noise.txt").unlink()
+    result = post("noise", noise_case)
+    assert result.code != 0
+    assert "noise.txt" in result.message
 
 
 # collector-emitter voltage

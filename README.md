@@ -39,18 +39,24 @@ at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 | Mean gain of the 32 states | at least -8 dB | -6.82 dB | -10.20 dB, slow_hot | vm |
 | Maximum phase error (stretch) | below 5.625 deg | 6.03 deg | 7.46 deg, slow_cold | vm |
 | Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 0.15 %, 0.13 deg | 0.23 %, 0.14 deg | zin |
-| Output P1dB, 38 GHz, stepped-power transient | at least -8 dBm | -14.1 dBm | -16.6 dBm, slow_cold | p1db |
-| Stability factor mu, 1 to 110 GHz, every state | above 1 | 1.00002 | 1.00002 | stab |
+| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -15.0 dBm | not rerun | p1db |
+| Stability factor mu, 1 to 110 GHz, every state | above 1 | 1.318 | not rerun | stab |
 | Supply current, worst state | at most 30 mA | 26.7 mA | tt only | idd |
 | HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.47 V, fast_cold | vce |
-| Noise figure, 38 GHz (stretch) | at most 16 dB | 18.0 dB | 20.2 dB, slow_hot | noise |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 18.1 dB | not rerun | noise |
 | Function, eight table states switched at 38 GHz | at most 11.25 deg | 2.26 deg | 3.22 deg, slow_hot | func |
 
-The lowest mu comes from the common-mode two-port at 1 GHz, where the DC-blocked input is nearly lossless. The
-differential two-port's lowest is 1.32 at tt. At compression the CB emitter current swings 124 percent of its bias
-at tt. The input port of the buffer reads 59.3 ohm at -5.4 degrees at 38 GHz (zin, tt). Rows that are not met
-stand in `signoff/pending` with their figures, as do the parts not built yet: the model and its agreement row,
-the control logic and its flow, the drawn core and the datasheet.
+vm simulates the 79 distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no
+row reads, so `signoff run` leaves it out and `make tables` runs it. The stab bench judges the differential
+two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the lower of the two.
+At tt the differential two-port's lowest mu is 1.318 (1 GHz) and the common-mode one's is 1.326. The noise figure
+takes the source at 290 K at every corner, and is 18.12 dB at tt in the worst state of the 37 to 43.5 GHz table.
+p1db finds, at each corner, the state of the 37 to 43.5 GHz table with the lowest small-signal gain at 38 GHz and
+steps that one. At tt it is 0x0d (index 7), which compresses at -15.0 dBm with the CB emitter current swinging 124
+percent of its bias. The stab, noise and p1db figures here come from single schematic runs at tt (`make bench`),
+and those benches have not been run at the other corners since. The input port of the buffer reads 59.3 ohm at -5.4
+degrees at 38 GHz (zin, tt). Rows that are not met stand in `signoff/pending` with their figures, as do the parts
+not built yet: the model and its agreement row, the control logic and its flow, the drawn core and the datasheet.
 
 ## Ports
 
@@ -99,15 +105,20 @@ run through `signoff sim` with `--schematic`, gives the same law error (0.31 % a
 
 The project needs `signoff`, the sign-off command installed on the machine, and it is the project's sign-off. Only
 a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
-It also needs ngspice 45, KLayout 0.30, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with
-numpy, scikit-rf, matplotlib and pytest.
+It also needs ngspice 45, KLayout 0.30, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 or later
+with numpy, scikit-rf, matplotlib and pytest.
 
-On a fresh machine, from the project's root:
+Debian's python3 refuses `pip install` outside a virtual environment, so the packages go into `build/venv`
+(Debian's python3-venv package provides the venv module). On a fresh machine, from the project's root:
 
 ```
-python3 -m pip install scikit-rf numpy matplotlib pytest
+python3 -m venv build/venv
+build/venv/bin/python3 -m pip install scikit-rf numpy matplotlib pytest
+export PATH=$PWD/build/venv/bin:$PATH
 make check
 ```
+
+`.ci/run` does the same from a fresh clone, installing python3-venv with apt-get where the venv module is missing.
 
 `make check` is the test command. It runs the measurement tests and then `signoff run` on each configuration in
 `signoff/`.
@@ -118,7 +129,7 @@ make check
 | `make layout` | the drawn cells, one GDS a cell under `build/gds` |
 | `make bench BENCH=vm CORNER=tt` | one bench at one corner, nominal sample only |
 | `make review-bench BENCH=cbbuf_op CORNER=slow_hot` | one review deck at one corner |
-| `make tables` | sweeps all 256 states at tt and writes the code tables |
+| `make tables` | sweeps all 256 states at tt (bench `sweep`) and writes the code tables |
 | `make review-runs` | every review deck at tt, logs under `build/review` |
 | `make corners` | every bench at every corner, logs and failures under `build/corners` |
 
