@@ -76,9 +76,12 @@ xmpo von pg vcc vcc sg13_hv_pmos w=192u l=1u ng=32 as=57.6p ad=57.6p ps=396u pd=
 xqrep von von erep gnd npn13G2 nx=1
 xrrep erep gnd gnd rppd w=1u l=2.95u
 
-* reservoir for the line charge of a sign change, two plates because a mim side stops at 75 um
+* reservoir for the line charge of a sign change
+* the sinks hold the cb current, but the emitters follow the on-level and their capacitance into the hybrid turns
+* its droop into current, so the reservoir is about 30 pf for a droop under 20 mv; the mos part saves area
 xcona von gnd cap_cmim w=56u l=56u
 xconb von gnd cap_cmim w=56u l=56u
+xconm gnd von gnd gnd sg13_hv_nmos w=100u l=2u ng=10 m=30 as=30p ad=30p ps=206u pd=206u
 
 * sign complement and its buffered copy on vddl
 * no level shifter: the on-level sits only 0.2 to 0.4 v above vddl, so a vddl-high gate already holds the pull-up pmos off
