@@ -1,17 +1,45 @@
 * current-steering vga, signal pair and dump quad on the same inputs
 .subckt vga in_p in_n out_p out_n tail_s tail_d rep vcc gnd
 
-* signal pair, eight emitters keep gm times the inner emitter resistance near 0.7 at full code
+* signal pair, eight one-emitter devices a side keep gm times the inner emitter resistance near 0.7 at full code
 * that inner resistance is the pair's only degeneration
-xqsp out_p in_p tail_s gnd npn13G2 nx=8
-xqsn out_n in_n tail_s gnd npn13G2 nx=8
+* the kit draws one area factor for each instance, and the resonant cb node turns a device's capacitance error
+* into phase, so every emitter is its own instance and the errors average
+xqsp0 out_p in_p tail_s gnd npn13G2 nx=1
+xqsp1 out_p in_p tail_s gnd npn13G2 nx=1
+xqsp2 out_p in_p tail_s gnd npn13G2 nx=1
+xqsp3 out_p in_p tail_s gnd npn13G2 nx=1
+xqsp4 out_p in_p tail_s gnd npn13G2 nx=1
+xqsp5 out_p in_p tail_s gnd npn13G2 nx=1
+xqsp6 out_p in_p tail_s gnd npn13G2 nx=1
+xqsp7 out_p in_p tail_s gnd npn13G2 nx=1
+xqsn0 out_n in_n tail_s gnd npn13G2 nx=1
+xqsn1 out_n in_n tail_s gnd npn13G2 nx=1
+xqsn2 out_n in_n tail_s gnd npn13G2 nx=1
+xqsn3 out_n in_n tail_s gnd npn13G2 nx=1
+xqsn4 out_n in_n tail_s gnd npn13G2 nx=1
+xqsn5 out_n in_n tail_s gnd npn13G2 nx=1
+xqsn6 out_n in_n tail_s gnd npn13G2 nx=1
+xqsn7 out_n in_n tail_s gnd npn13G2 nx=1
 
-* dump quad, four emitters each, so the dump runs at the signal pair's density and the input sees the same current in every code
+* dump quad, four one-emitter devices each, at the signal pair's density when the code is mid-scale
 * each input drives both outputs equally, so the dump adds no differential signal
-xqdpp out_p in_p tail_d gnd npn13G2 nx=4
-xqdpn out_n in_p tail_d gnd npn13G2 nx=4
-xqdnp out_p in_n tail_d gnd npn13G2 nx=4
-xqdnn out_n in_n tail_d gnd npn13G2 nx=4
+xqdpp0 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpp1 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpp2 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpp3 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpn0 out_n in_p tail_d gnd npn13G2 nx=1
+xqdpn1 out_n in_p tail_d gnd npn13G2 nx=1
+xqdpn2 out_n in_p tail_d gnd npn13G2 nx=1
+xqdpn3 out_n in_p tail_d gnd npn13G2 nx=1
+xqdnp0 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnp1 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnp2 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnp3 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnn0 out_n in_n tail_d gnd npn13G2 nx=1
+xqdnn1 out_n in_n tail_d gnd npn13G2 nx=1
+xqdnn2 out_n in_n tail_d gnd npn13G2 nx=1
+xqdnn3 out_n in_n tail_d gnd npn13G2 nx=1
 
 * neutralisation of the signal pair's base-collector capacitance
 xcnp in_p out_n cap_cmim w=1.0u l=1.0u
