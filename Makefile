@@ -7,8 +7,11 @@ CORNER ?= tt
 REVIEW_BENCHES := cbbuf_op cbbuf_flip cbbuf_ac dac_law dac_loop dac_startup front_sp
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 SWEEP := build/sweep/tt
+CROSSED := signoff/crossed.toml
+CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
+CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 
-.PHONY: check test layout signoff bench review-bench tables review-runs corners clean
+.PHONY: check test layout signoff bench review-bench tables review-runs corners crossed clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -62,6 +65,29 @@ corners:
 	done
 	grep -h "^row" build/corners/*.log | sort > build/corners/rows.txt
 	cat build/corners/rows.txt
+
+# the shortest bench of each block at the crossed corners, outside make check
+# two benches run at once, each walking the corners in turn, because a second run of the same bench would empty
+# the first one's folder under build/signoff
+crossed:
+	rm -rf build/crossed && mkdir -p build/crossed
+	touch build/crossed/failures.txt
+	$(MAKE) -j2 $(addprefix crossed-,$(CROSSED_BENCHES))
+	cat build/crossed/times.txt
+	cat build/crossed/failures.txt
+	grep -h "^row" build/crossed/*.log
+	test ! -s build/crossed/failures.txt
+
+crossed-%:
+	for corner in $(CROSSED_CORNERS); do \
+		log=build/crossed/$*.$$corner.log; \
+		start=$$(date +%s); \
+		signoff sim $(CROSSED) $* --corner $$corner > $$log 2>&1; \
+		status=$$?; \
+		echo "$* $$corner $$(( $$(date +%s) - start )) s" >> build/crossed/times.txt; \
+		grep "^row" $$log | grep -v ", met on" | sed "s/^/$* /" >> build/crossed/failures.txt; \
+		[ $$status -eq 0 ] || echo "$* exited $$status at $$corner, see $$log" >> build/crossed/failures.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -132,6 +132,7 @@ make check
 | `make tables` | sweeps all 256 states at tt (bench `sweep`) and writes the code tables |
 | `make review-runs` | every review deck at tt, logs under `build/review` |
 | `make corners` | every bench at every corner, logs and failures under `build/corners` |
+| `make crossed` | the shortest bench of each block at the crossed corners of `signoff/crossed.toml`, logs and failures under `build/crossed` |
 
 ## Layout
 
@@ -142,6 +143,6 @@ make check
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
 | `layout` | the KLayout script that draws the cells |
-| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows) and `dac` (the drawn cells), and `pending` |
+| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows), `dac` (the drawn cells) and `crossed` (crossed corners, run only by `make crossed`), and `pending` |
 | `tests` | pytest tests, inputs written here in `tests/cases`, planted faults in `tests/faults` |
 | `doc` | the design review and the design notes |
