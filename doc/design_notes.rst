@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while building the first whole circuit, its cause and the fix. The figures are
-schematic simulations at tt unless a corner is named. Where a note quotes an exploratory run that the project
+schematic simulations at tt unless a corner is named, from ``make bench`` or ``make review-bench`` runs of the
+configurations ``crispvector`` and ``review`` on the commit that the note describes. Where a note quotes an exploratory run that the project
 does not keep, it says so. That run was an AC deck of ``core`` alone, driven at its four CB ports in quadrature
 from 50 ohm sources behind DC blocks, with an ideal current-source stand-in for the DAC.
 
@@ -109,12 +110,79 @@ Sign-change droop
 
 A sign change charges a base line from the on-level reservoir, which recovers through the replica's 0.85 kohm.
 With 0.3 pF lines and a 10 pF reservoir the on-level drops 50 mV in ``cbbuf_flip`` at tt, and the branch whose code
-did not change settles within 1 percent 14.5 to 22.2 ns after the edge over the corners. Not fixed yet. A regulated
-on-level with an hv PMOS pass device is the next step.
+did not change settles within 1 percent 14.5 to 22.2 ns after the edge over the corners. The second revision of
+the CB buffer fixes it, see 'Sign-change droop through the emitters' below.
 
 P1dB short by 6 dB
 ------------------
 
 The output P1dB is -14.1 dBm at tt in ``p1db``. The CB emitter current swings 124 percent of its bias at
-compression, because the gain is about 11 dB below the plan and the input must be correspondingly larger. Not
-fixed yet.
+compression, because the gain is about 11 dB below the plan and the input must be correspondingly larger. The
+second revision of the CB buffer fixes it, see 'CB collector node resonated' below.
+
+CB collector node resonated
+---------------------------
+
+The CB collector node was a 90 ohm rppd load beside about 118 fF, about 33 ohm at 38 GHz, so the whole circuit's
+gain at 38 GHz was -5.35 dB and the conducting CB device was cut off before the output reached -8 dBm. A lumped
+inductor now resonates each branch's collector pair and the rppd loads rose to 220 ohm. The runs below are the
+three recorded attempts on output P1dB, each a ``p1db`` run of the whole circuit.
+
+1. A 394 pH differential inductor with no DC, 150 ohm loads and 1.15 mA CB devices: -9.79 dBm at tt, gain
+   +0.69 dB, the CB emitter swinging 81 percent of its bias at compression.
+2. 220 ohm loads and 1.33 mA: -8.82 dBm at tt, -10.80 dBm at slow_cold and -7.02 dBm at fast_cold. The same deck
+   with 3 mA CB devices gave -6.29 dBm at tt, so the VGA and adder compress above that and the CB set the point.
+3. The centre-tapped resonator of the final circuit (2 x 107 pH at k = 0.5), 1.41 mA, VGA dump devices at four
+   emitters and tables regenerated for it: -6.01 dBm at tt, -7.42 dBm at slow_cold and -4.74 dBm at fast_cold, in
+   the band 2 state 0x3d.
+
+In the exploratory runs of attempts 1 and 2 the output peaking inductor was swept from 40 to 220 pH, and 100 pH
+still gave the most gain at 38 GHz.
+
+CB current mirror errors
+------------------------
+
+The first sink mirror missed its ratio by 17 to 23 percent in ``cbbuf_op``, for three reasons. The ib_cb diode
+and the replica's mirror shared one source resistor, so the diode's gate voltage carried both currents. The sinks
+had 5 um fingers against the diode's 2.14 um, and narrow fingers carry less current per width. The hv cascode
+above the replica's lv mirror was 4 um wide and left the mirror 0.15 V of drain voltage, so the replica ran at
+0.38 mA instead of 0.7 mA. Each mirror device now has its own source resistor, every device is built of 2.14 um
+fingers, and the cascode is 20 um wide. The sinks use 15 fingers for 14 times ib_cb, because they run at a lower
+drain voltage than the diode. ``cbbuf_op`` now reads 0.2 percent at tt and 4.1 percent at worst (slow_cold).
+
+AM-PM raised by the resonator
+-----------------------------
+
+A resonant node turns a change of capacitance into phase in proportion to its resistance. With the first
+resonator the I branch's phase at 38 GHz moved 6.7 to 7.2 degrees across codes 1 to 7 in ``cbbuf_ac``, against
+3.3 with the RC node. The dump devices then had half the signal pair's emitters, so they ran at twice its density
+at low codes and the VGA input capacitance moved with code. Four-emitter dump devices brought the spread to 3.1
+degrees and a 1.0 um neutralisation MIM to 2.9, but the final resonator, tuned higher for gain at 38 GHz, leaves
+3.7 degrees at tt. The spread peaks at mid code, where signal and dump share the current, and is listed.
+
+Sign-change droop through the emitters
+--------------------------------------
+
+With sinks setting the CB current, a sign change still moved the other branch's current by 7.5 percent and it
+settled in 4.6 ns in ``cbbuf_flip``. The emitters follow the on-level, and their capacitance into the hybrids
+(the 2 pF DC blocks among it) turns the droop into current. The on-level reservoir grew from about 9 pF of MIM to
+about 30 pF, with an hv NMOS capacitor beside the MIM for area, and the droop fell from 49 to 15 mV. The unchanged
+branch now settles in 1.42 ns.
+
+Mismatch through the resonant node
+----------------------------------
+
+With the resonator, the ten-sample mismatch run of ``vm`` at tt spread from 3.56 to 7.41 degrees RMS, seven
+samples above 4.0. Rerunning the worst sample's deck with one family's mismatch library at a time showed that
+only the HBTs matter: without HBT mismatch the sample read 3.23 degrees against 3.21 nominal. The kit draws one
+area factor per npn13G2 instance with a sigma of 10 percent, and each VGA input device's capacitance sits on the
+resonant node. Splitting every VGA device into one-emitter instances brought the spread to 3.20 to 5.00 degrees.
+Splitting the CB devices as well gave 3.19 to 4.82, so they were left whole. These runs used the tables of the
+unsplit circuit.
+
+DAC self-heating back on
+------------------------
+
+The extracted DAC has no ``selft=0``, so its units self-heat while the schematic's did not. With self-heating on
+in the schematic too, the law error in ``dac_law`` fell from 1.38 to 0.31 percent at tt, and ``vm`` at fast_hot
+converged in every state, which the first circuit could not do with self-heating on.
