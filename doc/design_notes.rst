@@ -353,8 +353,9 @@ corners with it. ``cbbuf_ac`` should first print the CB node's phase beside its 
 be placed at each corner.
 
 Two rows pass with little margin at ss_bcs_cold. The CB on-current error of 4.74 percent is above the 4.1 percent of
-slow_cold, because the low-value replica resistor gives the lowest on-level of the crossed corners (1.32 V) and
-leaves the sinks the least drain voltage while vbe is at its highest. The unchanged branch settles in 1.87 ns after
+slow_cold. The bcs resistors raise ib_cb to 87.9 uA, so every conducting device carries 1.23 mA, while the
+on-level is the lowest of the crossed corners (1.32 V) and vbe is at its highest, so the sinks likely run with the
+least drain voltage of any corner. The unchanged branch settles in 1.87 ns after
 a sign flip, against 2 ns.
 
 The whole run took 13.6 minutes, almost all of it the vce bench (78 to 244 s a corner, longest at ff_wcs_hot).
