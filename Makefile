@@ -8,7 +8,7 @@ REVIEW_BENCHES := cbbuf_op cbbuf_flip cbbuf_ac dac_law dac_loop dac_startup fron
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 SWEEP := build/sweep/tt
 
-.PHONY: check test layout signoff bench review-bench tables review-runs corners clean
+.PHONY: check test layout signoff bench review-bench tables review-runs corners compression clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -62,6 +62,16 @@ corners:
 	done
 	grep -h "^row" build/corners/*.log | sort > build/corners/rows.txt
 	cat build/corners/rows.txt
+
+# compression of the vgas and adder alone at every corner, beside p1db's whole-circuit figure
+compression:
+	mkdir -p build/compression
+	rm -f build/compression/failures.txt
+	for corner in $(CORNERS); do \
+		signoff sim $(REVIEW) vga_p1db --corner $$corner > build/compression/vga_p1db.$$corner.log 2>&1 \
+			|| echo "vga_p1db failed at $$corner" >> build/compression/failures.txt; \
+	done
+	grep -h "^vga_p1db" build/compression/*.log
 
 clean:
 	rm -rf build

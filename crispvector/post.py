@@ -182,6 +182,20 @@ def weakest_check(gains, stepped, path):
         )
 
 
+def _stepped_compression(folder, time, vout):
+    steps = read_steps(folder / "p1db_steps.txt")
+    windows = [(start + (stop - start) / 2, stop) for start, stop, _ in steps]
+    powers = np.array([power for _, _, power in steps])
+    amplitudes = [abs(tone(time, vout, P1DB_TONE_HZ, *window)) for window in windows]
+    return compression_point(powers, amplitudes), powers, windows
+
+
+def post_vga_p1db(folder):
+    _, (time, vout) = read_wrdata(folder / "p1db.txt", 2)
+    point, _, _ = _stepped_compression(folder, time, vout)
+    return [_figure("op1db_dbm", point.output_dbm), _figure("gain_db", point.gain_db)]
+
+
 def post_p1db(folder):
     states = read_code_table(CODE_TABLE)[P1DB_BAND]
     gains = read_band_values(folder / "p1db_gains.txt", states, P1DB_TONE_HZ)
@@ -189,11 +203,7 @@ def post_p1db(folder):
     weakest_check(gains, stepped, folder / "p1db_state.txt")
 
     _, (time, vout, current) = read_wrdata(folder / "p1db.txt", 3)
-    steps = read_steps(folder / "p1db_steps.txt")
-    windows = [(start + (stop - start) / 2, stop) for start, stop, _ in steps]
-    powers = np.array([power for _, _, power in steps])
-    amplitudes = [abs(tone(time, vout, P1DB_TONE_HZ, *window)) for window in windows]
-    point = compression_point(powers, amplitudes)
+    point, powers, windows = _stepped_compression(folder, time, vout)
 
     # the current swing is read at the step whose input power lies closest to compression
     nearest = int(np.argmin(np.abs(powers - point.input_dbm)))
@@ -347,6 +357,7 @@ BENCHES = {
     "zin": post_zin,
     "func": post_func,
     "p1db": post_p1db,
+    "vga_p1db": post_vga_p1db,
     "noise": post_noise,
     "vce": post_vce,
     "flip": post_flip,

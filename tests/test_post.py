@@ -401,6 +401,42 @@ def test_p1db_needs_the_weakest_state(post, p1db_case, weakest, second, order):
         assert "0x74" in result.message
 
 
+@pytest.fixture
+def vga_p1db_case(tmp_path):
+    time = uneven_time(len(P1DB_POWERS) * 1e-9)
+    step = np.minimum((time // 1e-9).astype(int), len(P1DB_POWERS) - 1)
+    vout = limited_peak(P1DB_POWERS)[step] * np.cos(2 * np.pi * TONE_HZ * time - 1.1)
+    write_wrdata(tmp_path / "p1db.txt", ["time", "vout"], [time, vout])
+    (tmp_path / "p1db_steps.txt").write_text(
+        "\n".join(f"{step} {step + 0.9} {power:g}" for step, power in enumerate(P1DB_POWERS)) + "\n"
+    )
+    return tmp_path
+
+
+def test_vga_p1db_figures(post, vga_p1db_case):
+    result = post("vga_p1db", vga_p1db_case)
+    assert result.code == 0, result.message
+    drive = (10**0.2 - 1) ** 0.25
+    exact = 10 * np.log10((0.5 * drive * 10 ** (-1 / 20)) ** 2 / 200 / 1e-3)
+    assert result.figures["op1db_dbm"] == pytest.approx(exact, abs=0.1)
+    assert result.figures["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=2e-3)
+
+
+@pytest.mark.parametrize(
+    "fault",
+    [
+        lambda folder: (folder / "p1db.txt").unlink(),
+        lambda folder: garble_line(folder / "p1db.txt", 300),
+        lambda folder: (folder / "p1db_steps.txt").write_text("0 1 -30\n1 2 -29\n2 3 -28\n3 4 -27\n"),
+    ],
+)
+def test_vga_p1db_refuses_bad_input(post, vga_p1db_case, fault):
+    fault(vga_p1db_case)
+    result = post("vga_p1db", vga_p1db_case)
+    assert result.code != 0
+    assert result.figures == {}
+
+
 @pytest.mark.parametrize(
     "fault",
     [
