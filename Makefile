@@ -11,7 +11,7 @@ CROSSED := signoff/crossed.toml
 CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 
-.PHONY: check test layout signoff bench review-bench tables review-runs corners crossed clean
+.PHONY: check test layout signoff bench review-bench tables review-runs corners compression crossed clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -65,6 +65,16 @@ corners:
 	done
 	grep -h "^row" build/corners/*.log | sort > build/corners/rows.txt
 	cat build/corners/rows.txt
+
+# compression of the vgas and adder alone at every corner, beside p1db's whole-circuit figure
+compression:
+	mkdir -p build/compression
+	rm -f build/compression/failures.txt
+	for corner in $(CORNERS); do \
+		signoff sim $(REVIEW) vga_p1db --corner $$corner > build/compression/vga_p1db.$$corner.log 2>&1 \
+			|| echo "vga_p1db failed at $$corner" >> build/compression/failures.txt; \
+	done
+	grep -h "^vga_p1db" build/compression/*.log
 
 # the shortest bench of each block at the crossed corners, outside make check
 # two benches run at once, each walking the corners in turn, because a second run of the same bench would empty
