@@ -2,10 +2,10 @@
 .subckt cbbuf ip qp in qn vi_p vi_n vq_p vq_n ci_p ci_n cq_p cq_n raili railq sign_i sign_q ib_cb vcc vddl gnd
 
 * port series resistors, about 10 ohm beside 1/gm, re and rb/beta of the conducting device
-xrsip ip eip gnd rppd w=12u l=0.2u
-xrsqp qp eqp gnd rppd w=12u l=0.2u
-xrsin in ein gnd rppd w=12u l=0.2u
-xrsqn qn eqn gnd rppd w=12u l=0.2u
+xrsip ip eip gnd rppd w=20u l=0.5u
+xrsqp qp eqp gnd rppd w=20u l=0.5u
+xrsin in ein gnd rppd w=20u l=0.5u
+xrsqn qn eqn gnd rppd w=20u l=0.5u
 
 * emitter sinks, fifteen fingers of the ib_cb diode for fourteen times its current at the sinks' lower drain voltage
 * the sinks hold the cb current through a sign change, so a droop of the on-level moves only the emitters
@@ -71,17 +71,20 @@ xcmb mb gnd cap_cmim w=10u l=10u
 xmmn mm ib_cb smn gnd sg13_lv_nmos w=2.14u l=0.3u ng=1 as=0.73p ad=0.73p ps=4.8u pd=4.8u
 xrmn smn gnd gnd rppd w=0.5u l=1.55u
 xmcn pg vddl mm gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6p ad=6p ps=42u pd=42u
-xmpd pg pg vcc vcc sg13_hv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=50u pd=50u
-xmpo von pg vcc vcc sg13_hv_pmos w=192u l=1u ng=32 as=57.6p ad=57.6p ps=396u pd=396u
+xmpd pg pg vcc vcc sg13_hv_pmos w=24u l=1u ng=1 as=8.2p ad=8.2p ps=48.7u pd=48.7u
+xmpo von pg vcc vcc sg13_hv_pmos w=192u l=1u ng=8 as=36.7p ad=36.7p ps=219u pd=219u
 xqrep von von erep gnd npn13G2 nx=1
 xrrep erep gnd gnd rppd w=1u l=2.95u
 
 * reservoir for the line charge of a sign change
 * the sinks hold the cb current, but the emitters follow the on-level and their capacitance into the hybrid turns
-* its droop into current, so the reservoir is about 30 pf for a droop under 20 mv; the mos part saves area
+* its droop into current, so the reservoir is about 30 pf for a droop under 20 mv
+* a mos capacitor would save area, but its hundreds of extracted fingers slowed every simulation of the core
 xcona von gnd cap_cmim w=56u l=56u
 xconb von gnd cap_cmim w=56u l=56u
-xconm gnd von gnd gnd sg13_hv_nmos w=100u l=2u ng=10 m=30 as=30p ad=30p ps=206u pd=206u
+xconc von gnd cap_cmim w=70u l=70u
+xcond von gnd cap_cmim w=70u l=70u
+xcone von gnd cap_cmim w=70u l=70u
 
 * sign complement and its buffered copy on vddl
 * no level shifter: the on-level sits only 0.2 to 0.4 v above vddl, so a vddl-high gate already holds the pull-up pmos off

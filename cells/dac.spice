@@ -13,7 +13,7 @@ xqls ib ib cr gnd npn13G2 nx=1           ; one vbe of level shift holds the refe
 xqr cr ref er gnd npn13G2 nx=1           ; smallest device for 100 uA
 xrer er err gnd rppd w=1u l=3.76u        ; unit degeneration times the 15:1 current ratio
 xrex err ers gnd rsil w=1u l=100u        ; rises with temperature and cancels the ptat vbe offset against the denser units
-xmr ers vddl gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one finger of a unit switch for 1/15 of its current
+xmr ers vddl gnd gnd sg13_lv_nmos w=2.15u l=0.13u ng=1 as=0.73p ad=0.73p ps=4.98u pd=4.98u  ; a fifteenth of a unit switch, widened 7 percent for its narrow finger
 xcc ib gnd cap_cmim w=10u l=10u          ; dominant pole, the loop keeps only about 35 degrees without it
 
 * follower
@@ -38,62 +38,62 @@ xmn2 m2n m2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd
 * signal set
 xqs0 tail_s base es0 gnd npn13G2 nx=2    ; 1.51 mA at 0.75 mA per emitter
 xres0 es0 ss0 gnd rppd w=6u l=1.3u       ; 68 ohm, 0.1 V of degeneration
-xms0 ss0 m0 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u  ; 23 ohm, a quarter of the leg
+xms0 ss0 m0 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u  ; 23 ohm, a quarter of the leg
 xqs1a tail_s base es1a gnd npn13G2 nx=2
 xres1a es1a ss1a gnd rppd w=6u l=1.3u
-xms1a ss1a m1 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xms1a ss1a m1 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqs1b tail_s base es1b gnd npn13G2 nx=2
 xres1b es1b ss1b gnd rppd w=6u l=1.3u
-xms1b ss1b m1 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xms1b ss1b m1 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqs2a tail_s base es2a gnd npn13G2 nx=2
 xres2a es2a ss2a gnd rppd w=6u l=1.3u
-xms2a ss2a m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xms2a ss2a m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqs2b tail_s base es2b gnd npn13G2 nx=2
 xres2b es2b ss2b gnd rppd w=6u l=1.3u
-xms2b ss2b m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xms2b ss2b m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqs2c tail_s base es2c gnd npn13G2 nx=2
 xres2c es2c ss2c gnd rppd w=6u l=1.3u
-xms2c ss2c m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xms2c ss2c m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqs2d tail_s base es2d gnd npn13G2 nx=2
 xres2d es2d ss2d gnd rppd w=6u l=1.3u
-xms2d ss2d m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xms2d ss2d m2 gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 
 * dump set, sized as the signal set
 xqd0 tail_d base ed0 gnd npn13G2 nx=2
 xred0 ed0 sd0 gnd rppd w=6u l=1.3u
-xmd0 sd0 m0n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xmd0 sd0 m0n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqd1a tail_d base ed1a gnd npn13G2 nx=2
 xred1a ed1a sd1a gnd rppd w=6u l=1.3u
-xmd1a sd1a m1n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xmd1a sd1a m1n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqd1b tail_d base ed1b gnd npn13G2 nx=2
 xred1b ed1b sd1b gnd rppd w=6u l=1.3u
-xmd1b sd1b m1n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xmd1b sd1b m1n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqd2a tail_d base ed2a gnd npn13G2 nx=2
 xred2a ed2a sd2a gnd rppd w=6u l=1.3u
-xmd2a sd2a m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xmd2a sd2a m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqd2b tail_d base ed2b gnd npn13G2 nx=2
 xred2b ed2b sd2b gnd rppd w=6u l=1.3u
-xmd2b sd2b m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xmd2b sd2b m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqd2c tail_d base ed2c gnd npn13G2 nx=2
 xred2c ed2c sd2c gnd rppd w=6u l=1.3u
-xmd2c sd2c m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xmd2c sd2c m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 xqd2d tail_d base ed2d gnd npn13G2 nx=2
 xred2d ed2d sd2d gnd rppd w=6u l=1.3u
-xmd2d sd2d m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15 as=5.44p ad=5.44p ps=37.4u pd=37.4u
+xmd2d sd2d m2n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=3 as=6.8p ad=6.8p ps=21.4u pd=21.4u
 
 * keep-alive on each tail
 xqks tail_s base eks gnd npn13G2 nx=1    ; smallest device
 xreks eks sks gnd rppd w=1u l=2.4u       ; sets 0.22 mA from the base line
-xmks sks vddl gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u  ; two unit fingers, about the unit current per finger
+xmks sks vddl gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two fifteenths of a unit switch
 xqkd tail_d base ekd gnd npn13G2 nx=1
 xrekd ekd skd gnd rppd w=1u l=2.4u
-xmkd skd vddl gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xmkd skd vddl gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * replica
 xrcp rep cp gnd rppd w=2u l=7.7u         ; 0.5 V drop so that a high rep node cannot push the replica past 1.6 V
 xqp cp base ep gnd npn13G2 nx=1          ; 0.5 mA, a 22nd of the tail pair
 xrep ep sp gnd rppd w=2u l=1.63u         ; sets 0.5 mA from the base line
-xmp sp vddl gnd gnd sg13_lv_nmos w=10u l=0.13u ng=5 as=2.04p ad=2.04p ps=14u pd=14u  ; five unit fingers for a third of the unit current
+xmp sp vddl gnd gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; a third of a unit switch for a third of the unit current
 
 
 .ends dac_array

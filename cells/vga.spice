@@ -42,8 +42,8 @@ xqdnn2 out_n in_n tail_d gnd npn13G2 nx=1
 xqdnn3 out_n in_n tail_d gnd npn13G2 nx=1
 
 * neutralisation of the signal pair's base-collector capacitance
-xcnp in_p out_n cap_cmim w=1.0u l=1.0u
-xcnn in_n out_p cap_cmim w=1.0u l=1.0u
+xcnp in_p out_n cap_cmim w=1.15u l=1.15u
+xcnn in_n out_p cap_cmim w=1.15u l=1.15u
 
 * base bias replica, 22 times the adder load at 1/22 of the tail tracks the output common mode
 xrrep vcc rep gnd rsil w=0.5u l=94u
