@@ -11,6 +11,7 @@ LAYERS = {
     "cont": (6, 0),
     "psd": (14, 0),
     "nwell": (31, 0),
+    "thickox": (44, 0),
     "metal1": (8, 0),
     "via1": (19, 0),
     "metal2": (10, 0),
@@ -33,6 +34,9 @@ VIA_MARGIN = 0.05
 CONT = 0.16
 CONT_SPACE = 0.18
 
+# the kit's smallest mim, 1.3 um2 (MIM.a, MIM.f)
+NEUTRAL_SIDE = 1.15
+
 
 def snap(value):
     return round(value * 200) / 200
@@ -44,14 +48,15 @@ def fill(low, high, size, space):
     return [snap(start + k * (size + space)) for k in range(count)]
 
 
-# a cell being drawn; a block placed inside a larger one keeps its port metal but not its labels
+# a cell being drawn; a block placed inside a larger one keeps its port metal but leaves its labels to the top cell
 class Sheet:
-    def __init__(self, layout, name, ports=True, prefix=""):
+    def __init__(self, layout, name, ports=True):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.ports = ports
-        self.prefix = prefix
         self.devices = {}
+        self.labels = []
+        self.pins = {}
 
     def layer(self, name, purpose=0):
         return self.layout.layer(LAYERS[name][0], purpose)
@@ -91,17 +96,34 @@ class Sheet:
         self.cell.insert(pya.DCellInstArray(device.cell_index(), trans))
         return Placed(self.layout, device, trans)
 
+    def text(self, name, metal, x, y):
+        self.cell.shapes(self.layer(metal, 25)).insert(pya.DText(name, pya.DTrans(snap(x), snap(y))))
+
     def label(self, name, metal, x, y):
-        text = pya.DText(self.prefix + name, pya.DTrans(snap(x), snap(y)))
-        self.cell.shapes(self.layer(metal, 25)).insert(text)
+        self.labels.append((name, metal, snap(x), snap(y)))
+        if self.ports:
+            self.text(name, metal, x, y)
 
     def port(self, name, metal, x1, y1, x2, y2):
         box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
         self.cell.shapes(self.layer(metal)).insert(box)
+        self.pins[name] = (metal, box)
         if self.ports:
             self.cell.shapes(self.layer(metal, 2)).insert(box)
             self.cell.shapes(self.layer(metal, 2)).insert(pya.DText(name, pya.DTrans(box.center())))
-            self.cell.shapes(self.layer(metal, 25)).insert(pya.DText(name, pya.DTrans(box.center())))
+            self.text(name, metal, box.center().x, box.center().y)
+
+    def insert(self, block, x, y, mirror=False):
+        """a block's cell placed here, mirrored about its own x = 0 where asked"""
+        trans = pya.DTrans(2, True, snap(x), snap(y)) if mirror else pya.DTrans(0, False, snap(x), snap(y))
+        self.cell.insert(pya.DCellInstArray(block.cell.cell_index(), trans))
+        return trans
+
+    def lift(self, block, trans, prefix="", names=None):
+        """a placed block's inner labels, renamed and prefixed, as labels of this cell"""
+        for name, metal, x, y in block.labels:
+            point = trans * pya.DPoint(x, y)
+            self.label(prefix + (names or {}).get(name, name), metal, point.x, point.y)
 
 
 class Placed:
@@ -131,10 +153,10 @@ class Placed:
 
 # mos with its gates strapped and its sources and drains on metal2 straps
 class Mos:
-    def __init__(self, sheet, kind, width, fingers, x, y, flip=False):
+    def __init__(self, sheet, kind, width, fingers, x, y, flip=False, length=0.13):
         self.sheet = sheet
         finger = width / fingers
-        device = sheet.device(kind, w=f"{width}u", l="0.13u", ng=str(fingers))
+        device = sheet.device(kind, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
         self.placed = sheet.place(device, x, y + finger if flip else y, 0, flip)
         self.bottom, self.top = snap(y), snap(y + finger)
         self.stripes = [b for b in self.placed.boxes("metal1") if abs((b[3] - b[1]) - finger) < 1e-3]
@@ -157,12 +179,20 @@ class Mos:
         low, high = sorted((edge + side * 0.6, edge + side * 1.2))
         self.gate = (self.left - 1.2, low, self.left - 0.4, high)
         sheet.stack("metal1", "metal2", *self.gate)
+        if kind.endswith("HV"):
+            # the thick oxide is grown over the gate strap as well
+            low, high = sorted((edge + side * 0.9, edge - side * 0.52))
+            sheet.box("thickox", self.left - 0.34, low, self.right + 0.34, high)
 
         # sources on even stripes on the gate side, drains on odd stripes
         near = (self.top - 0.75, self.top - 0.05) if flip else (self.bottom + 0.05, self.bottom + 0.75)
         far = (self.bottom + 0.05, self.bottom + 0.75) if flip else (self.top - 0.75, self.top - 0.05)
         self.source = self.strap(self.stripes[0::2], near)
         self.drain = self.strap(self.stripes[1::2], far)
+
+    @staticmethod
+    def span(fingers, length=0.13):
+        return fingers * (length + 0.38) + 0.3
 
     def strap(self, stripes, span):
         for stripe in stripes:
@@ -173,6 +203,67 @@ class Mos:
         right = (stripes[-1][0] + stripes[-1][2]) / 2 + 0.145
         self.sheet.box("metal2", left, span[0], right, span[1])
         return (left, span[0], right, span[1])
+
+
+# npn13G2 with its emitters along x about xc, straps per emitter
+class Hbt:
+    def __init__(self, sheet, nx, xc, y):
+        self.sheet, self.nx, self.xc, self.y = sheet, nx, xc, y
+        x0 = xc - 0.925 * (nx - 1)
+        self.placed = sheet.place(sheet.device("npn13G2", Nx=nx), x0, y)
+        metal1 = sorted(self.placed.boxes("metal1"), key=lambda b: b[1])
+        self.base_bar, self.collector_bar = metal1[0], metal1[-1]
+        self.emitter_bar = self.placed.boxes("metal2")[0]
+        self.emitters = [x0 + 1.85 * k for k in range(nx)]
+        self.left, self.right = x0 - 3.35, self.emitters[-1] + 3.35
+
+    def base_pad(self, side=-1, top="metal2"):
+        x = self.emitters[0] - 2.2 if side < 0 else self.emitters[-1] + 2.2
+        pad = (x - 0.5, self.y - 1.5, x + 0.5, self.y - 0.9)
+        bar = self.base_bar
+        self.sheet.box("metal1", min(pad[0], bar[0] + 0.1), bar[1], max(pad[2], bar[2] - 0.1), bar[3])
+        self.sheet.stack("metal1", top, *pad)
+        return pad
+
+    def collectors(self, bottom, top):
+        """collector straps up to a metal3 track"""
+        for x in self.emitters:
+            self.sheet.box("metal1", x - 0.5, self.collector_bar[1], x + 0.5, self.y + 2.4)
+            self.sheet.stack("metal1", "metal2", x - 0.5, self.y + 1.8, x + 0.5, self.y + 2.4)
+            self.sheet.box("metal2", x - 0.5, self.y + 1.8, x + 0.5, top)
+            self.sheet.stack("metal2", "metal3", x - 0.5, bottom, x + 0.5, top)
+
+    def emitters_to(self, bottom, top):
+        """emitter straps down to a metal3 track"""
+        for x in self.emitters:
+            self.sheet.box("metal2", x - 0.5, bottom, x + 0.5, self.emitter_bar[3])
+            self.sheet.stack("metal2", "metal3", x - 0.5, bottom, x + 0.5, top)
+
+
+# cmim from the kit, with its plates led out to islands that vias reach from below
+class Mim:
+    def __init__(self, sheet, side, x, y):
+        self.sheet = sheet
+        self.placed = sheet.place(sheet.device("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
+        self.x1, self.y1, self.x2, self.y2 = x, y, x + side, y + side
+
+    def top_tap(self, x, y, bottom="metal4"):
+        """top plate over topmetal1 to a topvia1 at (x, y), then down to the given metal"""
+        sheet = self.sheet
+        sheet.box("metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        sheet.cuts("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21, 0.42, 0.42)
+        sheet.box("topmetal1", x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+        if bottom != "metal5":
+            sheet.stack(bottom, "metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+    def top_lead(self, x1, y1, x2, y2):
+        self.sheet.box("topmetal1", x1, y1, x2, y2)
+
+    def bottom_lead(self, x1, y1, x2, y2, bottom=None):
+        """bottom plate continued on metal5, with vias down where asked"""
+        self.sheet.box("metal5", x1, y1, x2, y2)
+        if bottom:
+            self.sheet.stack(bottom, "metal5", x1, y1, x2, y2)
 
 
 # dac rows and tracks, in um from the ground rail
@@ -335,8 +426,8 @@ def inverter(sheet, x, pmos, nmos, name):
     sheet.stack("metal1", "metal2", middle - 0.02, tap + 0.08, middle + 0.82, tap + 0.92)
 
 
-def draw_dac(layout, cell_name="dac", ports=True, prefix=""):
-    sheet = Sheet(layout, cell_name, ports, prefix)
+def draw_dac(layout, cell_name="dac", ports=True):
+    sheet = Sheet(layout, cell_name, ports)
     unit = dict(pitch=12.0, nx=2, resistor=(6, 1.3), switch=(30, 15))
     keep = dict(pitch=10.0, nx=1, resistor=(1, 2.4), switch=(4, 2))
 
@@ -491,7 +582,7 @@ def draw_dac(layout, cell_name="dac", ports=True, prefix=""):
         sheet.port(name, "metal3", 30.0, bottom, 32.0, top)
     bottom, top = TRACKS["ib"]
     sheet.port("ib", "metal3", 6.0, bottom, 8.0, top)
-    return sheet.cell
+    return sheet
 
 
 def draw_adder_load(layout, cell_name="adder_load", ports=True):
@@ -515,18 +606,121 @@ def draw_adder_load(layout, cell_name="adder_load", ports=True):
     sheet.place(sheet.device("ptap1", w="1u", l=f"{length - 4.0}u"), tap, 2.0)
     sheet.stack("metal1", "metal3", tap + 0.08, 2.08, tap + 0.92, length - 2.08)
     sheet.port("gnd", "metal3", tap + 0.08, 2.08, tap + 0.92, length - 2.08)
-    return sheet.cell
+    return sheet
+
+
+# vga rows and tracks in um, y = 0 on the dac's tail_s track so that both tail tracks are shared
+VGA_TAIL_S = (0.0, 4.0)
+VGA_TAIL_D = (5.0, 9.0)
+VGA_IN = (10.4, 11.6)
+VGA_ROW = 15.5
+VGA_INNER = (19.5, 21.5)
+VGA_OUTER = (22.5, 24.5)
+VGA_RREP = 32.0
+VGA_CREP = 36.0
+
+# one half from the middle out: dump to this half's output, signal, dump to the other output
+VGA_HALF = [("dump", 4, 15.125, VGA_INNER), ("signal", 8, 33.075, VGA_INNER), ("dump", 4, 51.025, VGA_OUTER)]
+VGA_EDGE = 57.15
+
+
+# the half on in_n, drawn once and mirrored for in_p; its neutralising mim ties its input to its outer track
+def draw_vga_half(layout):
+    sheet = Sheet(layout, "vga_half", ports=False)
+    pads = []
+    for kind, nx, xc, track in VGA_HALF:
+        hbt = Hbt(sheet, nx, xc, VGA_ROW)
+        pad = hbt.base_pad(-1)
+        pads.append(pad)
+        sheet.box("metal2", pad[0], VGA_IN[0], pad[2], pad[3])
+        sheet.stack("metal2", "metal3", pad[0], VGA_IN[0], pad[2], VGA_IN[1])
+        hbt.collectors(*track)
+        hbt.emitters_to(*(VGA_TAIL_S if kind == "signal" else VGA_TAIL_D))
+    sheet.box("metal3", 1.0, VGA_IN[0], pads[-1][2] + 0.5, VGA_IN[1])
+    for track in (VGA_INNER, VGA_OUTER):
+        sheet.box("metal3", 3.0, track[0], VGA_EDGE, track[1])
+
+    # base bias from rep, its top end on a bar that meets the other half's
+    placed = sheet.place(sheet.device("rppd", w="0.5u", l="4u"), 3.5, 12.2)
+    low, high = sorted(placed.pins(), key=lambda b: b[1])
+    sheet.stack("metal1", "metal2", *low)
+    sheet.box("metal2", 3.5, VGA_IN[0], 4.0, low[3])
+    sheet.stack("metal2", "metal3", 3.5, VGA_IN[0], 4.0, VGA_IN[1])
+    sheet.stack("metal1", "metal3", *high)
+    sheet.box("metal2", high[0], 16.2, high[2], 16.8)
+    sheet.box("metal3", -0.5, 16.2, high[2], 16.8)
+
+    # input riser on metal4, where the feed from below lands and the mim's top plate comes down
+    sheet.box("metal4", 1.5, VGA_IN[0], 2.5, 31.0)
+    sheet.stack("metal3", "metal4", 1.5, VGA_IN[0], 2.5, VGA_IN[1])
+
+    # neutralisation, the input on the top plate and the outer track under it
+    mim = Mim(sheet, NEUTRAL_SIDE, 3.0, 26.5)
+    mim.bottom_lead(3.5, VGA_OUTER[0], 4.5, mim.y1 - 0.6)
+    sheet.stack("metal3", "metal5", 3.5, VGA_OUTER[0], 4.5, VGA_OUTER[1])
+    mim.top_tap(2.0, 30.5)
+    middle = (mim.x1 + mim.x2) / 2
+    mim.top_lead(middle - 0.82, (mim.y1 + mim.y2) / 2 - 0.82, middle + 0.82, 31.4)
+    return sheet
+
+
+def draw_vga(layout, cell_name="vga", ports=True):
+    half = draw_vga_half(layout)
+    sheet = Sheet(layout, cell_name, ports)
+    sheet.insert(half, 0, 0)
+    sheet.insert(half, 0, 0, mirror=True)
+
+    # shared tail tracks
+    for name, track in (("tail_s", VGA_TAIL_S), ("tail_d", VGA_TAIL_D)):
+        sheet.box("metal3", -VGA_EDGE, track[0], VGA_EDGE, track[1])
+        sheet.port(name, "metal3", VGA_EDGE - 3.0, track[0], VGA_EDGE, track[1])
+
+    # the halves' tracks cross in the middle: out_n from the left outer to the right inner on metal3,
+    # out_p from the left inner to the right outer on metal2
+    sheet.box("metal3", -3.0, VGA_OUTER[0], -1.0, VGA_OUTER[1])
+    sheet.box("metal3", -1.0, VGA_INNER[0], 1.0, VGA_OUTER[1])
+    sheet.box("metal3", 1.0, VGA_INNER[0], 3.0, VGA_INNER[1])
+    sheet.stack("metal2", "metal3", -4.0, VGA_INNER[0], -3.0, VGA_INNER[1])
+    sheet.box("metal2", -4.0, VGA_INNER[0], -2.0, VGA_INNER[1])
+    sheet.box("metal2", -2.0, VGA_INNER[0], 2.0, VGA_OUTER[1])
+    sheet.box("metal2", 2.0, VGA_OUTER[0], 4.0, VGA_OUTER[1])
+    sheet.stack("metal2", "metal3", 3.0, VGA_OUTER[0], 4.0, VGA_OUTER[1])
+    sheet.port("out_n", "metal3", VGA_EDGE - 3.0, VGA_INNER[0], VGA_EDGE, VGA_INNER[1])
+    sheet.port("out_p", "metal3", VGA_EDGE - 3.0, VGA_OUTER[0], VGA_EDGE, VGA_OUTER[1])
+    sheet.port("in_n", "metal3", 4.5, VGA_IN[0], 6.5, VGA_IN[1])
+    sheet.port("in_p", "metal3", -6.5, VGA_IN[0], -4.5, VGA_IN[1])
+
+    # rep line up the middle to the replica load and its capacitor
+    sheet.box("metal4", -0.5, 16.2, 0.5, VGA_CREP - 1.3)
+    sheet.stack("metal3", "metal4", -0.5, 16.2, 0.5, 16.8)
+    sheet.port("rep", "metal4", -0.5, 17.0, 0.5, 19.0)
+    left, right = horizontal_resistor(sheet, "rsil", 0.5, 94, -94.2, VGA_RREP)
+    sheet.box("metal1", right[0], VGA_RREP - 0.1, 0.6, VGA_RREP + 0.6)
+    sheet.stack("metal1", "metal4", -0.3, VGA_RREP - 0.1, 0.6, VGA_RREP + 0.6)
+    sheet.box("metal1", -96.0, VGA_RREP - 0.1, left[2], VGA_RREP + 0.6)
+    sheet.stack("metal1", "metal5", -96.0, VGA_RREP - 0.1, -94.6, VGA_RREP + 0.6)
+    sheet.port("vcc", "metal5", -96.0, VGA_RREP - 0.1, -94.6, VGA_RREP + 0.6)
+    crep = Mim(sheet, 26, -13.0, VGA_CREP)
+    crep.top_tap(0.0, VGA_CREP - 1.8)
+    crep.top_lead(-0.9, VGA_CREP - 2.7, 0.9, VGA_CREP + 0.5)
+
+    # ground on the capacitor's bottom plate, with a substrate tie under its tab
+    crep.bottom_lead(-13.6, VGA_CREP - 2.8, -10.6, VGA_CREP)
+    sheet.place(sheet.device("ptap1", w="1u", l="1u"), -12.6, VGA_CREP - 2.6)
+    sheet.stack("metal1", "metal5", -12.52, VGA_CREP - 2.52, -11.68, VGA_CREP - 1.68)
+    sheet.port("gnd", "metal5", -13.6, VGA_CREP + 23.6, -10.6, VGA_CREP + 26.6)
+    return sheet
 
 
 # each block in a layout of its own, written as build/gds/NAME.gds
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    for draw in (draw_dac, draw_adder_load):
+    for draw in (draw_dac, draw_adder_load, draw_vga):
         layout = pya.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
-        cell = draw(layout)
-        layout.write(os.path.join(OUTPUT, cell.name + ".gds"))
+        sheet = draw(layout)
+        layout.write(os.path.join(OUTPUT, sheet.cell.name + ".gds"))
 
 
 main()
