@@ -34,8 +34,9 @@ VIA_MARGIN = 0.05
 CONT = 0.16
 CONT_SPACE = 0.18
 
-# the kit's smallest mim, 1.3 um2 (MIM.a, MIM.f)
+# the kit's smallest mim, 1.3 um2 (MIM.a, MIM.f), and its shortest rppd (Rppd.e) at the same body resistance
 NEUTRAL_SIDE = 1.15
+PORT_RESISTOR = (20.0, 0.5)
 
 
 def snap(value):
@@ -104,7 +105,9 @@ class Sheet:
         if self.ports:
             self.text(name, metal, x, y)
 
-    def port(self, name, metal, x1, y1, x2, y2):
+    def port(self, name, metal, x1, y1=None, x2=None, y2=None):
+        if isinstance(x1, pya.DBox):
+            x1, y1, x2, y2 = x1.left, x1.bottom, x1.right, x1.top
         box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
         self.cell.shapes(self.layer(metal)).insert(box)
         self.pins[name] = (metal, box)
@@ -113,9 +116,9 @@ class Sheet:
             self.cell.shapes(self.layer(metal, 2)).insert(pya.DText(name, pya.DTrans(box.center())))
             self.text(name, metal, box.center().x, box.center().y)
 
-    def insert(self, block, x, y, mirror=False):
+    def insert(self, block, x, y, mirror=False, rotation=0):
         """a block's cell placed here, mirrored about its own x = 0 where asked"""
-        trans = pya.DTrans(2, True, snap(x), snap(y)) if mirror else pya.DTrans(0, False, snap(x), snap(y))
+        trans = pya.DTrans(2, True, snap(x), snap(y)) if mirror else pya.DTrans(rotation, False, snap(x), snap(y))
         self.cell.insert(pya.DCellInstArray(block.cell.cell_index(), trans))
         return trans
 
@@ -264,6 +267,43 @@ class Mim:
         self.sheet.box("metal5", x1, y1, x2, y2)
         if bottom:
             self.sheet.stack(bottom, "metal5", x1, y1, x2, y2)
+
+
+# an nmos with a pmos flipped over it, gates joined on the left, drains on the right; ties beyond the drains
+class Stage:
+    def __init__(self, sheet, x, y, nmos, pmos, gap):
+        self.sheet = sheet
+        self.lower = lower = Mos(sheet, nmos[0], nmos[1], nmos[2], x, y, length=nmos[3])
+        self.upper = upper = Mos(sheet, pmos[0], pmos[1], pmos[2], x, lower.top + gap, flip=True, length=pmos[3])
+        self.gate = (lower.gate[0], lower.gate[1], lower.gate[2], upper.gate[3])
+        sheet.box("metal2", *self.gate)
+        right = max(lower.right, upper.right)
+        self.out = (right + 0.4, lower.drain[1], right + 1.0, upper.drain[3])
+        sheet.box("metal2", *self.out)
+        for drain in (lower.drain, upper.drain):
+            sheet.box("metal2", drain[0], drain[1], self.out[2], drain[3])
+
+        # substrate tie on the nmos source, well tie on the pmos source
+        thick = pmos[0].endswith("HV")
+        enclosure = 0.62 if thick else 0.31
+        tap = right + 1.6
+        sheet.place(sheet.device("ptap1", w="1u", l="1u"), tap, lower.bottom)
+        sheet.stack("metal1", "metal2", tap + 0.08, lower.bottom + 0.08, tap + 0.92, lower.bottom + 0.92)
+        sheet.box("metal2", lower.source[2] - 0.1, lower.source[1], tap + 0.92, lower.source[3])
+        sheet.place(sheet.device("ntap1", w="1u", l="1u"), tap, upper.top - 1.0)
+        sheet.stack("metal1", "metal2", tap + 0.08, upper.top - 0.92, tap + 0.92, upper.top - 0.08)
+        sheet.box("metal2", upper.source[2] - 0.1, upper.source[1], tap + 0.92, upper.source[3])
+        sheet.box("nwell", upper.left - enclosure, upper.bottom - enclosure, tap + 1.0 + enclosure, upper.top + enclosure)
+        if thick:
+            sheet.box("thickox", lower.left - 0.34, lower.bottom - 0.9, tap + 1.0 + enclosure + 0.34, upper.top + 0.9)
+        self.right = tap + 1.0 + enclosure
+
+    def source_to(self, mos, bottom, top):
+        """a source strap to a metal3 line above or below it"""
+        middle = (mos.left + mos.right) / 2
+        strap = mos.source
+        self.sheet.box("metal2", middle - 0.3, min(bottom, strap[1]), middle + 0.3, max(top, strap[3]))
+        self.sheet.stack("metal2", "metal3", middle - 0.3, bottom, middle + 0.3, top)
 
 
 # dac rows and tracks, in um from the ground rail
@@ -702,7 +742,7 @@ def draw_vga(layout, cell_name="vga", ports=True):
     sheet.port("vcc", "metal5", -96.0, VGA_RREP - 0.1, -94.6, VGA_RREP + 0.6)
     crep = Mim(sheet, 26, -13.0, VGA_CREP)
     crep.top_tap(0.0, VGA_CREP - 1.8)
-    crep.top_lead(-0.9, VGA_CREP - 2.7, 0.9, VGA_CREP + 0.5)
+    crep.top_lead(-0.9, VGA_CREP - 2.7, 0.9, VGA_CREP + 1.5)
 
     # ground on the capacitor's bottom plate, with a substrate tie under its tab
     crep.bottom_lead(-13.6, VGA_CREP - 2.8, -10.6, VGA_CREP)
@@ -712,10 +752,451 @@ def draw_vga(layout, cell_name="vga", ports=True):
     return sheet
 
 
+# cb buffer rows in um from the ground rail; the i half lies at x < 0 and the q half is its mirror image
+CB_RAIL = (0.0, 1.5)
+CB_SINK_RESISTOR = 2.6
+CB_SINK = 6.2
+CB_MB = (5.0, 5.6)
+CB_PORT_RESISTOR = 11.0
+CB_EMITTER_TOP = 15.5
+CB_QUAD = 17.5
+CB_BIA = (14.6, 15.3)
+CB_BIB = (17.2, 17.9)
+CB_CI_P = (20.6, 22.1)
+CB_CI_N = (22.9, 24.4)
+CB_LOAD = 26.2
+CB_RAIL_I = (29.13, 30.4)
+CB_DIODE = 34.0
+CB_VCC = (37.0, 38.5)
+CB_SIGN = (38.8, 39.3)
+CB_GROUND = (39.6, 40.3)
+CB_STAGE = 42.0
+CB_DRIVE = (43.0, 43.7)
+CB_VDDL = (49.0, 49.6)
+CB_VON = (60.4, 61.2)
+CB_SIA = (61.6, 62.2)
+CB_SIB = (62.6, 63.2)
+CB_VCC_BRIDGE = (119.0, 120.0)
+
+# the dacs end at +-CB_HALF, and each vga's middle sits CB_VGA from the buffer's, its input track at CB_VI
+CB_HALF = 75.0
+CB_VGA = -153.0
+CB_VI = (VGA_IN[0] + 45.6, VGA_IN[1] + 45.6)
+
+# the quad from the outside in: both devices of a port side by side, the collector pair interleaved
+CB_QUAD_DEVICES = [(-52.5, "ipa", CB_CI_P, "bia"), (-42.0, "ipb", CB_CI_N, "bib"),
+                   (-31.5, "ina", CB_CI_P, "bib"), (-21.0, "inb", CB_CI_N, "bia")]
+CB_PORTS = [("ip", "eip", -47.25, -73.0), ("in", "ein", -26.25, -13.0)]
+CB_LOADS = [(-47.25, CB_CI_P), (-26.25, CB_CI_N)]
+
+
+def draw_cb_half(layout):
+    sheet = Sheet(layout, "cbbuf_half", ports=False)
+
+    # port resistor over its emitter node, emitter sink beside it
+    for port, node, xc, sink_x in CB_PORTS:
+        placed = sheet.place(sheet.device("rppd", w=f"{PORT_RESISTOR[0]:g}u", l=f"{PORT_RESISTOR[1]:g}u"),
+                             xc - PORT_RESISTOR[0] / 2, CB_PORT_RESISTOR)
+        outer, node_end = sorted(placed.pins(), key=lambda b: b[1])
+        sheet.stack("metal1", "metal5", *outer)
+        sheet.box("metal5", xc - 4.0, CB_RAIL[0], xc + 4.0, outer[3])
+        sheet.pins[port] = ("metal5", pya.DBox(xc - 4.0, CB_RAIL[0], xc + 4.0, CB_RAIL[0] + 2.0))
+        sheet.stack("metal1", "metal3", *node_end)
+        span = (xc - PORT_RESISTOR[0] / 2, xc + PORT_RESISTOR[0] / 2)
+        sheet.box("metal3", span[0], node_end[1], span[1], CB_EMITTER_TOP)
+        sheet.label(node, "metal3", xc, CB_EMITTER_TOP - 1.0)
+
+        sink = Mos(sheet, "nmos", 32.1, 15, sink_x, CB_SINK, length=0.3)
+        sheet.stack("metal2", "metal3", *sink.gate)
+        middle = (sink.left + sink.right) / 2
+        placed = sheet.place(sheet.device("rppd", w="6u", l="1.3u"), middle - 3.0, CB_SINK_RESISTOR)
+        low, high = sorted(placed.pins(), key=lambda b: b[1])
+        sheet.stack("metal1", "metal3", *low)
+        sheet.box("metal3", middle - 1.0, CB_RAIL[0], middle + 1.0, low[3])
+        sheet.stack("metal1", "metal2", *high)
+        sheet.box("metal2", middle - 0.5, high[1], middle + 0.5, sink.source[3])
+        sheet.label("s" + node[1:], "metal2", middle, high[3] + 0.6)
+
+        # drain round to the emitter node on metal3
+        sheet.stack("metal2", "metal3", *sink.drain)
+        inward = sink_x < xc
+        column = (span[0] - 1.75, span[0] - 0.75) if inward else (span[1] + 0.75, span[1] + 1.75)
+        sheet.box("metal3", min(sink.drain[0], column[0]), sink.drain[1], max(sink.drain[2], column[1]), sink.drain[3])
+        sheet.box("metal3", column[0], sink.drain[1], column[1], node_end[1] + 0.9)
+        if inward:
+            sheet.box("metal3", column[0], node_end[1], span[0], node_end[1] + 0.9)
+        else:
+            sheet.box("metal3", span[1], node_end[1], column[1], node_end[1] + 0.9)
+
+        # substrate tie beside the degeneration resistor
+        tap = middle + 3.6
+        sheet.place(sheet.device("ptap1", w="1u", l="1u"), tap, CB_SINK_RESISTOR)
+        sheet.stack("metal1", "metal3", tap + 0.08, CB_SINK_RESISTOR + 0.08, tap + 0.92, CB_SINK_RESISTOR + 0.92)
+        sheet.box("metal3", tap + 0.08, CB_RAIL[0], tap + 0.92, CB_SINK_RESISTOR + 0.92)
+
+    # sink gates on one line across the buffer
+    sheet.box("metal3", CB_PORTS[0][3] - 1.2, CB_MB[0], 0.0, CB_MB[1])
+
+    # quad: emitters down to the port nodes, bases out to their lines, collectors up to the pair
+    for xc, name, collector, base in CB_QUAD_DEVICES:
+        hbt = Hbt(sheet, 2, xc, CB_QUAD)
+        hbt.emitters_to(CB_EMITTER_TOP - 1.0, CB_EMITTER_TOP - 0.1)
+        pad = hbt.base_pad(-1, "metal4")
+        line = CB_BIA if base == "bia" else CB_BIB
+        sheet.box("metal4", pad[0], min(pad[1], line[0]), pad[2], max(pad[3], line[1]))
+        hbt.collectors(*collector)
+    sheet.box("metal4", -58.5, CB_BIA[0], -23.6, CB_BIA[1])
+    sheet.box("metal4", -45.7, CB_BIB[0], -25.7, CB_BIB[1])
+    for track in (CB_CI_P, CB_CI_N):
+        sheet.box("metal3", -74.0, track[0], -16.5, track[1])
+
+    # collector loads from the rail
+    for xc, track in CB_LOADS:
+        placed = sheet.place(sheet.device("rppd", w="4u", l="2.8u"), xc - 2.0, CB_LOAD)
+        low, high = sorted(placed.pins(), key=lambda b: b[1])
+        sheet.stack("metal1", "metal2", *low)
+        sheet.box("metal2", xc - 0.35, track[0], xc + 0.35, low[3])
+        sheet.stack("metal2", "metal3", xc - 0.35, track[0], xc + 0.35, track[1])
+        sheet.stack("metal1", "metal3", *high)
+    sheet.box("metal3", -76.0, CB_RAIL_I[0], -23.0, CB_RAIL_I[1])
+
+    # rail diode, base and collector on vcc
+    diode = Hbt(sheet, 4, -36.75, CB_DIODE)
+    diode.emitters_to(CB_RAIL_I[0] + 0.05, CB_RAIL_I[1])
+    pad = diode.base_pad(-1)
+    sheet.box("metal2", pad[0], pad[1], pad[2], CB_VCC[1])
+    sheet.stack("metal2", "metal3", pad[0], CB_VCC[0], pad[2], CB_VCC[1])
+    diode.collectors(*CB_VCC)
+    sheet.box("metal3", pad[0], CB_VCC[0], -29.0, CB_VCC[1])
+    sheet.stack("metal3", "metal4", -30.0, CB_VCC[0], -29.2, CB_VCC[1])
+    sheet.box("metal4", -30.0, CB_VCC[0], -29.2, CB_VCC_BRIDGE[1])
+
+    # base-line drivers: the push-pulls on the outside, the sign complement and its copy between them
+    hv_n, hv_p = ("nmosHV", 20, 4, 0.45), ("pmosHV", 60, 6, 0.45)
+    lv_n, lv_p = ("nmos", 2, 1, 0.13), ("pmos", 4, 2, 0.13)
+    drive_a = Stage(sheet, -55.0, CB_STAGE, hv_n, hv_p, 1.6)
+    first = Stage(sheet, -44.0, CB_STAGE, lv_n, lv_p, 1.2)
+    second = Stage(sheet, -37.0, CB_STAGE, lv_n, lv_p, 1.2)
+    drive_b = Stage(sheet, -29.0, CB_STAGE, hv_n, hv_p, 1.6)
+    for stage in (drive_a, first, second, drive_b):
+        stage.source_to(stage.lower, *CB_GROUND)
+    for stage in (drive_a, drive_b):
+        stage.source_to(stage.upper, *CB_VON)
+    for stage in (first, second):
+        stage.source_to(stage.upper, *CB_VDDL)
+    sheet.box("metal3", -62.0, CB_GROUND[0], -20.0, CB_GROUND[1])
+    sheet.box("metal3", -56.0, CB_VON[0], 0.0, CB_VON[1])
+    sheet.box("metal3", -44.5, CB_VDDL[0], 0.0, CB_VDDL[1])
+    sheet.pins["vddl"] = ("metal3", pya.DBox(-36.0, CB_VDDL[0], -34.0, CB_VDDL[1]))
+    sheet.label("von", "metal3", -10.0, (CB_VON[0] + CB_VON[1]) / 2)
+
+    # sign lines over the stages
+    for stage, line in ((drive_a, CB_SIA), (second, CB_SIB), (drive_b, CB_SIB)):
+        gate = stage.gate
+        sheet.box("metal2", gate[0], gate[1], gate[2], line[1])
+        sheet.stack("metal2", "metal3", gate[0], line[0], gate[2], line[1])
+    # the complements rise on metal4, clear of the links from the pmos sources to their well ties
+    for stage, line in ((first, CB_SIB), (second, CB_SIA)):
+        out = stage.out
+        sheet.stack("metal2", "metal4", out[0], out[3] - 0.7, out[2], out[3])
+        sheet.box("metal4", out[0], out[3] - 0.7, out[2], line[1])
+        sheet.stack("metal3", "metal4", out[0], line[0], out[2], line[1])
+    sheet.box("metal3", drive_a.gate[0], CB_SIA[0], second.out[2], CB_SIA[1])
+    sheet.box("metal3", first.out[0], CB_SIB[0], drive_b.gate[2], CB_SIB[1])
+    sheet.label("sia", "metal3", -47.0, (CB_SIA[0] + CB_SIA[1]) / 2)
+    sheet.label("sib", "metal3", -33.0, (CB_SIB[0] + CB_SIB[1]) / 2)
+
+    # sign input from the bottom edge on metal4
+    gate = first.gate
+    sheet.box("metal2", gate[0], CB_SIGN[0], gate[2], gate[3])
+    sheet.stack("metal2", "metal3", gate[0], CB_SIGN[0], gate[2], CB_SIGN[1])
+    sheet.box("metal3", -66.0, CB_SIGN[0], gate[2], CB_SIGN[1])
+    sheet.stack("metal3", "metal4", -66.0, CB_SIGN[0], -65.0, CB_SIGN[1])
+    sheet.box("metal4", -66.0, CB_RAIL[0], -65.0, CB_SIGN[1])
+    sheet.pins["sign_i"] = ("metal4", pya.DBox(-66.0, CB_RAIL[0], -65.0, CB_RAIL[0] + 2.0))
+
+    # ground line down to the rail, and up to the reservoir's bottom plate over the corridor
+    sheet.stack("metal4", "metal5", -62.0, CB_GROUND[0], -60.0, CB_GROUND[1])
+    sheet.box("metal5", -62.0, CB_GROUND[0], -60.0, 72.0)
+    sheet.stack("metal3", "metal4", -62.0, CB_GROUND[0], -60.0, CB_GROUND[1])
+    sheet.box("metal4", -62.0, CB_RAIL[0], -60.0, CB_GROUND[1])
+    sheet.stack("metal3", "metal4", -62.0, CB_RAIL[0], -60.0, CB_RAIL[1])
+
+    # base lines down to their tracks, line a round the outside of the quad
+    for stage in (drive_a, drive_b):
+        out = stage.out
+        sheet.box("metal2", out[0], CB_DRIVE[0], out[2], out[1])
+    out = drive_a.out
+    sheet.stack("metal2", "metal3", out[0], CB_DRIVE[0], out[2], CB_DRIVE[1])
+    sheet.box("metal3", -58.5, CB_DRIVE[0], out[2], CB_DRIVE[1])
+    sheet.stack("metal3", "metal4", -58.5, CB_DRIVE[0], -57.8, CB_DRIVE[1])
+    sheet.box("metal4", -58.5, CB_BIA[0], -57.8, 47.5)
+    out = drive_b.out
+    sheet.stack("metal2", "metal4", out[0], CB_DRIVE[0], out[2], CB_DRIVE[1])
+    sheet.box("metal4", out[0], CB_BIB[0], out[2], 45.0)
+    sheet.box("metal4", -45.7, CB_BIB[0], out[2], CB_BIB[1])
+    sheet.label("bia", "metal4", -58.15, 30.0)
+    sheet.label("bib", "metal4", (out[0] + out[2]) / 2, 30.0)
+
+    # base-line bypass over the drivers
+    bypass_a = Mim(sheet, 14, -56.0, 46.0)
+    bypass_a.top_tap(-58.15, 47.0)
+    bypass_a.top_lead(-58.15, 46.1, -54.9, 47.9)
+    bypass_a.bottom_lead(-54.0, CB_GROUND[0], -53.0, 45.4)
+    sheet.stack("metal3", "metal5", -54.0, CB_GROUND[0], -53.0, CB_GROUND[1])
+    bypass_b = Mim(sheet, 14, -38.0, 46.0)
+    sheet.box("metal4", -25.5, 44.0, out[2], 45.0)
+    bypass_b.top_tap(-25.0, 44.5)
+    bypass_b.top_lead(-25.9, 43.6, -24.1, 47.5)
+    bypass_b.bottom_lead(-32.0, CB_GROUND[0], -31.0, 45.4)
+    sheet.stack("metal3", "metal5", -32.0, CB_GROUND[0], -31.0, CB_GROUND[1])
+
+    # collector pair up to topmetal1, on to the coupling mims under the vga's middle
+    middle = CB_VGA
+    sheet.stack("metal3", "metal5", -74.0, CB_CI_P[0], -72.5, CB_CI_P[1])
+    sheet.stack("metal3", "metal5", -74.0, CB_CI_N[0], -72.5, CB_CI_N[1])
+    sheet.box("metal5", -74.0, CB_CI_N[0], -70.5, CB_CI_N[1])
+    sheet.box("metal5", -74.0, 9.5, -72.5, CB_CI_P[1])
+    sheet.box("metal5", -72.0, 12.78, -70.5, CB_CI_N[1])
+    for x, y in ((-73.25, 10.32), (-71.25, 13.6)):
+        sheet.box("metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        sheet.cuts("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21, 0.42, 0.42)
+    sheet.box("topmetal1", middle - 3.84, 9.5, -72.35, 11.14)
+    sheet.box("topmetal1", middle + 2.2, 12.78, -70.35, 14.42)
+    sheet.box("topmetal1", middle - 3.84, 9.5, middle - 2.2, 18.5)
+    sheet.box("topmetal1", middle + 2.2, 12.78, middle + 3.84, 18.5)
+    sheet.pins["ci_p"] = ("metal3", pya.DBox(-72.0, CB_CI_P[0], -70.0, CB_CI_P[1]))
+    sheet.pins["ci_n"] = ("metal3", pya.DBox(-69.0, CB_CI_N[0], -67.0, CB_CI_N[1]))
+    for side, name in ((-1, "vi_p"), (1, "vi_n")):
+        mim = Mim(sheet, 26, middle + (1.5 if side > 0 else -27.5), 17.0)
+        riser = (middle + side * 1.5, middle + side * 2.5)
+        mim.bottom_lead(min(riser), mim.y2 + 0.6, max(riser), CB_VI[1])
+        sheet.stack("metal4", "metal5", min(riser), CB_VI[0], max(riser), CB_VI[1])
+        sheet.pins[name] = ("metal5", pya.DBox(min(riser), CB_VI[0], max(riser), CB_VI[1]))
+
+    # rail capacitor, its bottom plate down to the ground rail
+    rail = Mim(sheet, 36, -123.0, 17.0)
+    sheet.box("metal3", -86.0, CB_RAIL_I[0], -76.0, CB_RAIL_I[1])
+    middle = (CB_RAIL_I[0] + CB_RAIL_I[1]) / 2
+    rail.top_tap(-85.4, middle, "metal3")
+    rail.top_lead(-88.1, middle - 0.9, -85.4, middle + 0.9)
+    sheet.pins["raili"] = ("metal3", pya.DBox(-80.0, CB_RAIL_I[0], -78.0, CB_RAIL_I[1]))
+    rail.bottom_lead(-86.4, 16.4, -79.0, 18.0)
+    sheet.stack("metal4", "metal5", -81.0, 16.4, -79.0, 18.0)
+    sheet.box("metal4", -81.0, CB_RAIL[0], -79.0, 18.0)
+    sheet.stack("metal3", "metal4", -81.0, CB_RAIL[0], -79.0, CB_RAIL[1])
+    sheet.box("metal3", -82.0, CB_RAIL[0], 0.0, CB_RAIL[1])
+    return sheet
+
+
+CB_Q_NAMES = {"ip": "qp", "in": "qn", "eip": "eqp", "ein": "eqn", "sip": "sqp", "sin": "sqn", "ci_p": "cq_p",
+              "ci_n": "cq_n", "bia": "bqa", "bib": "bqb", "raili": "railq", "vi_p": "vq_p", "vi_n": "vq_n",
+              "sign_i": "sign_q", "sia": "sqa", "sib": "sqb"}
+
+# reservoir mims over the middle, above the corridor that the summing lines take
+CB_RESERVOIR = (-70.0, 72.0)
+CB_PMOS_ROWS = (100.0, 110.0)
+CB_NMOS_ROW = 85.0
+CB_IB = (83.3, 84.4)
+
+
+# on-level generator under the i side's reservoir: the pmos mirror in two rows, its cascode, the replica
+def draw_on_level(sheet):
+    thick = ("pmosHV", 0.45)
+    rows = {}
+    for y in CB_PMOS_ROWS:
+        rows[y] = []
+    outputs = [Mos(sheet, "pmosHV", 48, 8, x, y, length=1.0) for y in CB_PMOS_ROWS for x in (-66.0, -51.0)]
+    diode = Mos(sheet, "pmosHV", 24, 4, -36.0, CB_PMOS_ROWS[1], length=1.0)
+    pmos = outputs + [diode]
+    for y in CB_PMOS_ROWS:
+        row = [mos for mos in pmos if mos.bottom == y]
+        left, right = row[0].gate[0], row[-1].right
+        # gate line under the row, supply line over the sources, output line over the drains
+        sheet.box("metal3", left, y - 1.2, right, y - 0.6)
+        sheet.box("metal3", left + 1.4, y + 0.05, -27.08, y + 0.75)
+        for mos in row:
+            sheet.stack("metal2", "metal3", *mos.gate)
+            sheet.stack("metal2", "metal3", *mos.source)
+        drains = [mos for mos in row if mos is not diode]
+        sheet.box("metal3", drains[0].drain[0], y + 5.25, drains[-1].drain[2], y + 5.95)
+        for mos in drains:
+            sheet.stack("metal2", "metal3", *mos.drain)
+    # the diode's drain back to its gate
+    gate, drain = diode.gate, diode.drain
+    sheet.box("metal2", gate[0], gate[1], gate[2], drain[3])
+    sheet.box("metal2", gate[0], drain[1], drain[2], drain[3])
+
+    # one well and thick oxide over both rows, well ties at the right on the supply lines
+    top, bottom = CB_PMOS_ROWS[1] + 6.0, CB_PMOS_ROWS[0]
+    for y in CB_PMOS_ROWS:
+        sheet.place(sheet.device("ntap1", w="1u", l="1u"), -28.0, y)
+        sheet.stack("metal1", "metal3", -27.92, y + 0.08, -27.08, y + 0.92)
+        sheet.box("metal3", -30.0, y + 0.05, -27.08, y + 0.75)
+    sheet.place(sheet.device("ntap1", w="36u", l="1u"), -65.0, CB_PMOS_ROWS[0] + 6.9)
+    sheet.box("metal1", -65.0, CB_PMOS_ROWS[0] + 6.98, -29.2, CB_PMOS_ROWS[0] + 7.82)
+    sheet.stack("metal1", "metal4", -30.0, CB_PMOS_ROWS[0] + 6.98, -29.2, CB_PMOS_ROWS[0] + 7.82)
+    sheet.box("nwell", -66.62, bottom - 0.62, -26.38, top + 0.62)
+    sheet.box("thickox", -66.9, bottom - 0.9, -26.1, top + 0.9)
+
+    # gate lines of the two rows and the cascode's drain joined on metal4
+    sheet.box("metal4", -68.2, CB_NMOS_ROW + 4.0, -67.4, CB_PMOS_ROWS[1] - 0.6)
+    for y in CB_PMOS_ROWS:
+        sheet.stack("metal3", "metal4", -68.2, y - 1.2, -67.4, y - 0.6)
+        sheet.box("metal3", -68.2, y - 1.2, -66.0, y - 0.6)
+    sheet.label("pg", "metal4", -67.8, 95.0)
+
+    # supply lines joined at the right, output lines joined at the left of the drains
+    sheet.box("metal4", -30.0, CB_PMOS_ROWS[0] + 0.05, -29.2, CB_PMOS_ROWS[1] + 0.75)
+    for y in CB_PMOS_ROWS:
+        sheet.stack("metal3", "metal4", -30.0, y + 0.05, -29.2, y + 0.75)
+    first = outputs[0].drain
+    sheet.box("metal4", first[0], CB_PMOS_ROWS[0] + 5.25, first[0] + 0.8, CB_PMOS_ROWS[1] + 5.95)
+    for y in CB_PMOS_ROWS:
+        sheet.stack("metal3", "metal4", first[0], y + 5.25, first[0] + 0.8, y + 5.95)
+
+    # cascode from vddl, and the current leg from ib_cb under it
+    cascode = Mos(sheet, "nmosHV", 20, 4, -66.0, CB_NMOS_ROW, length=0.45)
+    sheet.box("thickox", cascode.left - 0.34, CB_NMOS_ROW - 0.9, cascode.right + 0.34, cascode.top + 0.52)
+    sheet.stack("metal2", "metal3", *cascode.drain)
+    sheet.box("metal3", -68.2, cascode.drain[1], cascode.drain[2], cascode.drain[3])
+    sheet.stack("metal3", "metal4", -68.2, cascode.drain[1], -67.4, cascode.drain[3])
+    leg = Mos(sheet, "nmos", 2.14, 1, -56.0, CB_NMOS_ROW, length=0.3)
+    sheet.stack("metal2", "metal3", *cascode.source)
+    sheet.stack("metal2", "metal3", *leg.drain)
+    sheet.box("metal3", cascode.source[0], cascode.source[1], leg.drain[2], cascode.source[3])
+    sheet.box("metal3", leg.drain[0], cascode.source[1], leg.drain[2], leg.drain[3])
+    sheet.label("mm", "metal3", leg.drain[0] + 0.1, cascode.source[1] + 0.3)
+    placed = sheet.place(sheet.device("rppd", w="0.5u", l="1.55u"), -55.75, CB_NMOS_ROW - 4.0)
+    low, high = sorted(placed.pins(), key=lambda b: b[1])
+    sheet.stack("metal1", "metal2", *high)
+    middle = (leg.source[0] + leg.source[2]) / 2
+    sheet.box("metal2", min(high[0], leg.source[0]), high[1], max(high[2], leg.source[2]), leg.source[3])
+    sheet.stack("metal1", "metal5", low[0] - 0.2, low[1] - 0.7, low[2] + 0.2, low[3])
+
+    # replica from von, its emitter resistor to ground
+    replica = Hbt(sheet, 1, -40.0, CB_NMOS_ROW + 3.0)
+    pad = replica.base_pad(-1)
+    replica.collectors(CB_NMOS_ROW + 5.5, CB_NMOS_ROW + 6.3)
+    sheet.box("metal2", pad[0], pad[1], pad[2], CB_NMOS_ROW + 6.3)
+    sheet.stack("metal2", "metal3", pad[0], CB_NMOS_ROW + 5.5, pad[2], CB_NMOS_ROW + 6.3)
+    sheet.box("metal3", pad[0], CB_NMOS_ROW + 5.5, -12.0, CB_NMOS_ROW + 6.3)
+    placed = sheet.place(sheet.device("rppd", w="1u", l="2.95u"), -40.5, CB_NMOS_ROW - 4.5)
+    low, high = sorted(placed.pins(), key=lambda b: b[1])
+    sheet.stack("metal1", "metal2", *high)
+    sheet.box("metal2", -40.4, high[1], -39.6, replica.emitter_bar[3])
+    sheet.stack("metal1", "metal5", low[0] - 0.2, low[1] - 0.7, low[2] + 0.2, low[3])
+    sheet.label("erep", "metal2", -40.0, high[3] + 0.3)
+
+    # substrate ties to the reservoir's bottom plate
+    for x in (-61.0, -47.0):
+        sheet.place(sheet.device("ptap1", w="1u", l="1u"), x, CB_NMOS_ROW - 4.0)
+        sheet.stack("metal1", "metal5", x + 0.08, CB_NMOS_ROW - 3.92, x + 0.92, CB_NMOS_ROW - 3.08)
+    return cascode, leg
+
+
+def draw_cbbuf(layout, cell_name="cbbuf", ports=True):
+    half = draw_cb_half(layout)
+    sheet = Sheet(layout, cell_name, ports)
+    left = sheet.insert(half, 0, 0)
+    right = sheet.insert(half, 0, 0, mirror=True)
+    sheet.lift(half, left)
+    sheet.lift(half, right, names=CB_Q_NAMES)
+
+    # sink mirror in the middle: the feed resistor down to the sink gates, the diode beside it
+    placed = sheet.place(sheet.device("rppd", w="0.5u", l="10u"), -0.25, 9.8)
+    low, high = sorted(placed.pins(), key=lambda b: b[1])
+    sheet.stack("metal1", "metal2", *low)
+    sheet.box("metal2", -0.3, CB_MB[0], 0.3, low[3])
+    sheet.stack("metal2", "metal3", -0.3, CB_MB[0], 0.3, CB_MB[1])
+    sheet.label("mb", "metal3", 0.0, (CB_MB[0] + CB_MB[1]) / 2)
+    sheet.stack("metal1", "metal2", *high)
+    diode = Mos(sheet, "nmos", 2.14, 1, 3.0, 14.0, length=0.3)
+    gate, drain = diode.gate, diode.drain
+    sheet.box("metal2", gate[0], gate[1], gate[2], 20.5)
+    sheet.box("metal2", gate[0], drain[1], drain[2], drain[3])
+    sheet.box("metal2", -1.8, high[1], gate[2], 20.5)
+    placed = sheet.place(sheet.device("rppd", w="0.5u", l="1.55u"), 3.0, 9.8)
+    low, high = sorted(placed.pins(), key=lambda b: b[1])
+    sheet.stack("metal1", "metal2", *high)
+    source = diode.source
+    sheet.box("metal2", min(high[0], source[0]), high[1], max(high[2], source[2]), source[3])
+    sheet.label("sbn", "metal2", (source[0] + source[2]) / 2, high[3] + 0.3)
+    sheet.stack("metal1", "metal4", low[0], low[1] - 0.4, low[2], low[3])
+    sheet.box("metal4", low[0], CB_RAIL[0], low[2], low[3])
+    sheet.stack("metal3", "metal4", low[0], CB_RAIL[0], low[2], CB_RAIL[1])
+
+    # ib_cb from the bottom edge, and up past the corridor to the on-level leg
+    sheet.stack("metal2", "metal5", -1.8, 19.9, -0.8, 20.5)
+    sheet.box("metal4", -1.8, CB_RAIL[0], -0.8, 20.5)
+    sheet.port("ib_cb", "metal4", -1.8, CB_RAIL[0], -0.8, CB_RAIL[0] + 2.0)
+
+    # sink gate capacitor beside the mirror
+    bypass = Mim(sheet, 10, 3.0, 22.0)
+    bypass.top_tap(8.0, 20.3)
+    bypass.top_lead(7.1, 19.4, 8.9, 22.5)
+    sheet.box("metal4", 7.5, CB_MB[0], 8.5, 20.3)
+    sheet.stack("metal3", "metal4", 7.5, CB_MB[0], 8.5, CB_MB[1])
+    bypass.bottom_lead(12.0, 19.0, 13.6, 21.4)
+    sheet.stack("metal4", "metal5", 12.0, 19.0, 13.0, 20.0)
+    sheet.box("metal4", 12.0, CB_RAIL[0], 13.0, 20.0)
+    sheet.stack("metal3", "metal4", 12.0, CB_RAIL[0], 13.0, CB_RAIL[1])
+
+    # on-level generator and its reservoir, the top plates down to the von line on both sides
+    cascode, leg = draw_on_level(sheet)
+    for side in (-1, 1):
+        mim = Mim(sheet, 56, CB_RESERVOIR[0] if side < 0 else -CB_RESERVOIR[0] - 56.0, CB_RESERVOIR[1])
+        riser = side * 10.0
+        inner = mim.x1 + 1.0 if side > 0 else mim.x2 - 1.0
+        sheet.stack("metal3", "metal5", riser - 0.5, CB_VON[0] - 0.1, riser + 0.5, CB_VON[1] + 0.1)
+        mim.top_tap(riser, (CB_VON[0] + CB_VON[1]) / 2, "metal5")
+        mim.top_lead(riser - 0.9, CB_VON[0], riser + 0.9, CB_RESERVOIR[1] + 2.3)
+        mim.top_lead(min(riser, inner), CB_RESERVOIR[1] + 0.5, max(riser, inner), CB_RESERVOIR[1] + 2.3)
+
+    # the on-level's outputs to the reservoir's top plate on its right
+    sheet.box("metal3", -51.0, CB_PMOS_ROWS[1] + 5.25, -11.5, CB_PMOS_ROWS[1] + 5.95)
+    sheet.stack("metal3", "metal4", -13.0, CB_PMOS_ROWS[1] + 5.25, -11.5, CB_PMOS_ROWS[1] + 5.95)
+    sheet.box("metal4", -13.0, CB_NMOS_ROW + 5.5, -11.5, CB_PMOS_ROWS[1] + 5.95)
+    sheet.stack("metal3", "metal4", -13.0, CB_NMOS_ROW + 5.5, -12.0, CB_NMOS_ROW + 6.3)
+    reservoir_top = (-11.5, 100.0)
+    sheet.stack("metal4", "metal5", -12.0, reservoir_top[1] - 0.5, -11.0, reservoir_top[1] + 0.5)
+    sheet.box("metal5", -12.0, reservoir_top[1] - 0.5, -11.0, reservoir_top[1] + 0.5)
+    sheet.cuts("topvia1", -11.71, reservoir_top[1] - 0.21, -11.29, reservoir_top[1] + 0.21, 0.42, 0.42)
+    sheet.box("topmetal1", -15.0, reservoir_top[1] - 0.9, -10.6, reservoir_top[1] + 0.9)
+    sheet.label("von", "metal4", -12.25, 95.0)
+
+    # ib_cb and vddl over the corridor, ib_cb on metal5 and vddl on metal4
+    # everything on metal5 under a reservoir is its ground plate, so ib_cb goes under it on metal3
+    gate = leg.gate
+    sheet.box("metal5", -1.8, 19.9, -0.8, CB_IB[1])
+    sheet.stack("metal3", "metal5", -1.8, CB_IB[0], -0.8, CB_IB[1])
+    sheet.box("metal3", gate[0], CB_IB[0], -0.8, CB_IB[1])
+    sheet.stack("metal2", "metal3", gate[0], CB_IB[0], gate[2], gate[3])
+    sheet.box("metal2", gate[0], CB_IB[0], gate[2], gate[3])
+    sheet.stack("metal3", "metal4", -33.8, CB_VDDL[0], -33.2, CB_VDDL[1])
+    sheet.box("metal4", -33.8, CB_VDDL[0], -33.2, 79.0)
+    sheet.box("metal4", cascode.gate[0], 78.4, -33.2, 79.0)
+    sheet.box("metal4", cascode.gate[0], 78.4, cascode.gate[2], cascode.gate[3])
+    sheet.stack("metal2", "metal4", *cascode.gate)
+
+    # both halves' supply risers bridged over the top
+    sheet.box("metal4", -30.0, CB_VCC_BRIDGE[0], 30.0, CB_VCC_BRIDGE[1])
+
+    # ports of the halves
+    for trans, names in ((left, {}), (right, CB_Q_NAMES)):
+        for name, (metal, box) in half.pins.items():
+            if name == "vddl" and names:
+                continue
+            sheet.port(names.get(name, name), metal, trans * box)
+    sheet.port("vcc", "metal4", -1.0, CB_VCC_BRIDGE[0], 1.0, CB_VCC_BRIDGE[1])
+    sheet.port("gnd", "metal3", 20.0, CB_RAIL[0], 22.0, CB_RAIL[1])
+    return sheet
+
+
 # each block in a layout of its own, written as build/gds/NAME.gds
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    for draw in (draw_dac, draw_adder_load, draw_vga):
+    for draw in (draw_dac, draw_adder_load, draw_vga, draw_cbbuf):
         layout = pya.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
