@@ -50,16 +50,6 @@ xccin ci_n vi_n cap_cmim w=26u l=26u
 xccqp cq_p vq_p cap_cmim w=26u l=26u
 xccqn cq_n vq_n cap_cmim w=26u l=26u
 
-* estimated wire loads
-xwip ci_p gnd cparasitic c=6f
-xwin ci_n gnd cparasitic c=6f
-xwqp cq_p gnd cparasitic c=6f
-xwqn cq_n gnd cparasitic c=6f
-xweip eip gnd cparasitic c=4f
-xweqp eqp gnd cparasitic c=4f
-xwein ein gnd cparasitic c=4f
-xweqn eqn gnd cparasitic c=4f
-
 * sink mirror, one finger of a sink for ib_cb
 xmbn ib_cb ib_cb sbn gnd sg13_lv_nmos w=2.14u l=0.3u ng=1 as=0.73p ad=0.73p ps=4.8u pd=4.8u
 xrbn sbn gnd gnd rppd w=0.5u l=1.55u

@@ -13,12 +13,4 @@ xdacq tsq tdq repq mag_q2 mag_q1 mag_q0 ib_q vcc vddl gnd dac
 
 xload sum_p sum_n vcc gnd adder_load
 
-* estimated wire loads between blocks
-xwvip vi_p gnd cparasitic c=4f
-xwvin vi_n gnd cparasitic c=4f
-xwvqp vq_p gnd cparasitic c=4f
-xwvqn vq_n gnd cparasitic c=4f
-xwsp sum_p gnd cparasitic c=12f
-xwsn sum_n gnd cparasitic c=12f
-
 .ends core

@@ -98,7 +98,4 @@ xqp cp base ep gnd npn13G2 nx=1 selft=0          ; 0.5 mA, a 22nd of the tail pa
 xrep ep sp gnd rppd w=2u l=1.63u         ; sets 0.5 mA from the base line
 xmp sp vddl gnd gnd sg13_lv_nmos w=10u l=0.13u ng=5 as=2.04p ad=2.04p ps=14u pd=14u  ; five unit fingers for a third of the unit current
 
-* estimated wire loads
-xwbase base gnd cparasitic c=30f         ; base line across the unit array
-
 .ends dac_array

@@ -23,12 +23,4 @@ xcrep rep gnd cap_cmim w=26u l=26u
 xrbp rep in_p gnd rppd w=0.5u l=4u
 xrbn rep in_n gnd rppd w=0.5u l=4u
 
-* estimated wire loads
-xwip in_p gnd cparasitic c=5f
-xwin in_n gnd cparasitic c=5f
-xwop out_p gnd cparasitic c=8f
-xwon out_n gnd cparasitic c=8f
-xwts tail_s gnd cparasitic c=10f
-xwtd tail_d gnd cparasitic c=10f
-
 .ends vga
