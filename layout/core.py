@@ -649,9 +649,9 @@ def draw_adder_load(layout, cell_name="adder_load", ports=True):
     return sheet
 
 
-# vga rows and tracks in um, y = 0 on the dac's tail_s track so that both tail tracks are shared
-VGA_TAIL_S = (0.0, 4.0)
-VGA_TAIL_D = (5.0, 9.0)
+# vga rows and tracks in um; its tail_d track lies on the dac's and its tail_s track is tied to the dac's on metal4
+VGA_TAIL_D = (0.0, 4.0)
+VGA_TAIL_S = (5.0, 9.0)
 VGA_IN = (10.4, 11.6)
 VGA_ROW = 15.5
 VGA_INNER = (19.5, 21.5)
@@ -662,6 +662,7 @@ VGA_CREP = 36.0
 # one half from the middle out: dump to this half's output, signal, dump to the other output
 VGA_HALF = [("dump", 4, 15.125, VGA_INNER), ("signal", 8, 33.075, VGA_INNER), ("dump", 4, 51.025, VGA_OUTER)]
 VGA_EDGE = 57.15
+VGA_TAIL_TIES = (-54.0, -20.0, 20.0, 54.0)
 
 
 # the half on in_n, drawn once and mirrored for in_p; its neutralising mim ties its input to its outer track
@@ -776,12 +777,14 @@ CB_VDDL = (49.0, 49.6)
 CB_VON = (60.4, 61.2)
 CB_SIA = (61.6, 62.2)
 CB_SIB = (62.6, 63.2)
-CB_VCC_BRIDGE = (119.0, 120.0)
+CB_TOP = 82.0
+CB_VCC_BRIDGE = (CB_TOP + 47.0, CB_TOP + 48.0)
 
 # the dacs end at +-CB_HALF, and each vga's middle sits CB_VGA from the buffer's, its input track at CB_VI
 CB_HALF = 75.0
 CB_VGA = -153.0
-CB_VI = (VGA_IN[0] + 45.6, VGA_IN[1] + 45.6)
+VGA_Y = 55.6
+CB_VI = (VGA_IN[0] + VGA_Y, VGA_IN[1] + VGA_Y)
 
 # the quad from the outside in: both devices of a port side by side, the collector pair interleaved
 CB_QUAD_DEVICES = [(-52.5, "ipa", CB_CI_P, "bia"), (-42.0, "ipb", CB_CI_N, "bib"),
@@ -917,7 +920,7 @@ def draw_cb_half(layout):
 
     # ground line down to the rail, and up to the reservoir's bottom plate over the corridor
     sheet.stack("metal4", "metal5", -62.0, CB_GROUND[0], -60.0, CB_GROUND[1])
-    sheet.box("metal5", -62.0, CB_GROUND[0], -60.0, 72.0)
+    sheet.box("metal5", -62.0, CB_GROUND[0], -60.0, CB_TOP)
     sheet.stack("metal3", "metal4", -62.0, CB_GROUND[0], -60.0, CB_GROUND[1])
     sheet.box("metal4", -62.0, CB_RAIL[0], -60.0, CB_GROUND[1])
     sheet.stack("metal3", "metal4", -62.0, CB_RAIL[0], -60.0, CB_RAIL[1])
@@ -994,10 +997,10 @@ CB_Q_NAMES = {"ip": "qp", "in": "qn", "eip": "eqp", "ein": "eqn", "sip": "sqp", 
               "sign_i": "sign_q", "sia": "sqa", "sib": "sqb"}
 
 # reservoir mims over the middle, above the corridor that the summing lines take
-CB_RESERVOIR = (-70.0, 72.0)
-CB_PMOS_ROWS = (100.0, 110.0)
-CB_NMOS_ROW = 85.0
-CB_IB = (83.3, 84.4)
+CB_RESERVOIR = (-70.0, CB_TOP)
+CB_PMOS_ROWS = (CB_TOP + 28.0, CB_TOP + 38.0)
+CB_NMOS_ROW = CB_TOP + 13.0
+CB_IB = (CB_NMOS_ROW - 1.7, CB_NMOS_ROW - 0.6)
 
 
 # on-level generator under the i side's reservoir: the pmos mirror in two rows, its cascode, the replica
@@ -1044,7 +1047,7 @@ def draw_on_level(sheet):
     for y in CB_PMOS_ROWS:
         sheet.stack("metal3", "metal4", -68.2, y - 1.2, -67.4, y - 0.6)
         sheet.box("metal3", -68.2, y - 1.2, -66.0, y - 0.6)
-    sheet.label("pg", "metal4", -67.8, 95.0)
+    sheet.label("pg", "metal4", -67.8, CB_NMOS_ROW + 10.0)
 
     # supply lines joined at the right, output lines joined at the left of the drains
     sheet.box("metal4", -30.0, CB_PMOS_ROWS[0] + 0.05, -29.2, CB_PMOS_ROWS[1] + 0.75)
@@ -1158,12 +1161,12 @@ def draw_cbbuf(layout, cell_name="cbbuf", ports=True):
     sheet.stack("metal3", "metal4", -13.0, CB_PMOS_ROWS[1] + 5.25, -11.5, CB_PMOS_ROWS[1] + 5.95)
     sheet.box("metal4", -13.0, CB_NMOS_ROW + 5.5, -11.5, CB_PMOS_ROWS[1] + 5.95)
     sheet.stack("metal3", "metal4", -13.0, CB_NMOS_ROW + 5.5, -12.0, CB_NMOS_ROW + 6.3)
-    reservoir_top = (-11.5, 100.0)
+    reservoir_top = (-11.5, CB_PMOS_ROWS[0])
     sheet.stack("metal4", "metal5", -12.0, reservoir_top[1] - 0.5, -11.0, reservoir_top[1] + 0.5)
     sheet.box("metal5", -12.0, reservoir_top[1] - 0.5, -11.0, reservoir_top[1] + 0.5)
     sheet.cuts("topvia1", -11.71, reservoir_top[1] - 0.21, -11.29, reservoir_top[1] + 0.21, 0.42, 0.42)
     sheet.box("topmetal1", -15.0, reservoir_top[1] - 0.9, -10.6, reservoir_top[1] + 0.9)
-    sheet.label("von", "metal4", -12.25, 95.0)
+    sheet.label("von", "metal4", -12.25, CB_NMOS_ROW + 10.0)
 
     # ib_cb and vddl over the corridor, ib_cb on metal5 and vddl on metal4
     # everything on metal5 under a reservoir is its ground plate, so ib_cb goes under it on metal3
@@ -1174,9 +1177,9 @@ def draw_cbbuf(layout, cell_name="cbbuf", ports=True):
     sheet.stack("metal2", "metal3", gate[0], CB_IB[0], gate[2], gate[3])
     sheet.box("metal2", gate[0], CB_IB[0], gate[2], gate[3])
     sheet.stack("metal3", "metal4", -33.8, CB_VDDL[0], -33.2, CB_VDDL[1])
-    sheet.box("metal4", -33.8, CB_VDDL[0], -33.2, 79.0)
-    sheet.box("metal4", cascode.gate[0], 78.4, -33.2, 79.0)
-    sheet.box("metal4", cascode.gate[0], 78.4, cascode.gate[2], cascode.gate[3])
+    sheet.box("metal4", -33.8, CB_VDDL[0], -33.2, CB_NMOS_ROW - 6.0)
+    sheet.box("metal4", cascode.gate[0], CB_NMOS_ROW - 6.6, -33.2, CB_NMOS_ROW - 6.0)
+    sheet.box("metal4", cascode.gate[0], CB_NMOS_ROW - 6.6, cascode.gate[2], cascode.gate[3])
     sheet.stack("metal2", "metal4", *cascode.gate)
 
     # both halves' supply risers bridged over the top
@@ -1193,10 +1196,131 @@ def draw_cbbuf(layout, cell_name="cbbuf", ports=True):
     return sheet
 
 
-# each block in a layout of its own, written as build/gds/NAME.gds
+# core floorplan: the buffer in the middle, each dac with its right end at the buffer and its vga over it
+CORE_DAC = CB_HALF + 258.0
+CORE_VGA = (-CB_VGA, VGA_Y)
+CORE_SUM_P = (VGA_OUTER[0] + VGA_Y, VGA_OUTER[1] + VGA_Y)
+CORE_SUM_N = (VGA_INNER[0] + VGA_Y, VGA_INNER[1] + VGA_Y)
+CORE_ADDER = (-5.5, CB_TOP)
+CORE_VCC = (CB_TOP + 58.0, CB_TOP + 60.0)
+CORE_GROUND = (CB_TOP + 32.0, CB_TOP + 34.0)
+CORE_ADDER_GROUND = (CB_TOP + 20.0, CB_TOP + 22.0)
+CORE_REP = (VGA_Y + 16.4, VGA_Y + 17.4)
+
+
+def draw_core(layout):
+    cbbuf = draw_cbbuf(layout, ports=False)
+    vga = draw_vga(layout, ports=False)
+    dac = draw_dac(layout, ports=False)
+    adder = draw_adder_load(layout, ports=False)
+    sheet = Sheet(layout, "core")
+    sheet.insert(cbbuf, 0, 0)
+    sheet.lift(cbbuf, pya.DTrans(), "xcb/")
+
+    for side, branch in ((-1, "i"), (1, "q")):
+        mirror = side > 0
+        at_dac = sheet.insert(dac, side * CORE_DAC, 0, mirror)
+        at_vga = sheet.insert(vga, side * CORE_VGA[0], CORE_VGA[1], mirror)
+        sheet.lift(dac, at_dac, f"xdac{branch}/")
+        # the vga's tail_d track sits on the dac's, its tail_s track reaches the dac's on metal4
+        dac_s, dac_d = TRACKS["tail_s"], TRACKS["tail_d"]
+        sheet.box("metal3", side * (CORE_VGA[0] - VGA_EDGE), dac_d[1], side * (CORE_VGA[0] + VGA_EDGE), VGA_Y)
+        for x in VGA_TAIL_TIES:
+            x = side * (CORE_VGA[0] + x)
+            sheet.stack("metal3", "metal4", x - 1.0, dac_s[0], x + 1.0, dac_s[1])
+            sheet.box("metal4", x - 1.0, dac_s[0], x + 1.0, VGA_Y + VGA_TAIL_S[1])
+            sheet.stack("metal3", "metal4", x - 1.0, VGA_Y + VGA_TAIL_S[0], x + 1.0, VGA_Y + VGA_TAIL_S[1])
+        names = {"tail_s": "ts" + branch, "tail_d": "td" + branch, "rep": "rep" + branch}
+        for name, label in names.items():
+            metal, box = vga.pins[name]
+            box = at_vga * box
+            sheet.label(label, metal, box.center().x, box.center().y)
+
+        # dac pins of the core
+        pins = {"ib": "ib_" + branch, "m2": f"mag_{branch}2", "m1": f"mag_{branch}1", "m0": f"mag_{branch}0"}
+        for name, pin in pins.items():
+            metal, box = dac.pins[name]
+            sheet.port(pin, metal, at_dac * box)
+
+        # replica load: from the dac's rep pad up past the rail capacitor, over to the vga's rep line
+        box = at_dac * dac.pins["rep"][1]
+        x = box.center().x
+        sheet.stack("metal3", "metal4", x - 0.5, box.bottom, x + 0.5, box.top)
+        sheet.box("metal4", x - 0.5, box.bottom, x + 0.5, CORE_REP[1])
+        sheet.stack("metal4", "metal5", x - 0.5, CORE_REP[0], x + 0.5, CORE_REP[1])
+        rep = side * CORE_VGA[0]
+        sheet.box("metal5", rep - 0.5, CORE_REP[0], x + 0.5 * side, CORE_REP[1])
+        sheet.stack("metal4", "metal5", rep - 0.5, CORE_REP[0], rep + 0.5, CORE_REP[1])
+
+        # vddl from the dac's line end to the buffer's driver supply
+        metal, box = dac.pins["vddl"]
+        box = at_dac * box
+        y1, y2 = box.bottom, box.top
+        riser = side * 68.5
+        sheet.box("metal3", box.left, y1, riser + 0.5 * side, y2)
+        sheet.stack("metal3", "metal4", riser - 0.5, y1, riser + 0.5, y2)
+        sheet.box("metal4", riser - 0.5, y1, riser + 0.5, CB_VDDL[1])
+        sheet.stack("metal3", "metal4", riser - 0.5, CB_VDDL[0], riser + 0.5, CB_VDDL[1])
+        sheet.box("metal3", riser - 0.5 * side, CB_VDDL[0], side * 44.0, CB_VDDL[1])
+
+        # the vga's capacitor plate to the reservoir's, both ground
+        plate = side * (CORE_VGA[0] - 13.6)
+        sheet.box("metal5", plate, CORE_GROUND[0], side * -CB_RESERVOIR[0] + 0.6 * side, CORE_GROUND[1])
+
+        # vcc down from the top line to the vga's replica load and the dac's follower load
+        for block, at in ((vga, at_vga), (dac, at_dac)):
+            metal, box = block.pins["vcc"]
+            box = at * box
+            x = box.center().x
+            if metal != "metal5":
+                sheet.stack(metal, "metal5", box.left, box.bottom, box.right, box.top)
+            sheet.box("metal5", x - 0.6, box.bottom, x + 0.6, CORE_VCC[1])
+
+    # summing lines from each vga's inner end across the corridor, the adder loads on them in the middle
+    inner = CORE_VGA[0] - VGA_EDGE
+    for track in (CORE_SUM_P, CORE_SUM_N):
+        sheet.box("metal3", -inner, track[0], inner, track[1])
+    at_adder = sheet.insert(adder, *CORE_ADDER)
+    metal, box = adder.pins["sum_p"]
+    box = at_adder * box
+    sheet.box("metal3", box.left, CORE_SUM_P[1] - 0.5, box.right, box.top)
+    metal, box = adder.pins["sum_n"]
+    box = at_adder * box
+    sheet.stack("metal3", "metal4", box.left, box.bottom, box.right, box.top)
+    sheet.box("metal4", box.left, CORE_SUM_N[0], box.right, box.top)
+    sheet.stack("metal3", "metal4", box.left, CORE_SUM_N[0], box.right, CORE_SUM_N[1])
+    sheet.port("sum_p", "metal3", -12.0, CORE_SUM_P[0], -8.0, CORE_SUM_P[1])
+    sheet.port("sum_n", "metal3", -12.0, CORE_SUM_N[0], -8.0, CORE_SUM_N[1])
+    metal, box = adder.pins["vcc"]
+    box = at_adder * box
+    sheet.stack("metal3", "metal4", -1.0, box.bottom, 1.0, box.top)
+    sheet.box("metal4", -1.0, box.bottom, 1.0, CB_VCC_BRIDGE[1])
+    metal, box = adder.pins["gnd"]
+    box = at_adder * box
+    sheet.stack("metal3", "metal5", box.left, CORE_ADDER_GROUND[0], box.right, CORE_ADDER_GROUND[1])
+    sheet.box("metal5", CB_RESERVOIR[0] + 56.6, CORE_ADDER_GROUND[0], box.right, CORE_ADDER_GROUND[1])
+
+    # vcc along the top, down to the buffer's bridge
+    sheet.box("metal5", -CORE_DAC - 2.0, CORE_VCC[0], CORE_DAC + 2.0, CORE_VCC[1])
+    sheet.stack("metal4", "metal5", -1.0, CB_VCC_BRIDGE[0], 1.0, CB_VCC_BRIDGE[1])
+    sheet.box("metal5", -1.0, CB_VCC_BRIDGE[0], 1.0, CORE_VCC[1])
+    sheet.port("vcc", "metal5", -4.0, CORE_VCC[0], 4.0, CORE_VCC[1])
+
+    # the buffer's pins, and ground on the rail under it
+    for name, (metal, box) in cbbuf.pins.items():
+        if name not in ("vcc", "gnd") and not name.startswith("v"):
+            sheet.port(name, metal, box)
+        elif name.startswith("v") and name != "vcc" and name != "vddl":
+            sheet.label(name, metal, box.center().x, box.center().y)
+    sheet.port("vddl", *cbbuf.pins["vddl"])
+    sheet.port("gnd", "metal3", 20.0, CB_RAIL[0], 22.0, CB_RAIL[1])
+    return sheet
+
+
+# each block in a layout of its own, written as build/gds/NAME.gds, and the core that holds them
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    for draw in (draw_dac, draw_adder_load, draw_vga, draw_cbbuf):
+    for draw in (draw_dac, draw_adder_load, draw_vga, draw_cbbuf, draw_core):
         layout = pya.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
