@@ -34,7 +34,8 @@ VIA_MARGIN = 0.05
 CONT = 0.16
 CONT_SPACE = 0.18
 
-# the kit's smallest mim, 1.3 um2 (MIM.a, MIM.f), and its shortest rppd (Rppd.e) at the same body resistance
+# the kit's smallest mim, 1.3 um2 (MIM.a, MIM.f), and its shortest rppd (Rppd.e) at about the
+# schematic's 10 ohm (10.0 against 10.2 ohm in the kit's model)
 NEUTRAL_SIDE = 1.15
 PORT_RESISTOR = (20.0, 0.5)
 
