@@ -15,6 +15,8 @@ xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag
 
 .control
 set num_threads=1
+shell sh $ROOT/benches/tb/cbpath.sh
+source cbpath.ngs
 
 * band 2 index 4 until the model names the worst state
 setplot const
@@ -44,13 +46,13 @@ end
 alter @venv[pwl] = envelope
 
 * the conducting device of port ip depends on sign_i
-save v(rfout_p) v(rfout_n) @q.xdut.xcore.xcb.xqipa.qnpn13g2[ie] @q.xdut.xcore.xcb.xqipb.qnpn13g2[ie]
+save v(rfout_p) v(rfout_n) @q.xdut.xcore.{$cb}xqipa.qnpn13g2[ie] @q.xdut.xcore.{$cb}xqipb.qnpn13g2[ie]
 tran 0.5p 31n 0 1p
 let vout = v(rfout_p) - v(rfout_n)
 if const.raw >= 128
-  let ie_cb = -@q.xdut.xcore.xcb.xqipb.qnpn13g2[ie]
+  let ie_cb = -@q.xdut.xcore.{$cb}xqipb.qnpn13g2[ie]
 else
-  let ie_cb = -@q.xdut.xcore.xcb.xqipa.qnpn13g2[ie]
+  let ie_cb = -@q.xdut.xcore.{$cb}xqipa.qnpn13g2[ie]
 end
 set wr_singlescale
 set wr_vecnames

@@ -26,13 +26,15 @@ xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 
 .control
 set num_threads=1
+shell sh $ROOT/benches/tb/cbpath.sh
+source cbpath.ngs
 op
 let ib_cb_ua = 1e6 * i(v.xbias.vscb)
 echo "ib_cb_ua = $&ib_cb_ua"
-let icb_ip_ma = 1e3 * @q.xcore.xcb.xqipa.qnpn13g2[ic]
-let icb_in_ma = 1e3 * @q.xcore.xcb.xqinb.qnpn13g2[ic]
-let icb_qp_ma = 1e3 * @q.xcore.xcb.xqqpa.qnpn13g2[ic]
-let icb_qn_ma = 1e3 * @q.xcore.xcb.xqqnb.qnpn13g2[ic]
+let icb_ip_ma = 1e3 * @q.xcore.{$cb}xqipa.qnpn13g2[ic]
+let icb_in_ma = 1e3 * @q.xcore.{$cb}xqinb.qnpn13g2[ic]
+let icb_qp_ma = 1e3 * @q.xcore.{$cb}xqqpa.qnpn13g2[ic]
+let icb_qn_ma = 1e3 * @q.xcore.{$cb}xqqnb.qnpn13g2[ic]
 echo "icb_ip_ma = $&icb_ip_ma"
 echo "icb_in_ma = $&icb_in_ma"
 echo "icb_qp_ma = $&icb_qp_ma"

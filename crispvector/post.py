@@ -1,5 +1,6 @@
 import os
 from pathlib import Path
+import re
 import sys
 
 import numpy as np
@@ -172,7 +173,8 @@ def post_p1db(folder):
     ]
 
 
-VCE_GROUPS = {"vga": ".xvga", "cb": ".xcb.xq", "dac": ".xdac"}
+# an extracted core is flat, so its devices are xcore.xcb_xqipa where the schematic has xcore.xcb.xqipa
+VCE_GROUPS = {"vga": r"\.xvga", "cb": r"\.xcb[._]xq", "dac": r"\.xdac"}
 
 
 def _read(path):
@@ -182,7 +184,7 @@ def _read(path):
 
 
 def _group_devices(devices, source):
-    groups = {group: [name for name in devices if marker in name] for group, marker in VCE_GROUPS.items()}
+    groups = {group: [name for name in devices if re.search(marker, name)] for group, marker in VCE_GROUPS.items()}
     for group, names in groups.items():
         if not names:
             raise InputError(f"{source}: no device name contains {VCE_GROUPS[group]}")

@@ -460,6 +460,19 @@ def test_vce_same_worst_in_either_listing_order(post, vce_case):
     assert "worst device: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
 
 
+def test_vce_reads_an_extracted_core(post, vce_case):
+    # the extracted core is one flat subcircuit, so a device below cbbuf is xcb_xqipa
+    folder = vce_case / "vce"
+    for path in folder.glob("*.txt"):
+        path.write_text(path.read_text().replace("xcore.xcb.", "xcore.xcb_"))
+    raw = folder / "powerup.raw"
+    raw.write_text(raw.read_text().replace("xcore.xcb.", "xcore.xcb_"))
+    result = post("vce", vce_case)
+    assert result.code == 0, result.message
+    assert result.figures["cb_vcb_min_v"] == pytest.approx(0.30)
+    assert "worst device: q.xdut.xcore.xcb_xqipa.qnpn13g2\n" in result.out
+
+
 @pytest.mark.parametrize(
     "fault",
     [
