@@ -1,7 +1,7 @@
 # crispvector flows; every simulation goes through signoff
 CONFIG := signoff/crispvector.toml
 REVIEW := signoff/review.toml
-DRAWN := signoff/dac.toml
+DRAWN := signoff/core.toml
 BENCH ?= vm
 CORNER ?= tt
 REVIEW_BENCHES := cbbuf_op cbbuf_flip cbbuf_ac dac_law dac_loop dac_startup front_sp
