@@ -21,15 +21,15 @@ code. The two VGAs sum their collector currents into rsil loads behind series pe
                             ^ sign_i  ^ sign_q              DAC Q (steering) <-- mag_q<2:0>
 ```
 
-This is the first whole circuit. Every block is transistors and kit passives, simulated at the schematic level
-with estimated wire loads. Of the core, only the DACs and the adder loads are drawn so far, each as a cell of its
-own.
+This is the first whole circuit. Every block is transistors and kit passives. The core is drawn as one layout and
+checked against its schematic, but the whole-circuit benches below still simulate the schematic.
 
 ## Results
 
 Schematic simulations of the whole circuit, from `make signoff` (`signoff run signoff/crispvector.toml`, every
-bench at the five corners and ten fixed-seed mismatch samples of vm at tt). The tt column is the nominal sample
-at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
+bench at the five corners and ten fixed-seed mismatch samples of vm at tt). They were run while the schematic still
+held estimated wire loads, which the drawn core has replaced, and have not been run again since. The tt column is
+the nominal sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The lowest mu comes from the common-mode two-port at 1 GHz, where the DC-blocked
 differential two-port's lowest is 1.32 at tt. At compression the CB emitter current swings 124 percent of its bias
 at tt. The input port of the buffer reads 59.3 ohm at -5.4 degrees at 38 GHz (zin, tt). Rows that are not met
 stand in `signoff/pending` with their figures, as do the parts not built yet: the model and its agreement row,
-the control logic and its flow, the drawn core and the datasheet.
+the control logic and its flow, the extracted core in the whole-circuit benches and the datasheet.
 
 ## Ports
 
@@ -73,23 +73,51 @@ The state vector is I at 0 degrees plus Q at -90 degrees.
 ## Drawn blocks
 
 `make layout` runs `layout/core.py`, a KLayout script that places the kit's PCells and draws the wires, and writes
-one GDS a cell under `build/gds`. The DAC cell is one row of columns, each an npn13G2 over its rppd and its lv
-NMOS switch. The fourteen units of the signal and dump sets are interleaved so that every bit's units are mirrored
-about the middle of the array, with s0 and d0 astride it, and a grounded dummy unit closes each end. The
-keep-alives, the replica and the reference leg sit in columns of the same row, and the long bias resistors, the
-reference switch and the bit complements in a row below the gate lines. The adder loads are two rsil bars mirrored
-about a substrate tie strip.
+one GDS a cell under `build/gds`, the top cell `core` among them. The layout is the subcircuit `core` of
+`cells/core.spice`. The CB buffer is placed in the middle, the I DAC on its left and the Q DAC mirrored on its right,
+each VGA over the inner end of its DAC, and the adder loads on the summing lines above the buffer. The hybrids, the
+collector resonators and the peaking inductors are lumped and outside the core, on its pins.
 
-`signoff run signoff/dac.toml` checks both cells against their schematics and runs the steering-law bench on the
-extracted DAC at the five corners.
+The buffer's I half is drawn once and mirrored for Q. Each port comes up from the bottom edge through its rppd onto
+its emitter node, with the emitter sink beside it. The four devices of a half sit in one row, both devices of a port
+side by side and the collector pair interleaved. The collector pair leaves on TopMetal1 as two parallel lines of
+about 90 um, 7 um apart in length, for the coupling MIMs under the middle of its VGA, whose bottom plates feed the
+VGA's inputs from below. The base-line drivers and their bypass MIMs sit over the quad, and the on-level generator lies under
+its reservoir MIMs above the summing lines.
 
-| Check | dac | adder_load |
+Each VGA is two mirrored halves, each holding from the middle out a dump device to its own output, the signal device
+and a dump device to the other output. The halves' output tracks cross in the middle, and each half's neutralising
+MIM ties its input to the other output. The VGA's tail_d track lies on the DAC's, and its tail_s track is tied to the
+DAC's on metal4. The DAC is one row of columns, each an npn13G2 over its rppd and its lv NMOS switch, with the units
+of every bit mirrored about the middle of the array and a grounded dummy at each end. The adder loads are two rsil
+bars about a substrate tie strip. Inner nets that benches probe (the buffer's emitter, base and on-level nets, the
+DAC units' emitter and source nets, the tails and the VGA inputs) are labelled in the top cell.
+
+The kit can't draw two of the schematic's sizes, so the layout differs from it there:
+
+| Device | Schematic | Drawn | Kit rule |
+|---|---|---|---|
+| xcb/xrsip, xrsin, xrsqp, xrsqn | rppd 12 x 0.2 um, 10.2 ohm | rppd 20 x 0.5 um, 10.0 ohm | Rppd.e, 0.5 um length |
+| xvgai and xvgaq, xcnp and xcnn | cap_cmim 1 x 1 um | cap_cmim 1.15 x 1.15 um | MIM.a, 1.14 um, and MIM.f, 1.3 um2 |
+
+With those sizes in a copy of the schematic, the core matches it.
+
+`signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
+the benches below on their extracted netlists at the five corners. One run took 1 min 16 s with two cores (DRC 28 s,
+LVS 4 s, extraction 4 s, benches 64 s, the planted fault 11 s).
+
+| Check | core | dac |
 |---|---|---|
 | DRC, the kit's KLayout deck | no error | no error |
-| LVS | matches the schematic without its estimated base-line wire load (pending) | matches |
-| Area | 14966 um2 | 420 um2 |
-| Steering-law error, codes 1 to 7, extracted | 0.26 to 0.36 %, worst at fast_hot | |
-| Highest HBT collector-emitter voltage, extracted | 1.41 V at fast_hot | |
+| LVS | matches but for the six devices above (pending) | matches |
+| Area | 99144 um2 | 14966 um2 |
+| CB on-current error, four sign combinations, extracted | 0.05 to 4.15 %, worst at slow_cold | |
+| Steering-law error, codes 1 to 7, extracted | | 0.26 to 0.36 %, worst at fast_hot |
+| Highest HBT collector-emitter voltage, extracted | | 1.41 V at fast_hot |
+
+An extracted core is one flat subcircuit, so a buffer device that the schematic calls `xcore.xcb.xqipa` is
+`xcore.xcb_xqipa` there. The benches that probe buffer devices run `benches/tb/cbpath.sh`, which looks for the flat
+name in the run's netlist and leaves the path in the variable `cb`, and the vce post script accepts both forms.
 
 The extracted netlist carries no `selft=0`, so its HBTs self-heat. A copy of the DAC schematic without `selft=0`,
 run through `signoff sim` with `--schematic`, gives the same law error (0.31 % at tt, 0.36 % at fast_hot), against
@@ -115,7 +143,7 @@ make check
 | Target | Does |
 |---|---|
 | `make check` | pytest, then every configuration whole |
-| `make layout` | the drawn cells, one GDS a cell under `build/gds` |
+| `make layout` | the drawn blocks and the core, one GDS a cell under `build/gds` |
 | `make bench BENCH=vm CORNER=tt` | one bench at one corner, nominal sample only |
 | `make review-bench BENCH=cbbuf_op CORNER=slow_hot` | one review deck at one corner |
 | `make tables` | sweeps all 256 states at tt and writes the code tables |
@@ -130,7 +158,7 @@ make check
 | `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks |
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
-| `layout` | the KLayout script that draws the cells |
-| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows) and `dac` (the drawn cells), and `pending` |
+| `layout` | the KLayout script that draws the blocks and the core |
+| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows) and `core` (the drawn core), and `pending` |
 | `tests` | pytest tests, inputs written here in `tests/cases`, planted faults in `tests/faults` |
 | `doc` | the design review and the design notes |
