@@ -1006,10 +1006,6 @@ CB_IB = (CB_NMOS_ROW - 1.7, CB_NMOS_ROW - 0.6)
 
 # on-level generator under the i side's reservoir: the pmos mirror in two rows, its cascode, the replica
 def draw_on_level(sheet):
-    thick = ("pmosHV", 0.45)
-    rows = {}
-    for y in CB_PMOS_ROWS:
-        rows[y] = []
     outputs = [Mos(sheet, "pmosHV", 48, 8, x, y, length=1.0) for y in CB_PMOS_ROWS for x in (-66.0, -51.0)]
     diode = Mos(sheet, "pmosHV", 24, 4, -36.0, CB_PMOS_ROWS[1], length=1.0)
     pmos = outputs + [diode]
@@ -1031,12 +1027,14 @@ def draw_on_level(sheet):
     sheet.box("metal2", gate[0], gate[1], gate[2], drain[3])
     sheet.box("metal2", gate[0], drain[1], drain[2], drain[3])
 
-    # one well and thick oxide over both rows, well ties at the right on the supply lines
+    # one well and thick oxide over both rows, with well ties at the right
     top, bottom = CB_PMOS_ROWS[1] + 6.0, CB_PMOS_ROWS[0]
     for y in CB_PMOS_ROWS:
         sheet.place(sheet.device("ntap1", w="1u", l="1u"), -28.0, y)
         sheet.stack("metal1", "metal3", -27.92, y + 0.08, -27.08, y + 0.92)
         sheet.box("metal3", -30.0, y + 0.05, -27.08, y + 0.75)
+
+    # a tie strip between the rows keeps every pmos within 20 um of a tie (LU.a)
     sheet.place(sheet.device("ntap1", w="36u", l="1u"), -65.0, CB_PMOS_ROWS[0] + 6.9)
     sheet.box("metal1", -65.0, CB_PMOS_ROWS[0] + 6.98, -29.2, CB_PMOS_ROWS[0] + 7.82)
     sheet.stack("metal1", "metal4", -30.0, CB_PMOS_ROWS[0] + 6.98, -29.2, CB_PMOS_ROWS[0] + 7.82)
@@ -1074,7 +1072,6 @@ def draw_on_level(sheet):
     placed = sheet.place(sheet.device("rppd", w="0.5u", l="1.55u"), -55.75, CB_NMOS_ROW - 4.0)
     low, high = sorted(placed.pins(), key=lambda b: b[1])
     sheet.stack("metal1", "metal2", *high)
-    middle = (leg.source[0] + leg.source[2]) / 2
     sheet.box("metal2", min(high[0], leg.source[0]), high[1], max(high[2], leg.source[2]), leg.source[3])
     sheet.stack("metal1", "metal5", low[0] - 0.2, low[1] - 0.7, low[2] + 0.2, low[3])
 
