@@ -10,14 +10,18 @@ from .compression import compression_point
 from .errors import InputError, MeasureError
 from .impedance import worst_spread
 from .phase import TIE_DEG, band_figures, circular_mean_deg, wrap_deg
-from .schedule import FUNC_INDICES, FUNC_TONE_HZ, P1DB_TONE_HZ, func_window
+from .noise import noise_figure_db
+from .schedule import FUNC_INDICES, FUNC_TONE_HZ, NOISE_BAND, NOISE_TONE_HZ, P1DB_BAND, P1DB_TONE_HZ, func_window
 from .spicefiles import parse_listing, parse_print_all, read_raw, terminal_voltages
-from .stability import mu_minimum
+from .stability import mu_minimum, reads_open
 from .tables import read_code_table
 from .touchstone import read_states, read_two_port
 from .waveform import read_wrdata, relative_phase_deg, resample, tone, window_grid
 
 CODE_TABLE = Path("tables/code_tables.csv")
+
+# ngspice prints six digits
+TIE_DB = 1e-4
 ZIN_PORTS = ("ip", "qp", "in", "qn")
 
 
@@ -28,14 +32,15 @@ def _figure(name, value):
 
 
 def post_vm(folder):
-    networks = read_states(folder / "sp", freqs=SWEEP_HZ)
-    s21 = np.array([networks[state].s[:, 1, 0] for state in range(STATE_COUNT)])
     table = read_code_table(CODE_TABLE)
+    judged = sorted({state for states in table.values() for state in states})
+    networks = read_states(folder / "sp", freqs=SWEEP_HZ, states=judged)
 
     bands = []
     for band in range(len(BANDS)):
         mask = band_mask(SWEEP_HZ, band)
-        bands.append(band_figures(SWEEP_HZ[mask], s21[list(table[band])][:, mask]))
+        s21 = np.array([networks[state].s[:, 1, 0] for state in table[band]])
+        bands.append(band_figures(SWEEP_HZ[mask], s21[:, mask]))
     summaries = [figures.summary() for figures in bands]
     phases = [summary["rms_phase_deg"] for summary in summaries]
     worst = next(band for band, phase in enumerate(phases) if phase >= max(phases) - TIE_DEG)
@@ -58,6 +63,12 @@ def post_stab(folder):
     minima = {}
     for mode in ("dm", "cm"):
         networks = read_states(folder / "stab", prefix=f"{mode}_s", freqs=first.f)
+        for state, network in networks.items():
+            if reads_open(network.s):
+                raise InputError(
+                    f"{folder / 'stab' / f'{mode}_s{state_name(state)}.s2p'}: both ports read open at every "
+                    "frequency, so the testbench carries no current through the circuit"
+                )
         minima[mode] = mu_minimum(networks)
     lowest = min(minima.values(), key=lambda minimum: minimum[0])
     return [
@@ -150,13 +161,50 @@ def read_steps(path):
     return steps
 
 
-def post_p1db(folder):
-    _, (time, vout, current) = read_wrdata(folder / "p1db.txt", 3)
+def read_stepped_state(path):
+    text = _read(path).split()
+    if len(text) != 1:
+        raise InputError(f"{path}: expected one state, found {len(text)} fields")
+    try:
+        return int(text[0])
+    except ValueError:
+        raise InputError(f"{path}: garbled state {text[0]!r}") from None
+
+
+def weakest_check(gains, stepped, path):
+    """The stepped state must hold the lowest small-signal gain of the table, to print precision."""
+    if stepped not in gains:
+        raise InputError(f"{path}: stepped state {stepped} is not in the table")
+    weakest = min(gains, key=lambda state: gains[state])
+    if gains[stepped] > gains[weakest] + TIE_DB:
+        raise MeasureError(
+            f"{path}: stepped state 0x{stepped:02x} at {gains[stepped]:.4f} dB, but 0x{weakest:02x} "
+            f"has the lowest small-signal gain, {gains[weakest]:.4f} dB"
+        )
+
+
+def _stepped_compression(folder, time, vout):
     steps = read_steps(folder / "p1db_steps.txt")
     windows = [(start + (stop - start) / 2, stop) for start, stop, _ in steps]
     powers = np.array([power for _, _, power in steps])
     amplitudes = [abs(tone(time, vout, P1DB_TONE_HZ, *window)) for window in windows]
-    point = compression_point(powers, amplitudes)
+    return compression_point(powers, amplitudes), powers, windows
+
+
+def post_vga_p1db(folder):
+    _, (time, vout) = read_wrdata(folder / "p1db.txt", 2)
+    point, _, _ = _stepped_compression(folder, time, vout)
+    return [_figure("op1db_dbm", point.output_dbm), _figure("gain_db", point.gain_db)]
+
+
+def post_p1db(folder):
+    states = read_code_table(CODE_TABLE)[P1DB_BAND]
+    gains = read_band_values(folder / "p1db_gains.txt", states, P1DB_TONE_HZ)
+    stepped = read_stepped_state(folder / "p1db_state.txt")
+    weakest_check(gains, stepped, folder / "p1db_state.txt")
+
+    _, (time, vout, current) = read_wrdata(folder / "p1db.txt", 3)
+    point, powers, windows = _stepped_compression(folder, time, vout)
 
     # the current swing is read at the step whose input power lies closest to compression
     nearest = int(np.argmin(np.abs(powers - point.input_dbm)))
@@ -170,6 +218,41 @@ def post_p1db(folder):
         _figure("op1db_dbm", point.output_dbm),
         _figure("gain_db", point.gain_db),
         _figure("cb_swing_pct", float(swing)),
+        _figure("small_signal_gain_db", gains[stepped]),
+        f"stepped state: 0x{stepped:02x}, band {P1DB_BAND} index {states.index(stepped)}",
+    ]
+
+
+def read_band_values(path, states, freq):
+    """Read lines STATE FREQ_HZ VALUE holding exactly the given states at freq, into {state: value}."""
+    values = {}
+    for number, line, tokens in _rows(path, 3):
+        try:
+            state, at, value = int(tokens[0]), float(tokens[1]), float(tokens[2])
+        except ValueError:
+            raise InputError(f"{path}:{number}: garbled line {line!r}") from None
+        if state not in states or not np.isfinite(value) or not np.isclose(at, freq, rtol=1e-6, atol=0):
+            raise InputError(f"{path}:{number}: bad state, frequency or value in {line!r}")
+        if state in values:
+            raise InputError(f"{path}:{number}: state {state} repeated")
+        values[state] = value
+    missing = [state for state in states if state not in values]
+    if missing:
+        raise InputError(f"{path}: lacks {len(missing)} table states, first 0x{missing[0]:02x}")
+    return values
+
+
+def post_noise(folder):
+    states = read_code_table(CODE_TABLE)[NOISE_BAND]
+    densities = read_band_values(folder / "noise.txt", states, NOISE_TONE_HZ)
+    if min(densities.values()) <= 0:
+        raise InputError(f"{folder / 'noise.txt'}: a noise density is not positive")
+    figures = {state: float(noise_figure_db(densities[state])) for state in states}
+    worst = max(states, key=lambda state: figures[state])
+    return [
+        _figure("nf_db", figures[worst]),
+        _figure("nf_best_db", min(figures.values())),
+        _figure("nf_worst_state", worst),
     ]
 
 
@@ -276,6 +359,8 @@ BENCHES = {
     "zin": post_zin,
     "func": post_func,
     "p1db": post_p1db,
+    "vga_p1db": post_vga_p1db,
+    "noise": post_noise,
     "vce": post_vce,
     "flip": post_flip,
 }
