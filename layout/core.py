@@ -317,17 +317,19 @@ LINE_PITCH = 1.4
 LINE_WIDTH = 0.6
 LINES = ["vddl", "m0n", "m1n", "m2n", "m0", "m1", "m2"]
 Y_SWITCH = 23.5
-Y_RESISTOR = Y_SWITCH + 3.5
+Y_RESISTOR = Y_SWITCH + 11.5
 Y_NPN = Y_RESISTOR + 8.5
 BASE_BUS = (Y_NPN - 1.6, Y_NPN - 0.8)
 GROUND_BUS = (Y_SWITCH - 0.3, Y_SWITCH + 2.3)
 TRACKS = {
-    "cr": (40.0, 41.0),
-    "ib": (41.8, 42.8),
-    "cf": (43.6, 44.6),
-    "tail_s": (45.6, 49.6),
-    "tail_d": (50.6, 54.6),
+    "cr": (48.0, 49.0),
+    "ib": (49.8, 50.8),
+    "cf": (51.6, 52.6),
+    "tail_s": (53.6, 57.6),
+    "tail_d": (58.6, 62.6),
 }
+# the reference capacitor sits this far above the rows, clear of the unit switches' 10 um fingers
+CAP_Y = 48.0
 
 # signal (s) and dump (d) units by bit, each bit mirrored about the middle, s0 and d0 astride it
 ARRAY = ["d2a", "s2a", "d1a", "s2b", "d2b", "s1a", "s0", "d0", "s1b", "d2c", "s2c", "d1b", "s2d", "d2d"]
@@ -469,8 +471,8 @@ def inverter(sheet, x, pmos, nmos, name):
 
 def draw_dac(layout, cell_name="dac", ports=True):
     sheet = Sheet(layout, cell_name, ports)
-    unit = dict(pitch=12.0, nx=2, resistor=(6, 1.3), switch=(30, 15))
-    keep = dict(pitch=10.0, nx=1, resistor=(1, 2.4), switch=(4, 2))
+    unit = dict(pitch=12.0, nx=2, resistor=(6, 1.3), switch=(30, 3))
+    keep = dict(pitch=10.0, nx=1, resistor=(1, 2.4), switch=(4, 1))
 
     # bias columns: follower, level shift, reference
     follower = DacColumn(sheet, 0.0, 10.0, 1)
@@ -502,15 +504,17 @@ def draw_dac(layout, cell_name="dac", ports=True):
     keep_s.gate_to("vddl")
     x += keep["pitch"]
 
+    risers = []
     for name in ["dummy"] + ARRAY + ["dummy"]:
         column = DacColumn(sheet, x, **unit)
         x += unit["pitch"]
         if name == "dummy":
             column.ground_all()
             continue
+        risers.append((column.switch.gate[0], column.switch.gate[2]))
         # inner nets named as in the schematic, so that benches can probe each unit
         sheet.label(f"xarray/e{name}", "metal2", column.xc, Y_RESISTOR + 2.5)
-        sheet.label(f"xarray/s{name}", "metal2", column.xc, Y_SWITCH + 2.5)
+        sheet.label(f"xarray/s{name}", "metal2", column.xc, column.switch.drain[3] + 0.3)
         column.collector_to("tail_s" if name[0] == "s" else "tail_d")
         column.base_to_bus()
         column.gate_to("m" + name[1] + ("" if name[0] == "s" else "n"))
@@ -522,7 +526,7 @@ def draw_dac(layout, cell_name="dac", ports=True):
     x += keep["pitch"]
 
     # replica, its collector resistor above it
-    replica = DacColumn(sheet, x, 10.0, 1, resistor=(2, 1.63), switch=(10, 5))
+    replica = DacColumn(sheet, x, 10.0, 1, resistor=(2, 1.63), switch=(10, 1))
     replica.base_to_bus()
     replica.gate_to("vddl")
     replica.collector_pad()
@@ -541,7 +545,7 @@ def draw_dac(layout, cell_name="dac", ports=True):
     rsil = horizontal_resistor(sheet, "rsil", 1, 100, reference.xc + 0.3, ROW_RESISTOR)
     sheet.stack("metal1", "metal2", *rsil[0])
     sheet.box("metal2", reference.xc - 0.4, rsil[0][1], reference.xc + 0.4, err[3])
-    switch = Mos(sheet, "nmos", 2, 1, rsil[1][2] + 1.9, ROW_SWITCH)
+    switch = Mos(sheet, "nmos", 2.15, 1, rsil[1][2] + 1.9, ROW_SWITCH)
     sheet.stack("metal1", "metal3", *rsil[1])
     sheet.stack("metal2", "metal3", *switch.drain)
     sheet.box("metal3", rsil[1][0], switch.drain[1], switch.drain[2], switch.drain[3])
@@ -579,28 +583,35 @@ def draw_dac(layout, cell_name="dac", ports=True):
     sheet.stack("metal2", "metal3", end[0], RAIL[0] + 0.2, end[0] + 0.6, RAIL[1] - 0.2)
 
     # bit complements
+    # the inverters' input and output risers cross the lines on metal2, so each keeps clear of the units' gate risers
+    def clear(x):
+        spans = ((x - 1.5, x - 0.1), (x + 1.4, x + 3.7))
+        return all(high < low_riser or low > high_riser for low, high in spans for low_riser, high_riser in risers)
+
     x = end[2] + 4.0
     for name, pmos, nmos in [("m0", (4, 2), (2, 1)), ("m1", (4, 2), (2, 1)), ("m2", (8, 4), (4, 2))]:
+        while not clear(x):
+            x += 0.5
         inverter(sheet, x, pmos, nmos, name)
         x += 7.0
 
     # reference decoupling, top plate to ib through TopMetal1
-    cap = sheet.place(sheet.device("cmim", w="10u", l="10u"), -15.5, 40.0)
-    sheet.box("topmetal1", -5.46, 43.0, -1.0, 47.0)
-    sheet.cuts("topvia1", -2.5, 44.79, -2.08, 45.21, 0.42, 0.42)
-    sheet.box("metal5", -2.8, 44.5, -1.8, 45.5)
-    sheet.stack("metal4", "metal5", -2.8, 44.5, -1.8, 45.5)
-    sheet.box("metal4", -2.8, TRACKS["ib"][0], -1.8, 45.5)
+    sheet.place(sheet.device("cmim", w="10u", l="10u"), -15.5, CAP_Y)
+    sheet.box("topmetal1", -5.46, CAP_Y + 3.0, -1.0, CAP_Y + 7.0)
+    sheet.cuts("topvia1", -2.5, CAP_Y + 4.79, -2.08, CAP_Y + 5.21, 0.42, 0.42)
+    sheet.box("metal5", -2.8, CAP_Y + 4.5, -1.8, CAP_Y + 5.5)
+    sheet.stack("metal4", "metal5", -2.8, CAP_Y + 4.5, -1.8, CAP_Y + 5.5)
+    sheet.box("metal4", -2.8, TRACKS["ib"][0], -1.8, CAP_Y + 5.5)
     sheet.stack("metal3", "metal4", -2.8, TRACKS["ib"][0], -1.8, TRACKS["ib"][1])
-    sheet.box("metal5", -14.0, 36.0, -11.0, 39.5)
-    sheet.stack("metal4", "metal5", -14.0, 36.0, -11.0, 38.0)
+    sheet.box("metal5", -14.0, CAP_Y - 4.0, -11.0, CAP_Y - 0.5)
+    sheet.stack("metal4", "metal5", -14.0, CAP_Y - 4.0, -11.0, CAP_Y - 2.0)
 
     # ground: rail, bus over the switches, joined at both ends
     left, right_end = -14.0, right + 6.0
     sheet.box("metal3", left, RAIL[0], right_end, RAIL[1])
     sheet.box("metal3", left, GROUND_BUS[0], right_end, GROUND_BUS[1])
     for x1 in (left, right_end - 3.0):
-        sheet.box("metal4", x1, RAIL[0], x1 + 3.0, 38.0 if x1 == left else GROUND_BUS[1])
+        sheet.box("metal4", x1, RAIL[0], x1 + 3.0, CAP_Y - 2.0 if x1 == left else GROUND_BUS[1])
         sheet.stack("metal3", "metal4", x1, RAIL[0], x1 + 3.0, RAIL[1])
         sheet.stack("metal3", "metal4", x1, GROUND_BUS[0], x1 + 3.0, GROUND_BUS[1])
     sheet.port("gnd", "metal3", left, RAIL[0], left + 3.0, RAIL[1])
@@ -784,7 +795,7 @@ CB_VCC_BRIDGE = (CB_TOP + 47.0, CB_TOP + 48.0)
 # the dacs end at +-CB_HALF, and each vga's middle sits CB_VGA from the buffer's, its input track at CB_VI
 CB_HALF = 75.0
 CB_VGA = -153.0
-VGA_Y = 55.6
+VGA_Y = TRACKS["tail_d"][1] + 1.0
 CB_VI = (VGA_IN[0] + VGA_Y, VGA_IN[1] + VGA_Y)
 
 # the quad from the outside in: both devices of a port side by side, the collector pair interleaved
@@ -999,63 +1010,52 @@ CB_Q_NAMES = {"ip": "qp", "in": "qn", "eip": "eqp", "ein": "eqn", "sip": "sqp", 
 
 # reservoir mims over the middle, above the corridor that the summing lines take
 CB_RESERVOIR = (-70.0, CB_TOP)
-CB_PMOS_ROWS = (CB_TOP + 28.0, CB_TOP + 38.0)
+CB_PMOS_ROW = CB_TOP + 22.0
+CB_PMOS_FINGER = 24.0
 CB_NMOS_ROW = CB_TOP + 13.0
 CB_IB = (CB_NMOS_ROW - 1.7, CB_NMOS_ROW - 0.6)
 
 
-# on-level generator under the i side's reservoir: the pmos mirror in two rows, its cascode, the replica
+# on-level generator under the i side's reservoir: the pmos mirror in one row, its cascode, the replica
 def draw_on_level(sheet):
-    outputs = [Mos(sheet, "pmosHV", 48, 8, x, y, length=1.0) for y in CB_PMOS_ROWS for x in (-66.0, -51.0)]
-    diode = Mos(sheet, "pmosHV", 24, 4, -36.0, CB_PMOS_ROWS[1], length=1.0)
+    y = CB_PMOS_ROW
+    outputs = [Mos(sheet, "pmosHV", 96, 4, x, y, length=1.0) for x in (-64.0, -54.0)]
+    diode = Mos(sheet, "pmosHV", 24, 1, -40.0, y, length=1.0)
     pmos = outputs + [diode]
-    for y in CB_PMOS_ROWS:
-        row = [mos for mos in pmos if mos.bottom == y]
-        left, right = row[0].gate[0], row[-1].right
-        # gate line under the row, supply line over the sources, output line over the drains
-        sheet.box("metal3", left, y - 1.2, right, y - 0.6)
-        sheet.box("metal3", left + 1.4, y + 0.05, -27.08, y + 0.75)
-        for mos in row:
-            sheet.stack("metal2", "metal3", *mos.gate)
-            sheet.stack("metal2", "metal3", *mos.source)
-        drains = [mos for mos in row if mos is not diode]
-        sheet.box("metal3", drains[0].drain[0], y + 5.25, drains[-1].drain[2], y + 5.95)
-        for mos in drains:
-            sheet.stack("metal2", "metal3", *mos.drain)
+    finger = CB_PMOS_FINGER
+
+    # gate line under the row, supply line over the sources, output line over the drains
+    sheet.box("metal3", pmos[0].gate[0], y - 1.2, diode.right, y - 0.6)
+    sheet.box("metal3", pmos[0].left + 1.4, y + 0.05, -27.08, y + 0.75)
+    for mos in pmos:
+        sheet.stack("metal2", "metal3", *mos.gate)
+        sheet.stack("metal2", "metal3", *mos.source)
+    sheet.box("metal3", outputs[0].drain[0], y + finger - 0.75, -11.5, y + finger - 0.05)
+    for mos in outputs:
+        sheet.stack("metal2", "metal3", *mos.drain)
+
     # the diode's drain back to its gate
     gate, drain = diode.gate, diode.drain
     sheet.box("metal2", gate[0], gate[1], gate[2], drain[3])
     sheet.box("metal2", gate[0], drain[1], drain[2], drain[3])
 
-    # one well and thick oxide over both rows, with well ties at the right
-    top, bottom = CB_PMOS_ROWS[1] + 6.0, CB_PMOS_ROWS[0]
-    for y in CB_PMOS_ROWS:
-        sheet.place(sheet.device("ntap1", w="1u", l="1u"), -28.0, y)
-        sheet.stack("metal1", "metal3", -27.92, y + 0.08, -27.08, y + 0.92)
-        sheet.box("metal3", -30.0, y + 0.05, -27.08, y + 0.75)
+    # well tie strips between the outputs and right of the diode, each pmos within 20 um of one (LU.a)
+    for x in (-57.5, -28.0):
+        sheet.place(sheet.device("ntap1", w="1u", l=f"{finger - 2.0:g}u"), x, y + 1.0)
+        sheet.box("metal1", x + 0.08, y + 0.05, x + 0.92, y + 1.5)
+        sheet.stack("metal1", "metal3", x + 0.08, y + 0.05, x + 0.92, y + 0.75)
+    sheet.box("metal3", -30.0, y + 0.05, -27.08, y + 0.75)
+    sheet.box("nwell", -66.62, y - 0.62, -26.38, y + finger + 0.62)
+    sheet.box("thickox", -66.9, y - 0.9, -26.1, y + finger + 0.9)
 
-    # a tie strip between the rows keeps every pmos within 20 um of a tie (LU.a)
-    sheet.place(sheet.device("ntap1", w="36u", l="1u"), -65.0, CB_PMOS_ROWS[0] + 6.9)
-    sheet.box("metal1", -65.0, CB_PMOS_ROWS[0] + 6.98, -29.2, CB_PMOS_ROWS[0] + 7.82)
-    sheet.stack("metal1", "metal4", -30.0, CB_PMOS_ROWS[0] + 6.98, -29.2, CB_PMOS_ROWS[0] + 7.82)
-    sheet.box("nwell", -66.62, bottom - 0.62, -26.38, top + 0.62)
-    sheet.box("thickox", -66.9, bottom - 0.9, -26.1, top + 0.9)
+    # gate line down to the cascode's drain on metal4
+    sheet.box("metal4", -68.2, CB_NMOS_ROW + 4.0, -67.4, y - 0.6)
+    sheet.stack("metal3", "metal4", -68.2, y - 1.2, -67.4, y - 0.6)
+    sheet.box("metal3", -68.2, y - 1.2, pmos[0].gate[2], y - 0.6)
+    sheet.label("pg", "metal4", -67.8, CB_NMOS_ROW + 6.0)
 
-    # gate lines of the two rows and the cascode's drain joined on metal4
-    sheet.box("metal4", -68.2, CB_NMOS_ROW + 4.0, -67.4, CB_PMOS_ROWS[1] - 0.6)
-    for y in CB_PMOS_ROWS:
-        sheet.stack("metal3", "metal4", -68.2, y - 1.2, -67.4, y - 0.6)
-        sheet.box("metal3", -68.2, y - 1.2, -66.0, y - 0.6)
-    sheet.label("pg", "metal4", -67.8, CB_NMOS_ROW + 10.0)
-
-    # supply lines joined at the right, output lines joined at the left of the drains
-    sheet.box("metal4", -30.0, CB_PMOS_ROWS[0] + 0.05, -29.2, CB_PMOS_ROWS[1] + 0.75)
-    for y in CB_PMOS_ROWS:
-        sheet.stack("metal3", "metal4", -30.0, y + 0.05, -29.2, y + 0.75)
-    first = outputs[0].drain
-    sheet.box("metal4", first[0], CB_PMOS_ROWS[0] + 5.25, first[0] + 0.8, CB_PMOS_ROWS[1] + 5.95)
-    for y in CB_PMOS_ROWS:
-        sheet.stack("metal3", "metal4", first[0], y + 5.25, first[0] + 0.8, y + 5.95)
+    # supply line to the buffer's vcc riser
+    sheet.stack("metal3", "metal4", -30.0, y + 0.05, -29.2, y + 0.75)
 
     # cascode from vddl, and the current leg from ib_cb under it
     cascode = Mos(sheet, "nmosHV", 20, 4, -66.0, CB_NMOS_ROW, length=0.45)
@@ -1155,11 +1155,11 @@ def draw_cbbuf(layout, cell_name="cbbuf", ports=True):
         mim.top_lead(min(riser, inner), CB_RESERVOIR[1] + 0.5, max(riser, inner), CB_RESERVOIR[1] + 2.3)
 
     # the on-level's outputs to the reservoir's top plate on its right
-    sheet.box("metal3", -51.0, CB_PMOS_ROWS[1] + 5.25, -11.5, CB_PMOS_ROWS[1] + 5.95)
-    sheet.stack("metal3", "metal4", -13.0, CB_PMOS_ROWS[1] + 5.25, -11.5, CB_PMOS_ROWS[1] + 5.95)
-    sheet.box("metal4", -13.0, CB_NMOS_ROW + 5.5, -11.5, CB_PMOS_ROWS[1] + 5.95)
+    out = (CB_PMOS_ROW + CB_PMOS_FINGER - 0.75, CB_PMOS_ROW + CB_PMOS_FINGER - 0.05)
+    sheet.stack("metal3", "metal4", -13.0, out[0], -11.5, out[1])
+    sheet.box("metal4", -13.0, CB_NMOS_ROW + 5.5, -11.5, out[1])
     sheet.stack("metal3", "metal4", -13.0, CB_NMOS_ROW + 5.5, -12.0, CB_NMOS_ROW + 6.3)
-    reservoir_top = (-11.5, CB_PMOS_ROWS[0])
+    reservoir_top = (-11.5, CB_PMOS_ROW + 4.0)
     sheet.stack("metal4", "metal5", -12.0, reservoir_top[1] - 0.5, -11.0, reservoir_top[1] + 0.5)
     sheet.box("metal5", -12.0, reservoir_top[1] - 0.5, -11.0, reservoir_top[1] + 0.5)
     sheet.cuts("topvia1", -11.71, reservoir_top[1] - 0.21, -11.29, reservoir_top[1] + 0.21, 0.42, 0.42)
@@ -1199,7 +1199,7 @@ CORE_DAC = CB_HALF + 258.0
 CORE_VGA = (-CB_VGA, VGA_Y)
 CORE_SUM_P = (VGA_OUTER[0] + VGA_Y, VGA_OUTER[1] + VGA_Y)
 CORE_SUM_N = (VGA_INNER[0] + VGA_Y, VGA_INNER[1] + VGA_Y)
-CORE_ADDER = (-5.5, CB_TOP)
+CORE_ADDER = (-5.5, CORE_SUM_P[1] + 1.9)
 CORE_VCC = (CB_TOP + 58.0, CB_TOP + 60.0)
 CORE_GROUND = (CB_TOP + 32.0, CB_TOP + 34.0)
 CORE_ADDER_GROUND = (CB_TOP + 20.0, CB_TOP + 22.0)
