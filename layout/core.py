@@ -1205,6 +1205,13 @@ CORE_GROUND = (CB_TOP + 32.0, CB_TOP + 34.0)
 CORE_ADDER_GROUND = (CB_TOP + 20.0, CB_TOP + 22.0)
 CORE_REP = (VGA_Y + 16.4, VGA_Y + 17.4)
 
+# the rest of the on-level reservoir: a 70 um plate in each corner beside a vga, the third beyond the q dac
+RESERVOIR_SIDE = 70.0
+RESERVOIR_Y = 68.5
+RESERVOIR_CORNER = 251.5
+RESERVOIR_END = 336.0
+RESERVOIR_TOP = (128.0, 131.0)
+
 
 def draw_core(layout):
     cbbuf = draw_cbbuf(layout, ports=False)
@@ -1273,6 +1280,28 @@ def draw_core(layout):
             if metal != "metal5":
                 sheet.stack(metal, "metal5", box.left, box.bottom, box.right, box.top)
             sheet.box("metal5", x - 0.6, box.bottom, x + 0.6, CORE_VCC[1])
+
+    # reservoir plates: top plates to the middle ones on topmetal1, bottom plates to the vga's ground on metal4
+    # metal4 because the supply risers of the vgas and dacs cross on metal5
+    y1, y2 = RESERVOIR_Y, RESERVOIR_Y + RESERVOIR_SIDE
+    for side in (-1, 1):
+        x1 = RESERVOIR_CORNER if side > 0 else -RESERVOIR_CORNER - RESERVOIR_SIDE
+        plate = Mim(sheet, RESERVOIR_SIDE, x1, y1)
+        inner = x1 + 1.0 if side > 0 else x1 + RESERVOIR_SIDE - 1.0
+        plate.top_lead(min(inner, side * 69.0), RESERVOIR_TOP[0], max(inner, side * 69.0), RESERVOIR_TOP[1])
+        edge = x1 if side > 0 else x1 + RESERVOIR_SIDE
+        tab = (edge - 1.1, 96.9, edge + 0.2, 98.1) if side > 0 else (edge - 0.2, 96.9, edge + 1.1, 98.1)
+        plate.bottom_lead(*tab, bottom="metal4")
+        tie = side * (CORE_VGA[0] + 12.1)
+        sheet.box("metal4", min(tab[0], tie), VGA_Y + VGA_CREP - 2.52, max(tab[2], tie), VGA_Y + VGA_CREP - 1.68)
+    end = Mim(sheet, RESERVOIR_SIDE, RESERVOIR_END, y1)
+    end.top_lead(RESERVOIR_CORNER + RESERVOIR_SIDE - 1.0, RESERVOIR_TOP[0], RESERVOIR_END + 1.0, RESERVOIR_TOP[1])
+    near = RESERVOIR_CORNER + RESERVOIR_SIDE
+    sheet.box("metal5", near, 99.5, near + 1.6, 101.5)
+    sheet.stack("metal4", "metal5", near + 0.4, 99.5, near + 1.6, 101.5)
+    sheet.box("metal5", RESERVOIR_END - 1.6, 99.5, RESERVOIR_END, 101.5)
+    sheet.stack("metal4", "metal5", RESERVOIR_END - 1.6, 99.5, RESERVOIR_END - 0.4, 101.5)
+    sheet.box("metal4", near + 0.4, 99.5, RESERVOIR_END - 0.4, 101.5)
 
     # summing lines from each vga's inner end across the corridor, the adder loads on them in the middle
     inner = CORE_VGA[0] - VGA_EDGE
