@@ -10,6 +10,8 @@ xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag
 
 .control
 set num_threads=1
+shell sh $ROOT/benches/tb/cbpath.sh
+source cbpath.ngs
 shell mkdir -p flip
 listing e > flip/listing.txt
 
@@ -24,14 +26,14 @@ let edge[5] = logic_high
 let edge[6] = 45e-9
 let edge[7] = logic_high
 alter @vsign_i[pwl] = edge
-save all @q.xdut.xcore.xcb.xqqpa.qnpn13g2[ic] @q.xdut.xcore.xcb.xqipb.qnpn13g2[ic]
+save all @q.xdut.xcore.{$cb}xqqpa.qnpn13g2[ic] @q.xdut.xcore.{$cb}xqipb.qnpn13g2[ic]
 tran 10p 45n 0 20p
 set filetype=binary
 write flip/flip.raw
 
 * settling of the q branch, whose code did not change, and of the flipped i branch
-let q_current = @q.xdut.xcore.xcb.xqqpa.qnpn13g2[ic]
-let i_current = @q.xdut.xcore.xcb.xqipb.qnpn13g2[ic]
+let q_current = @q.xdut.xcore.{$cb}xqqpa.qnpn13g2[ic]
+let i_current = @q.xdut.xcore.{$cb}xqipb.qnpn13g2[ic]
 let last = length(time) - 1
 let q_final = mean(q_current[last - 20, last])
 let i_final = mean(i_current[last - 20, last])
@@ -39,7 +41,8 @@ let q_outside = time * (abs(q_current / q_final - 1) gt 0.01)
 let i_outside = time * (abs(i_current / i_final - 1) gt 0.01)
 let q_settle_ns = 1e9 * (vecmax(q_outside) - 5e-9)
 let i_settle_ns = 1e9 * (vecmax(i_outside) - 5e-9)
-let von_droop_mv = 1e3 * (v(xdut.xcore.xcb.von)[0] - vecmin(v(xdut.xcore.xcb.von)))
+let von = v(xdut.xcore.{$cb}von)
+let von_droop_mv = 1e3 * (von[0] - vecmin(von))
 let q_dip_pct = 100 * (1 - vecmin(q_current) / q_final)
 echo "q_settle_ns = $&q_settle_ns"
 echo "i_settle_ns = $&i_settle_ns"
