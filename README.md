@@ -89,45 +89,54 @@ its emitter node, with the emitter sink beside it. The four devices of a half si
 side by side and the collector pair interleaved. The collector pair leaves on TopMetal1 as two parallel lines of
 about 90 um, 7 um apart in length, for the coupling MIMs under the middle of its VGA, whose bottom plates feed the
 VGA's inputs from below. The base-line drivers and their bypass MIMs sit over the quad, and the on-level generator lies under
-its reservoir MIMs above the summing lines.
+two 56 um reservoir MIMs above the summing lines. Its PMOS mirror is one row of 24 um fingers. The three 70 um
+reservoir plates don't fit in the middle, so one sits in each top corner beside a VGA and the third beyond the Q
+DAC, which makes the core 57 um wider on the Q side. Their top plates reach the middle ones on TopMetal1.
 
 Each VGA is two mirrored halves, each holding from the middle out a dump device to its own output, the signal device
 and a dump device to the other output. The halves' output tracks cross in the middle, and each half's neutralising
 MIM ties its input to the other output. The VGA's tail_d track lies on the DAC's, and its tail_s track is tied to the
-DAC's on metal4. The DAC is one row of columns, each an npn13G2 over its rppd and its lv NMOS switch, with the units
+DAC's on metal4. The DAC is one row of columns, each an npn13G2 over its rppd and its lv NMOS switch (three 10 um
+fingers in a unit), with the units
 of every bit mirrored about the middle of the array and a grounded dummy at each end. The adder loads are two rsil
 bars about a substrate tie strip. Inner nets that benches probe (the buffer's emitter, base and on-level nets, the
 DAC units' emitter and source nets, the tails and the VGA inputs) are labelled in the top cell.
 
-The kit can't draw two of the schematic's sizes, so the layout differs from it there:
-
-| Device | Schematic | Drawn | Kit rule |
-|---|---|---|---|
-| xcb/xrsip, xrsin, xrsqp, xrsqn | rppd 12 x 0.2 um, 10.2 ohm | rppd 20 x 0.5 um, 10.0 ohm | Rppd.e, 0.5 um length |
-| xvgai and xvgaq, xcnp and xcnn | cap_cmim 1 x 1 um | cap_cmim 1.15 x 1.15 um | MIM.a, 1.14 um, and MIM.f, 1.3 um2 |
-
-With those sizes in a copy of the schematic, the core matches it.
+Each VGA device is still drawn as one npn13G2 of four or eight emitters. The schematic's one-emitter instances are
+in parallel, so LVS merges them and matches, but the extracted netlist then holds one device and one mismatch draw
+where the schematic has four or eight. Drawing them apart is pending.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
-the benches below on their extracted netlists at the five corners. One run took 1 min 16 s with two cores (DRC 28 s,
-LVS 4 s, extraction 4 s, benches 64 s, the planted fault 11 s).
+the benches below on their extracted netlists at the five corners. One run of the layout at commit d9fd0bf passed
+whole in 33 s with two cores (DRC 21 s, LVS 6 s, extraction 5 s, benches 17 s, the planted fault 11 s, which LVS of
+the DAC caught).
 
 | Check | core | dac |
 |---|---|---|
 | DRC, the kit's KLayout deck | no error | no error |
-| LVS | matches but for the six devices above (pending) | matches |
-| Area | 99144 um2 | 14966 um2 |
+| LVS | matches | matches |
+| Area | 107309 um2 | 17159 um2 |
 | CB on-current error, four sign combinations, extracted | 0.05 to 4.15 %, worst at slow_cold | |
-| Steering-law error, codes 1 to 7, extracted | | 0.26 to 0.36 %, worst at fast_hot |
-| Highest HBT collector-emitter voltage, extracted | | 1.41 V at fast_hot |
+| Steering-law error, codes 1 to 7, extracted | | 0.28 to 0.37 %, worst at fast_hot |
+| Highest HBT collector-emitter voltage, extracted | | 1.42 V at fast_hot |
 
 An extracted core is one flat subcircuit, so a buffer device that the schematic calls `xcore.xcb.xqipa` is
-`xcore.xcb_xqipa` there. The benches that probe buffer devices run `benches/tb/cbpath.sh`, which looks for the flat
-name in the run's netlist and leaves the path in the variable `cb`, and the vce post script accepts both forms.
+`xcore.xcb_xqipa` there. The benches that probe buffer devices (zin, p1db, core_op and the review deck cbbuf_flip)
+run `benches/tb/cbpath.sh`, which looks for the flat name in the run's netlist and leaves the path in the variable
+`cb`, and the vce post script accepts both forms.
 
-The extracted netlist carries no `selft=0`, so its HBTs self-heat. A copy of the DAC schematic without `selft=0`,
-run through `signoff sim` with `--schematic`, gives the same law error (0.31 % at tt, 0.36 % at fast_hot), against
-1.38 % at tt for the schematic as it stands.
+The extracted core holds 178 lv NMOS and 33 hv PMOS fingers and 67 npn13G2. With the core's layout key in a copy of
+`signoff/crispvector.toml`, which is not in the repository, `signoff sim` at tt with the nominal sample only ran as
+follows on the layout at commit d9fd0bf, one thread a run and two runs at once:
+
+| Bench | Extracted core | Schematic | Extracted figures | Schematic figures |
+|---|---|---|---|---|
+| zin | 168 s | 90 s | spread 0.90 %, 0.32 deg | spread 2.17 %, 0.69 deg |
+| vm | 73 s | 37 s | RMS phase 4.78 deg (30 to 37 GHz), RMS gain 0.70 dB | RMS phase 3.22 deg (24 to 30 GHz), RMS gain 0.55 dB |
+| cbbuf_flip | 30 s | 15 s | settling 1.50 ns, peak VCE 1.27 V | settling 1.64 ns, peak VCE 1.28 V |
+
+The code tables were chosen on the schematic, so on the extracted core vm misses the 4.0 deg RMS phase row at tt.
+cbbuf_flip ran from a copy of `signoff/review.toml` with the same key.
 
 ## Tools
 
