@@ -17,6 +17,8 @@ xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag
 
 .control
 set num_threads=1
+shell sh $ROOT/benches/tb/cbpath.sh
+source cbpath.ngs
 
 * until the model names the worst state, the one with the lowest small-signal gain at 38 ghz is stepped
 * the gain is taken against the available input power, as in the transient
@@ -69,13 +71,13 @@ end
 alter @venv[pwl] = envelope
 
 * the conducting device of port ip depends on sign_i
-save v(rfout_p) v(rfout_n) @q.xdut.xcore.xcb.xqipa.qnpn13g2[ie] @q.xdut.xcore.xcb.xqipb.qnpn13g2[ie]
+save v(rfout_p) v(rfout_n) @q.xdut.xcore.{$cb}xqipa.qnpn13g2[ie] @q.xdut.xcore.{$cb}xqipb.qnpn13g2[ie]
 tran 0.5p 31n 0 1p
 let vout = v(rfout_p) - v(rfout_n)
 if const.raw >= 128
-  let ie_cb = -@q.xdut.xcore.xcb.xqipb.qnpn13g2[ie]
+  let ie_cb = -@q.xdut.xcore.{$cb}xqipb.qnpn13g2[ie]
 else
-  let ie_cb = -@q.xdut.xcore.xcb.xqipa.qnpn13g2[ie]
+  let ie_cb = -@q.xdut.xcore.{$cb}xqipa.qnpn13g2[ie]
 end
 set wr_singlescale
 set wr_vecnames

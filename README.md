@@ -21,15 +21,15 @@ code. The two VGAs sum their collector currents into rsil loads behind series pe
                             ^ sign_i  ^ sign_q              DAC Q (steering) <-- mag_q<2:0>
 ```
 
-This is the first whole circuit. Every block is transistors and kit passives, simulated at the schematic level
-with estimated wire loads. Of the core, only the DACs and the adder loads are drawn so far, each as a cell of its
-own.
+This is the first whole circuit. Every block is transistors and kit passives. The core is drawn as one layout and
+checked against its schematic, but the whole-circuit benches below still simulate the schematic.
 
 ## Results
 
 Schematic simulations of the whole circuit, from `make signoff` (`signoff run signoff/crispvector.toml`, every
-bench at the five corners and ten fixed-seed mismatch samples of vm at tt). The tt column is the nominal sample
-at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
+bench at the five corners and ten fixed-seed mismatch samples of vm at tt). They were run while the schematic still
+held estimated wire loads, which the drawn core has replaced, and have not been run again since. The tt column is
+the nominal sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ steps that one. At tt it is 0x0d (index 7), which compresses at -15.0 dBm with t
 percent of its bias. The stab, noise and p1db figures here come from single schematic runs at tt (`make bench`),
 and those benches have not been run at the other corners since. The input port of the buffer reads 59.3 ohm at -5.4
 degrees at 38 GHz (zin, tt). Rows that are not met stand in `signoff/pending` with their figures, as do the parts
-not built yet: the model and its agreement row, the control logic and its flow, the drawn core and the datasheet.
+not built yet: the model and its agreement row, the control logic and its flow, the extracted core in the whole-circuit benches and the datasheet.
 
 ## Ports
 
@@ -79,27 +79,64 @@ The state vector is I at 0 degrees plus Q at -90 degrees.
 ## Drawn blocks
 
 `make layout` runs `layout/core.py`, a KLayout script that places the kit's PCells and draws the wires, and writes
-one GDS a cell under `build/gds`. The DAC cell is one row of columns, each an npn13G2 over its rppd and its lv
-NMOS switch. The fourteen units of the signal and dump sets are interleaved so that every bit's units are mirrored
-about the middle of the array, with s0 and d0 astride it, and a grounded dummy unit closes each end. The
-keep-alives, the replica and the reference leg sit in columns of the same row, and the long bias resistors, the
-reference switch and the bit complements in a row below the gate lines. The adder loads are two rsil bars mirrored
-about a substrate tie strip.
+one GDS a cell under `build/gds`, the top cell `core` among them. The layout is the subcircuit `core` of
+`cells/core.spice`. The CB buffer is placed in the middle, the I DAC on its left and the Q DAC mirrored on its right,
+each VGA over the inner end of its DAC, and the adder loads on the summing lines above the buffer. The hybrids, the
+collector resonators and the peaking inductors are lumped and outside the core, on its pins.
 
-`signoff run signoff/dac.toml` checks both cells against their schematics and runs the steering-law bench on the
-extracted DAC at the five corners.
+The buffer's I half is drawn once and mirrored for Q. Each port comes up from the bottom edge through its rppd onto
+its emitter node, with the emitter sink beside it. The four devices of a half sit in one row, both devices of a port
+side by side and the collector pair interleaved. The collector pair leaves on TopMetal1 as two parallel lines of
+about 90 um, 7 um apart in length, for the coupling MIMs under the middle of its VGA, whose bottom plates feed the
+VGA's inputs from below. The base-line drivers and their bypass MIMs sit over the quad, and the on-level generator lies under
+two 56 um reservoir MIMs above the summing lines. Its PMOS mirror is one row of 24 um fingers. The three 70 um
+reservoir plates don't fit in the middle, so one sits in each top corner beside a VGA and the third beyond the Q
+DAC, which makes the core 57 um wider on the Q side. Their top plates reach the middle ones on TopMetal1.
 
-| Check | dac | adder_load |
+Each VGA is two mirrored halves, each holding from the middle out a dump device to its own output, the signal device
+and a dump device to the other output. The halves' output tracks cross in the middle, and each half's neutralising
+MIM ties its input to the other output. The VGA's tail_d track lies on the DAC's, and its tail_s track is tied to the
+DAC's on metal4. The DAC is one row of columns, each an npn13G2 over its rppd and its lv NMOS switch (three 10 um
+fingers in a unit), with the units
+of every bit mirrored about the middle of the array and a grounded dummy at each end. The adder loads are two rsil
+bars about a substrate tie strip. Inner nets that benches probe (the buffer's emitter, base and on-level nets, the
+DAC units' emitter and source nets, the tails and the VGA inputs) are labelled in the top cell.
+
+Each VGA device is still drawn as one npn13G2 of four or eight emitters. The schematic's one-emitter instances are
+in parallel, so LVS merges them and matches, but the extracted netlist then holds one device and one mismatch draw
+where the schematic has four or eight. Drawing them apart is pending.
+
+`signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
+the benches below on their extracted netlists at the five corners. One run of the layout at commit d9fd0bf passed
+whole in 33 s with two cores (DRC 21 s, LVS 6 s, extraction 5 s, benches 17 s, the planted fault 11 s, which LVS of
+the DAC caught).
+
+| Check | core | dac |
 |---|---|---|
 | DRC, the kit's KLayout deck | no error | no error |
-| LVS | matches the schematic without its estimated base-line wire load (pending) | matches |
-| Area | 14966 um2 | 420 um2 |
-| Steering-law error, codes 1 to 7, extracted | 0.26 to 0.36 %, worst at fast_hot | |
-| Highest HBT collector-emitter voltage, extracted | 1.41 V at fast_hot | |
+| LVS | matches | matches |
+| Area | 107309 um2 | 17159 um2 |
+| CB on-current error, four sign combinations, extracted | 0.05 to 4.15 %, worst at slow_cold | |
+| Steering-law error, codes 1 to 7, extracted | | 0.28 to 0.37 %, worst at fast_hot |
+| Highest HBT collector-emitter voltage, extracted | | 1.42 V at fast_hot |
 
-The extracted netlist carries no `selft=0`, so its HBTs self-heat. A copy of the DAC schematic without `selft=0`,
-run through `signoff sim` with `--schematic`, gives the same law error (0.31 % at tt, 0.36 % at fast_hot), against
-1.38 % at tt for the schematic as it stands.
+An extracted core is one flat subcircuit, so a buffer device that the schematic calls `xcore.xcb.xqipa` is
+`xcore.xcb_xqipa` there. The benches that probe buffer devices (zin, p1db, core_op and the review deck cbbuf_flip)
+run `benches/tb/cbpath.sh`, which looks for the flat name in the run's netlist and leaves the path in the variable
+`cb`, and the vce post script accepts both forms.
+
+The extracted core holds 178 lv NMOS and 33 hv PMOS fingers and 67 npn13G2. With the core's layout key in a copy of
+`signoff/crispvector.toml`, which is not in the repository, `signoff sim` at tt with the nominal sample only ran as
+follows on the layout at commit d9fd0bf, one thread a run and two runs at once:
+
+| Bench | Extracted core | Schematic | Extracted figures | Schematic figures |
+|---|---|---|---|---|
+| zin | 168 s | 90 s | spread 0.90 %, 0.32 deg | spread 2.17 %, 0.69 deg |
+| vm | 73 s | 37 s | RMS phase 4.78 deg (30 to 37 GHz), RMS gain 0.70 dB | RMS phase 3.22 deg (24 to 30 GHz), RMS gain 0.55 dB |
+| cbbuf_flip | 30 s | 15 s | settling 1.50 ns, peak VCE 1.27 V | settling 1.64 ns, peak VCE 1.28 V |
+
+The code tables were chosen on the schematic, so on the extracted core vm misses the 4.0 deg RMS phase row at tt.
+cbbuf_flip ran from a copy of `signoff/review.toml` with the same key.
 
 ## Tools
 
@@ -126,7 +163,7 @@ make check
 | Target | Does |
 |---|---|
 | `make check` | pytest, then every configuration whole |
-| `make layout` | the drawn cells, one GDS a cell under `build/gds` |
+| `make layout` | the drawn blocks and the core, one GDS a cell under `build/gds` |
 | `make bench BENCH=vm CORNER=tt` | one bench at one corner, nominal sample only |
 | `make review-bench BENCH=cbbuf_op CORNER=slow_hot` | one review deck at one corner |
 | `make tables` | sweeps all 256 states at tt (bench `sweep`) and writes the code tables |
@@ -142,7 +179,7 @@ make check
 | `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks |
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
-| `layout` | the KLayout script that draws the cells |
-| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows), `dac` (the drawn cells) and `crossed` (crossed corners, run only by `make crossed`), and `pending` |
+| `layout` | the KLayout script that draws the blocks and the core |
+| `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows), `core` (the drawn core) and `crossed` (crossed corners, run only by `make crossed`), and `pending` |
 | `tests` | pytest tests, inputs written here in `tests/cases`, planted faults in `tests/faults` |
 | `doc` | the design review and the design notes |
