@@ -46,9 +46,7 @@ xcnp in_p out_n cap_cmim w=1.15u l=1.15u
 xcnn in_n out_p cap_cmim w=1.15u l=1.15u
 
 * base bias replica, 44 times the adder load at 1/44 of the tail tracks the output common mode
-* two straight bars in series, as drawn
-xrrepa vcc repm gnd rsil w=0.5u l=94u
-xrrepb repm rep gnd rsil w=0.5u l=94u
+xrrep vcc rep gnd rsil w=0.5u l=188u
 xcrep rep gnd cap_cmim w=26u l=26u
 xrbp rep in_p gnd rppd w=0.5u l=4u
 xrbn rep in_n gnd rppd w=0.5u l=4u
