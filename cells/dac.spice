@@ -90,10 +90,10 @@ xrekd ekd skd gnd rppd w=1u l=2.4u
 xmkd skd vddl gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * replica
-xrcp rep cp gnd rppd w=1u l=7.7u         ; 0.5 V drop so that a high rep node cannot push the replica past 1.6 V
-xqp cp base ep gnd npn13G2 nx=1          ; 0.25 mA, a 44th of the tail pair
-xrep ep sp gnd rppd w=1u l=2.1u          ; sets 0.25 mA from the base line
-xmp sp vddl gnd gnd sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; a sixth of a unit switch for a sixth of the unit current
+xrcp rep cp gnd rppd w=2u l=7.7u         ; 0.5 V drop so that a high rep node cannot push the replica past 1.6 V
+xqp cp base ep gnd npn13G2 nx=1          ; 0.5 mA, a 22nd of the tail pair
+xrep ep sp gnd rppd w=2u l=1.63u         ; sets 0.5 mA from the base line
+xmp sp vddl gnd gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; a third of a unit switch for a third of the unit current
 
 
 .ends dac_array

@@ -45,8 +45,8 @@ xqdnn3 out_n in_n tail_d gnd npn13G2 nx=1
 xcnp in_p out_n cap_cmim w=1.15u l=1.15u
 xcnn in_n out_p cap_cmim w=1.15u l=1.15u
 
-* base bias replica, 44 times the adder load at 1/44 of the tail tracks the output common mode
-xrrep vcc rep gnd rsil w=0.5u l=188u
+* base bias replica, 22 times the adder load at 1/22 of the tail tracks the output common mode
+xrrep vcc rep gnd rsil w=0.5u l=94u
 xcrep rep gnd cap_cmim w=26u l=26u
 xrbp rep in_p gnd rppd w=0.5u l=4u
 xrbn rep in_n gnd rppd w=0.5u l=4u

@@ -23,7 +23,7 @@ xdut ts td repd m2 m1 m0 ib vcc vddl 0 dac
 vts tsv ts 0
 vtd tdv td 0
 vcol col 0 1.9
-xrrep vcc rep 0 rsil w=0.5u l=188u
+xrrep vcc rep 0 rsil w=0.5u l=94u
 xqvs col rep tsv 0 npn13G2 nx=8
 xqvd col rep tdv 0 npn13G2 nx=8
 

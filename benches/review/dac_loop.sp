@@ -24,7 +24,7 @@ xarray ts td rep m2 m1 m0 base vddl 0 dac_array
 
 * vga stand-in, emitters on the tails and base replica on rep
 vcol col 0 1.9
-xrrep vcc rep 0 rsil w=0.5u l=188u
+xrrep vcc rep 0 rsil w=0.5u l=94u
 xqvs col rep ts 0 npn13G2 nx=8
 xqvd col rep td 0 npn13G2 nx=8
 
