@@ -188,3 +188,67 @@ C4. The VGA base-bias replica takes its current from an always-on replica unit o
 The cross-coupled level shifter of the plan was removed during the build. The on-level sits only 0.2 to 0.4 V
 above vddl, so a vddl-level gate already holds the pull-up PMOS off, and the latch stalled the operating point of
 every state with a sign bit set.
+
+Second revision of the common-base buffer
+-----------------------------------------
+
+The first whole circuit missed output P1dB by 6 dB and mean gain at slow_hot by 2 dB, both set by the CB collector
+node, and a sign change moved the other branch's current for up to 22 ns. The plan was changed as below and read
+again, before the change was built, by a reviewer who had only the specification and the plan. The reviewer
+worked by hand and with scratch simulations of single kit devices.
+
+C5. A lumped inductor resonates the CB collector pair of each branch, outside the drawn core, with rppd loads of
+about 220 ohm beside it.
+
+C6. Each conducting CB device carries about 1.4 mA at 27 C, and the port's series rppd is refitted for 50 ohm.
+
+C7. lv NMOS sinks, mirrored from ib_cb, set the CB emitter currents in place of the emitter resistors. The on-level
+replica runs at the CB devices' current density with one emitter.
+
+C8. The hybrid pair is refitted to the simulated CB port and centred nearer the band's geometric centre.
+
+C9. The VGA dump devices get four emitters each, the signal pair's density at mid code.
+
+C10. The output peaking inductors are re-tuned for the new node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - X1
+     - A resonant node turns the code-dependent VGA input capacitance into phase about six times more strongly
+       than the RC node did, and C9 alone does not remove the Miller part of that capacitance.
+     - serious
+     - C9 adopted, neutralisation re-sized (1.0 um MIM), the resonator's differential Q held at 12, and the
+       node's impedance kept near 120 to 150 ohm rather than raised further.
+     - ``cbbuf_ac`` prints the node impedance and the branch phase across codes 1 to 7 at 38 GHz, against the
+       3 degree row ``vga_am_pm``.
+   * - X2
+     - With the collector drop and the emitter level both a PTAT current through rppd, the CB collector-emitter
+       reaches 1.58 V at fast_cold in steady state, and an on-level droop adds to it.
+     - serious
+     - Each branch's rail is a diode-connected npn13G2 off vcc, whose falling Vbe offsets the PTAT emitter level.
+       The resonator is centre-tapped and carries the collectors' DC from the rail, so the rppd loads drop almost
+       nothing.
+     - ``vce`` over every state, power-up and bias-off at every corner; ``cbbuf_flip`` prints the peak
+       collector-emitter of a sign flip.
+   * - X3
+     - With a PTAT CB current the emitter swing at -8 dBm output is worst at -40 C, not at slow_hot.
+     - moderate
+     - The CB current was raised to about 1.4 mA, and P1dB is judged at every corner.
+     - ``p1db`` at slow_cold and fast_cold, with the CB emitter swing printed.
+   * - X4
+     - Sinks mirrored straight from ib_cb hold the emitters low until the on-level has charged, so the CB
+       collector-emitter is high during start-up and with ib_cb missing.
+     - minor
+     - The rail diode keeps the rail a Vbe below vcc at any current. Bias-off stays a listed case, as V5.
+     - ``vce`` power-up ramp and bias-off case at every corner.
+
+The reviewer also checked and found sound the supply current (about 28 mA at tt), the sinks' headroom down to
+0.4 V at ss and -40 C, their noise (about 0.05 dB of noise figure), the input impedance spread, the off devices'
+junction voltages and the gain across the band with the resonator.
