@@ -21,7 +21,7 @@ vsin hin in 0
 vsqn hqn qn 0
 xcore ip qp in qn sum_p sum_n ci_p ci_n cq_p cq_n raili railq
 + sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0 ib_cb ib_i ib_q vcc vddl 0 core
-xtank ci_p ci_n cq_p cq_n raili railq cbtank
+xtank ci_p ci_n cq_p cq_n raili railq 0 cbtank
 xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 
 .control

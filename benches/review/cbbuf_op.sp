@@ -13,7 +13,7 @@ rsq sq sign_q 1k
 
 * ports float at dc as behind the hybrids, the vga inputs carry their bias resistors
 xdut ip qp in qn vi_p vi_n vq_p vq_n ci_p ci_n cq_p cq_n raili railq sign_i sign_q ib_cb vcc vddl 0 cbbuf
-xtank ci_p ci_n cq_p cq_n raili railq cbtank
+xtank ci_p ci_n cq_p cq_n raili railq 0 cbtank
 rvip vi_p 0 2k
 rvin vi_n 0 2k
 rvqp vq_p 0 2k
