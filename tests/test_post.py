@@ -347,6 +347,17 @@ def limited_peak(power_dbm):
 P1DB_STATES = list(range(0x60, 0x80))
 
 
+def stepped_tone(folder, phase):
+    """A limiting output stepped through P1DB_POWERS, 1 ns a step, with its steps file in folder."""
+    time = uneven_time(len(P1DB_POWERS) * 1e-9)
+    step = np.minimum((time // 1e-9).astype(int), len(P1DB_POWERS) - 1)
+    vout = limited_peak(P1DB_POWERS)[step] * np.cos(2 * np.pi * TONE_HZ * time + phase)
+    (folder / "p1db_steps.txt").write_text(
+        "\n".join(f"{step} {step + 0.9} {power:g}" for step, power in enumerate(P1DB_POWERS)) + "\n"
+    )
+    return time, step, vout
+
+
 def p1db_gains(weakest, second, order=1):
     gains = {state: -6.0 + 0.01 * position for position, state in enumerate(P1DB_STATES)}
     gains[weakest], gains[second] = -9.5, -9.4
@@ -360,15 +371,9 @@ def p1db_case(tmp_path, monkeypatch):
     (tmp_path / "p1db_gains.txt").write_text(p1db_gains(0x6b, 0x74))
     (tmp_path / "p1db_state.txt").write_text("107\n")
 
-    time = uneven_time(len(P1DB_POWERS) * 1e-9)
-    step = np.minimum((time // 1e-9).astype(int), len(P1DB_POWERS) - 1)
-    omega = 2 * np.pi * TONE_HZ
-    vout = limited_peak(P1DB_POWERS)[step] * np.cos(omega * time + 0.3)
-    current = 1e-3 * (1 + (0.1 + 0.01 * step) * np.cos(omega * time))
+    time, step, vout = stepped_tone(tmp_path, 0.3)
+    current = 1e-3 * (1 + (0.1 + 0.01 * step) * np.cos(2 * np.pi * TONE_HZ * time))
     write_wrdata(tmp_path / "p1db.txt", ["time", "vout", "ie_cb"], [time, vout, current])
-    (tmp_path / "p1db_steps.txt").write_text(
-        "\n".join(f"{step} {step + 0.9} {power:g}" for step, power in enumerate(P1DB_POWERS)) + "\n"
-    )
     return tmp_path
 
 
@@ -403,13 +408,8 @@ def test_p1db_needs_the_weakest_state(post, p1db_case, weakest, second, order):
 
 @pytest.fixture
 def vga_p1db_case(tmp_path):
-    time = uneven_time(len(P1DB_POWERS) * 1e-9)
-    step = np.minimum((time // 1e-9).astype(int), len(P1DB_POWERS) - 1)
-    vout = limited_peak(P1DB_POWERS)[step] * np.cos(2 * np.pi * TONE_HZ * time - 1.1)
+    time, _, vout = stepped_tone(tmp_path, -1.1)
     write_wrdata(tmp_path / "p1db.txt", ["time", "vout"], [time, vout])
-    (tmp_path / "p1db_steps.txt").write_text(
-        "\n".join(f"{step} {step + 0.9} {power:g}" for step, power in enumerate(P1DB_POWERS)) + "\n"
-    )
     return tmp_path
 
 
