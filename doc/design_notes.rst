@@ -189,12 +189,16 @@ resonant node. Splitting every VGA device into one-emitter instances brought the
 Splitting the CB devices as well gave 3.19 to 4.82, so they were left whole. These runs used the tables of the
 unsplit circuit.
 
-DAC self-heating back on
-------------------------
+DAC self-heating on and off again
+---------------------------------
 
 The extracted DAC has no ``selft=0``, so its units self-heat while the schematic's did not. With self-heating on
 in the schematic too, the law error in ``dac_law`` fell from 1.38 to 0.31 percent at tt, and ``vm`` at fast_hot
-converged in every state, which the first circuit could not do with self-heating on.
+converged. In the whole configuration's run at fast_hot, though, ``stab`` failed the operating point of state 0x2d
+nineteen times over (source and gmin stepping failed, then the testbench's next driver stalled the analysis) and
+``vce`` slowed to a crawl, so the run was stopped after 25 minutes. The DAC is back to ``selft=0`` in the
+schematic, every bench converges, and ``dac_law`` on the schematic is again a listed miss at 1.22 to 1.53 percent.
+The extracted DAC in ``core.toml`` self-heats and reads 0.28 to 0.37 percent.
 
 Crossed corners
 ---------------

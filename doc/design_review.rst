@@ -227,7 +227,9 @@ C10. The output peaking inductors are re-tuned for the new node.
      - C9 adopted, neutralisation re-sized (1.0 um MIM), the resonator's differential Q held at 12, and the
        node's impedance kept near 120 to 150 ohm rather than raised further.
      - ``cbbuf_ac`` prints the node impedance and the branch phase across codes 1 to 7 at 38 GHz, against the
-       3 degree row ``vga_am_pm``.
+       3 degree row ``vga_am_pm``: 2.77 to 8.37 degrees over the corners, 4.22 at tt, listed as unmet. The
+       resonator was tuned down from 2 x 107 to 2 x 140 pH a half, which took fast_cold from 10.6 to 3.7 degrees
+       and raised slow_hot to 8.4.
    * - X2
      - With the collector drop and the emitter level both a PTAT current through rppd, the CB collector-emitter
        reaches 1.58 V at fast_cold in steady state, and an on-level droop adds to it.
@@ -235,20 +237,95 @@ C10. The output peaking inductors are re-tuned for the new node.
      - Each branch's rail is a diode-connected npn13G2 off vcc, whose falling Vbe offsets the PTAT emitter level.
        The resonator is centre-tapped and carries the collectors' DC from the rail, so the rppd loads drop almost
        nothing.
-     - ``vce`` over every state, power-up and bias-off at every corner; ``cbbuf_flip`` prints the peak
-       collector-emitter of a sign flip.
+     - ``vce`` over every state, power-up and bias-off at every corner: 1.39 V worst, at fast_cold.
+       ``cbbuf_flip`` prints the peak collector-emitter of a sign flip: 1.50 V worst, at fast_hot.
    * - X3
      - With a PTAT CB current the emitter swing at -8 dBm output is worst at -40 C, not at slow_hot.
      - moderate
      - The CB current was raised to about 1.4 mA, and P1dB is judged at every corner.
-     - ``p1db`` at slow_cold and fast_cold, with the CB emitter swing printed.
+     - ``p1db`` at every corner, with the CB emitter swing printed: -7.35 dBm at fast_cold and -10.21 dBm at
+       slow_cold, with the swing at 79 and 123 percent. Listed as unmet, see the design notes.
    * - X4
      - Sinks mirrored straight from ib_cb hold the emitters low until the on-level has charged, so the CB
        collector-emitter is high during start-up and with ib_cb missing.
      - minor
      - The rail diode keeps the rail a Vbe below vcc at any current. Bias-off stays a listed case, as V5.
-     - ``vce`` power-up ramp and bias-off case at every corner.
+     - ``vce`` power-up ramp and bias-off case at every corner: the ramp peaks at 1.20 V at tt, and bias-off
+       reads 2.5 V at tt as before (V5).
 
 The reviewer also checked and found sound the supply current (about 28 mA at tt), the sinks' headroom down to
 0.4 V at ss and -40 C, their noise (about 0.05 dB of noise figure), the input impedance spread, the off devices'
 junction voltages and the gain across the band with the resonator.
+
+Review of the first whole circuit
+---------------------------------
+
+A reading of the first whole circuit and its logs found the faults below. Each is named with the run that shows it
+now. Unless a row says otherwise, figures are schematic simulations from one ``signoff run
+signoff/crispvector.toml`` or ``signoff run signoff/review.toml`` on commit 2c2c1ef.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - W1
+     - The common-mode pass of ``stab`` measured the testbench: the balun centres on 10 Mohm forced the
+       common-mode current to zero, so both ports read open.
+     - serious
+     - In the common-mode pass each balun centre goes to ground through 1 uF, a 25 ohm common-mode port, and
+       the post script refuses a two-port whose ports read open.
+     - ``stab``: mu_min 1.18 to 1.21 over the corners, both passes printed. A pytest case feeds an open
+       two-port and expects a refusal.
+   * - W2
+     - Output P1dB was set by the low impedance of the CB collector node.
+     - serious
+     - C5 to C10 above, reviewed before use. ``vga_p1db`` splits the compression budget.
+     - ``p1db``: -8.66 dBm at tt, -7.35 to -10.81 dBm over the corners in the weakest table state, unmet after
+       three recorded attempts. ``make compression`` runs ``vga_p1db``: the VGAs and adder alone compress at
+       -8.51 dBm at tt and -9.23 dBm at slow_cold.
+   * - W3
+     - Mean gain fell to -10.2 dB at 43.5 GHz at slow_hot.
+     - serious
+     - The resonator of C5.
+     - ``vm``: -6.12 dB at worst (slow_hot), -2.30 dB at tt, against -8 dB.
+   * - W4
+     - Mismatch skewed the quadrature by several degrees.
+     - serious
+     - The worst sample was rerun with one family's mismatch library at a time, and only the HBTs mattered. Each
+       VGA device is split into one-emitter instances. The hybrid refit to the CB port (C8) is not done yet.
+     - ``vm`` ten samples at tt: 3.25 to 5.74 degrees, three above 4.0, listed. On the drawn core the VGA
+       devices are still whole, listed.
+   * - W5
+     - A sign flip lifted an HBT to 1.68 V at fast_cold, and the other branch took 14.5 to 22 ns to settle.
+     - serious
+     - Sinks set the CB current (C7), and the on-level reservoir grew to about 30 pF of MIM.
+     - ``cbbuf_flip``: peak 1.50 V at worst; settling 1.24 to 2.29 ns, unmet at slow_cold only.
+   * - W6
+     - The noise bench took the source's noise at the run's temperature.
+     - moderate
+     - The source resistors are noiseless and the post script adds a 290 K source term.
+     - ``noise``: 14.08 dB at tt, 11.5 to 16.8 dB over the corners (stretch row, 16 dB).
+   * - W7
+     - ``pip install`` into Debian's Python stops on externally-managed-environment.
+     - moderate
+     - ``.ci/run`` makes a virtual environment under build/venv, installing python3-venv where it is missing.
+     - The clean-clone run of ``.ci/run`` with an empty HOME.
+   * - W8
+     - ``p1db`` stepped one fixed state.
+     - moderate
+     - It steps the state of the 37 to 43.5 GHz table with the lowest small-signal gain at 38 GHz, and the post
+       script checks that choice.
+     - ``p1db`` steps 0x0d at tt and the slow corners and 0x3c at the fast ones. pytest cases feed gains in
+       both orders.
+   * - W9
+     - ``vm`` swept all 256 states at every corner and sample.
+     - moderate
+     - ``vm`` sweeps the 79 states of the tables, and the 256-state sweep is the bench ``sweep`` of ``make
+       tables``.
+     - The clean-clone CI run. The whole circuit still simulates the core's schematic, so CI time on the
+       extraction is not measured yet; a zin run on the extracted core took 1.9 times the schematic's time.

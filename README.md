@@ -21,42 +21,47 @@ code. The two VGAs sum their collector currents into rsil loads behind series pe
                             ^ sign_i  ^ sign_q              DAC Q (steering) <-- mag_q<2:0>
 ```
 
-This is the first whole circuit. Every block is transistors and kit passives. The core is drawn as one layout and
-checked against its schematic, but the whole-circuit benches below still simulate the schematic.
+Each CB collector pair is resonated by a lumped centre-tapped inductor outside the drawn core, and lv NMOS sinks
+set the CB emitter currents, so a sign change moves only the emitter voltages. Every block is transistors and kit
+passives. The core (CB buffer, VGAs, DACs and adder loads) is drawn and passes DRC and LVS, but the whole-circuit
+benches still simulate its schematic, with estimated wire loads on its RF pins carried in the lumped cells.
 
 ## Results
 
-Schematic simulations of the whole circuit, from `make signoff` (`signoff run signoff/crispvector.toml`, every
-bench at the five corners and ten fixed-seed mismatch samples of vm at tt). They were run while the schematic still
-held estimated wire loads, which the drawn core has replaced, and have not been run again since. The tt column is
-the nominal sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
+Schematic simulations of the whole circuit, from one `signoff run signoff/crispvector.toml` on commit 2c2c1ef
+(every bench at the five corners and ten fixed-seed mismatch samples of vm at tt). The tt column is the nominal
+sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 2.99 deg | 4.31 deg, slow_cold | vm |
-| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | | 5.26 deg, sample 2 | vm |
-| RMS gain error | at most 0.8 dB | 0.50 dB | 0.61 dB, slow_hot | vm |
-| Mean gain of the 32 states | at least -8 dB | -6.82 dB | -10.20 dB, slow_hot | vm |
-| Maximum phase error (stretch) | below 5.625 deg | 6.03 deg | 7.46 deg, slow_cold | vm |
-| Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 0.15 %, 0.13 deg | 0.23 %, 0.14 deg | zin |
-| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -15.0 dBm | not rerun | p1db |
-| Stability factor mu, 1 to 110 GHz, every state | above 1 | 1.318 | not rerun | stab |
-| Supply current, worst state | at most 30 mA | 26.7 mA | tt only | idd |
-| HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.47 V, fast_cold | vce |
-| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 18.1 dB | not rerun | noise |
-| Function, eight table states switched at 38 GHz | at most 11.25 deg | 2.26 deg | 3.22 deg, slow_hot | func |
+| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 3.26 deg | 4.02 deg, slow_cold | vm |
+| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | | 5.74 deg, sample 4 | vm |
+| RMS gain error | at most 0.8 dB | 0.50 dB | 0.65 dB, slow_hot | vm |
+| Mean gain of the 32 states | at least -8 dB | -2.30 dB | -6.12 dB, slow_hot | vm |
+| Maximum phase error (stretch) | below 5.625 deg | 7.50 deg | 8.89 deg, fast_hot | vm |
+| Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 0.93 %, 0.82 deg | 1.47 %, 0.89 deg, fast_hot | zin |
+| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -8.66 dBm | -10.81 dBm, slow_hot | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.183 | 1.183, tt | stab |
+| Supply current, worst state | at most 30 mA | 29.73 mA | tt only | idd |
+| HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.39 V, fast_cold | vce |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.08 dB | 16.77 dB, slow_hot | noise |
+| Function, eight table states switched at 38 GHz | at most 11.25 deg | 1.20 deg | 2.30 deg, slow_hot | func |
 
 vm simulates the 79 distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no
 row reads, so `signoff run` leaves it out and `make tables` runs it. The stab bench judges the differential
 two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the lower of the two.
-At tt the differential two-port's lowest mu is 1.318 (1 GHz) and the common-mode one's is 1.326. The noise figure
-takes the source at 290 K at every corner, and is 18.12 dB at tt in the worst state of the 37 to 43.5 GHz table.
-p1db finds, at each corner, the state of the 37 to 43.5 GHz table with the lowest small-signal gain at 38 GHz and
-steps that one. At tt it is 0x0d (index 7), which compresses at -15.0 dBm with the CB emitter current swinging 124
-percent of its bias. The stab, noise and p1db figures here come from single schematic runs at tt (`make bench`),
-and those benches have not been run at the other corners since. The input port of the buffer reads 59.3 ohm at -5.4
-degrees at 38 GHz (zin, tt). Rows that are not met stand in `signoff/pending` with their figures, as do the parts
-not built yet: the model and its agreement row, the control logic and its flow, the extracted core in the whole-circuit benches and the datasheet.
+The noise figure takes the source at 290 K at every corner. p1db finds, at each corner, the state of the 37 to 43.5
+GHz table with the lowest small-signal gain at 38 GHz and steps that one: 0x0d at tt and the slow corners, 0x3c at
+the fast ones. The VGAs and adder alone (`make compression`, review deck vga_p1db in state 0x3d) compress at -8.51
+dBm at tt and -9.23 dBm at slow_cold, so P1dB is short in the output stage as well as in the CB buffer. Rows that
+are not met stand in `signoff/pending` with their figures, as do the parts not built yet: the model and its
+agreement row, the control logic and its flow, the simulation of the whole circuit on the extracted core and the
+datasheet.
+
+The project's own rows from the design reviews are in `signoff/review.toml`. One `signoff run` of it on commit
+2c2c1ef met every row but two: the unchanged branch settles 2.29 ns after a sign flip at slow_cold (2 ns row), and
+the I branch's phase at 38 GHz moves up to 8.37 degrees across codes at slow_hot (3 degree row). `make crossed` runs
+the blocks' shortest benches at crossed corners outside CI, see the design notes.
 
 ## Ports
 
@@ -170,12 +175,13 @@ make check
 | `make review-runs` | every review deck at tt, logs under `build/review` |
 | `make corners` | every bench at every corner, logs and failures under `build/corners` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `signoff/crossed.toml`, logs and failures under `build/crossed` |
+| `make compression` | the VGAs and adder alone stepped through compression at every corner, logs under `build/compression` |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `cells` | one subcircuit a file: qhybrid, cbbuf, vga, dac, adder_load, peaking, and the levels front, core, crispvector |
+| `cells` | one subcircuit a file: qhybrid, cbbuf, cbtank, vga, dac, adder_load, peaking, and the levels front, core (the drawn part), crispvector |
 | `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks |
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
