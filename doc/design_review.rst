@@ -227,7 +227,7 @@ C10. The output peaking inductors are re-tuned for the new node.
      - C9 adopted, neutralisation re-sized (1.0 um MIM), the resonator's differential Q held at 12, and the
        node's impedance kept near 120 to 150 ohm rather than raised further.
      - ``cbbuf_ac`` prints the node impedance and the branch phase across codes 1 to 7 at 38 GHz, against the
-       3 degree row ``vga_am_pm``: 2.77 to 8.37 degrees over the corners, 4.22 at tt, listed as unmet. The
+       3 degree row ``vga_am_pm``: 2.57 to 8.49 degrees over the corners, 4.23 at tt, listed as unmet. The
        resonator was tuned down from 2 x 107 to 2 x 140 pH a half, which took fast_cold from 10.6 to 3.7 degrees
        and raised slow_hot to 8.4.
    * - X2
@@ -237,13 +237,13 @@ C10. The output peaking inductors are re-tuned for the new node.
      - Each branch's rail is a diode-connected npn13G2 off vcc, whose falling Vbe offsets the PTAT emitter level.
        The resonator is centre-tapped and carries the collectors' DC from the rail, so the rppd loads drop almost
        nothing.
-     - ``vce`` over every state, power-up and bias-off at every corner: 1.39 V worst, at fast_cold.
+     - ``vce`` over every state, power-up and bias-off at every corner: 1.43 V worst, at fast_cold.
        ``cbbuf_flip`` prints the peak collector-emitter of a sign flip: 1.50 V worst, at fast_hot.
    * - X3
      - With a PTAT CB current the emitter swing at -8 dBm output is worst at -40 C, not at slow_hot.
      - moderate
      - The CB current was raised to about 1.4 mA, and P1dB is judged at every corner.
-     - ``p1db`` at every corner, with the CB emitter swing printed: -7.35 dBm at fast_cold and -10.21 dBm at
+     - ``p1db`` at every corner, with the CB emitter swing printed: -7.70 dBm at fast_cold and -10.39 dBm at
        slow_cold, with the swing at 79 and 123 percent. Listed as unmet, see the design notes.
    * - X4
      - Sinks mirrored straight from ib_cb hold the emitters low until the on-level has charged, so the CB
@@ -262,7 +262,8 @@ Review of the first whole circuit
 
 A reading of the first whole circuit and its logs found the faults below. Each is named with the run that shows it
 now. Unless a row says otherwise, figures are schematic simulations from one ``signoff run
-signoff/crispvector.toml`` or ``signoff run signoff/review.toml`` on commit 2c2c1ef.
+signoff/crispvector.toml`` on commit ba28aca or ``signoff run signoff/review.toml`` on commit 08d55c4, which hold
+the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -285,20 +286,20 @@ signoff/crispvector.toml`` or ``signoff run signoff/review.toml`` on commit 2c2c
      - Output P1dB was set by the low impedance of the CB collector node.
      - serious
      - C5 to C10 above, reviewed before use. ``vga_p1db`` splits the compression budget.
-     - ``p1db``: -8.66 dBm at tt, -7.35 to -10.81 dBm over the corners in the weakest table state, unmet after
-       three recorded attempts. ``make compression`` runs ``vga_p1db``: the VGAs and adder alone compress at
+     - ``p1db``: -8.91 dBm at tt, -7.70 to -10.95 dBm over the corners in the weakest table state, unmet at tt
+       and the slow corners after three recorded attempts. ``make compression`` runs ``vga_p1db``: the VGAs and adder alone compress at
        -8.51 dBm at tt and -9.23 dBm at slow_cold.
    * - W3
      - Mean gain fell to -10.2 dB at 43.5 GHz at slow_hot.
      - serious
      - The resonator of C5.
-     - ``vm``: -6.12 dB at worst (slow_hot), -2.30 dB at tt, against -8 dB.
+     - ``vm``: -6.24 dB at worst (slow_hot), -2.42 dB at tt, against -8 dB.
    * - W4
      - Mismatch skewed the quadrature by several degrees.
      - serious
      - The worst sample was rerun with one family's mismatch library at a time, and only the HBTs mattered. Each
        VGA device is split into one-emitter instances. The hybrid refit to the CB port (C8) is not done yet.
-     - ``vm`` ten samples at tt: 3.25 to 5.74 degrees, three above 4.0, listed. On the drawn core the VGA
+     - ``vm`` ten samples at tt: 3.45 to 5.87 degrees, four above 4.0, listed. On the drawn core the VGA
        devices are still whole, listed.
    * - W5
      - A sign flip lifted an HBT to 1.68 V at fast_cold, and the other branch took 14.5 to 22 ns to settle.
@@ -309,7 +310,7 @@ signoff/crispvector.toml`` or ``signoff run signoff/review.toml`` on commit 2c2c
      - The noise bench took the source's noise at the run's temperature.
      - moderate
      - The source resistors are noiseless and the post script adds a 290 K source term.
-     - ``noise``: 14.08 dB at tt, 11.5 to 16.8 dB over the corners (stretch row, 16 dB).
+     - ``noise``: 14.08 dB at tt, 11.54 to 16.77 dB over the corners (stretch row, 16 dB).
    * - W7
      - ``pip install`` into Debian's Python stops on externally-managed-environment.
      - moderate

@@ -28,39 +28,41 @@ benches still simulate its schematic, with estimated wire loads on its RF pins c
 
 ## Results
 
-Schematic simulations of the whole circuit, from one `signoff run signoff/crispvector.toml` on commit 2c2c1ef
+Schematic simulations of the whole circuit, from one `signoff run signoff/crispvector.toml` on commit ba28aca
 (every bench at the five corners and ten fixed-seed mismatch samples of vm at tt). The tt column is the nominal
 sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 3.26 deg | 4.02 deg, slow_cold | vm |
-| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | | 5.74 deg, sample 4 | vm |
-| RMS gain error | at most 0.8 dB | 0.50 dB | 0.65 dB, slow_hot | vm |
-| Mean gain of the 32 states | at least -8 dB | -2.30 dB | -6.12 dB, slow_hot | vm |
-| Maximum phase error (stretch) | below 5.625 deg | 7.50 deg | 8.89 deg, fast_hot | vm |
-| Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 0.93 %, 0.82 deg | 1.47 %, 0.89 deg, fast_hot | zin |
-| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -8.66 dBm | -10.81 dBm, slow_hot | p1db |
-| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.183 | 1.183, tt | stab |
-| Supply current, worst state | at most 30 mA | 29.73 mA | tt only | idd |
-| HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.39 V, fast_cold | vce |
+| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 3.19 deg | 4.48 deg, slow_cold | vm |
+| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | | 5.87 deg, sample 4 | vm |
+| RMS gain error | at most 0.8 dB | 0.50 dB | 0.62 dB, slow_hot | vm |
+| Mean gain of the 32 states | at least -8 dB | -2.42 dB | -6.24 dB, slow_hot | vm |
+| Maximum phase error (stretch) | below 5.625 deg | 7.57 deg | 10.67 deg, slow_cold | vm |
+| Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 0.93 %, 0.82 deg | 1.48 %, 0.89 deg, fast_hot | zin |
+| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -8.91 dBm | -10.95 dBm, slow_hot | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.185 | 1.176, fast_hot | stab |
+| Supply current, worst state | at most 30 mA | 29.13 mA | tt only | idd |
+| HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.43 V, fast_cold | vce |
 | Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.08 dB | 16.77 dB, slow_hot | noise |
-| Function, eight table states switched at 38 GHz | at most 11.25 deg | 1.20 deg | 2.30 deg, slow_hot | func |
+| Function, eight table states switched at 38 GHz | at most 11.25 deg | 1.11 deg | 2.24 deg, slow_hot | func |
 
 vm simulates the 79 distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no
 row reads, so `signoff run` leaves it out and `make tables` runs it. The stab bench judges the differential
 two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the lower of the two.
 The noise figure takes the source at 290 K at every corner. p1db finds, at each corner, the state of the 37 to 43.5
 GHz table with the lowest small-signal gain at 38 GHz and steps that one: 0x0d at tt and the slow corners, 0x3c at
-the fast ones. The VGAs and adder alone (`make compression`, review deck vga_p1db in state 0x3d) compress at -8.51
+the fast ones, where P1dB is met (-7.70 and -7.85 dBm). The VGAs and adder alone (`make compression`, review deck vga_p1db in state 0x3d) compress at -8.51
 dBm at tt and -9.23 dBm at slow_cold, so P1dB is short in the output stage as well as in the CB buffer. Rows that
 are not met stand in `signoff/pending` with their figures, as do the parts not built yet: the model and its
 agreement row, the control logic and its flow, the simulation of the whole circuit on the extracted core and the
 datasheet.
 
 The project's own rows from the design reviews are in `signoff/review.toml`. One `signoff run` of it on commit
-2c2c1ef met every row but two: the unchanged branch settles 2.29 ns after a sign flip at slow_cold (2 ns row), and
-the I branch's phase at 38 GHz moves up to 8.37 degrees across codes at slow_hot (3 degree row). `make crossed` runs
+08d55c4 met every row but three: the unchanged branch settles 2.29 ns after a sign flip at slow_cold (2 ns row),
+the I branch's phase at 38 GHz moves up to 8.49 degrees across codes at slow_hot (3 degree row), and the DAC's law
+error is 1.22 to 1.53 percent with its self-heating off (1 percent row; the self-heating extracted DAC of
+`signoff/core.toml` reads 0.28 to 0.37 percent). `make crossed` runs
 the blocks' shortest benches at crossed corners outside CI, see the design notes.
 
 ## Ports
