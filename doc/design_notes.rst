@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while building the first whole circuit, its cause and the fix. The figures are
+Each note records a failure met while building the circuit, its cause and the fix. The figures are
 schematic simulations at tt unless a corner is named, from ``make bench`` or ``make review-bench`` runs of the
 configurations ``crispvector`` and ``review`` on the commit that the note describes. Where a note quotes an exploratory run that the project
 does not keep, it says so. That run was an AC deck of ``core`` alone, driven at its four CB ports in quadrature
@@ -14,7 +14,7 @@ The first CB devices had one emitter and a 20 ohm series rppd, and the port read
 exploratory core run. The
 npn13G2 model carries an inner emitter resistance of 7.13 ohm times 4/Nx, which is 28.5 ohm for one emitter, and
 a base resistance of about 110 ohm that the port sees divided by beta at frequency. Two emitters halve both, and
-the series rppd was cut to about 10 ohm. The port now reads 59.3 ohm at -5.4 degrees at 38 GHz in the zin bench.
+the series rppd was cut to about 10 ohm. The port then read 59.3 ohm at -5.4 degrees at 38 GHz in the zin bench, before the second revision of the buffer changed its bias.
 The hybrid was fitted for 50 ohm terminations and has not been fitted again to this port.
 
 VGA gain 5 dB short
