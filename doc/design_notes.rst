@@ -15,7 +15,7 @@ exploratory core run. The
 npn13G2 model carries an inner emitter resistance of 7.13 ohm times 4/Nx, which is 28.5 ohm for one emitter, and
 a base resistance of about 110 ohm that the port sees divided by beta at frequency. Two emitters halve both, and
 the series rppd was cut to about 10 ohm. The port then read 59.3 ohm at -5.4 degrees at 38 GHz in the zin bench, before the second revision of the buffer changed its bias.
-The hybrid was fitted for 50 ohm terminations and has not been fitted again to this port.
+The hybrid was fitted for 50 ohm terminations at first, see 'Hybrid fitted to 50 ohm' below.
 
 VGA gain 5 dB short
 -------------------
@@ -177,6 +177,19 @@ settled in 4.6 ns in ``cbbuf_flip``. The emitters follow the on-level, and their
 (the 2 pF DC blocks among it) turns the droop into current. The on-level reservoir grew from about 9 pF of MIM to
 about 30 pF, with an hv NMOS capacitor beside the MIM for area, and the droop fell from 49 to 15 mV. The unchanged
 branch now settles in 1.42 ns.
+
+Hybrid fitted to 50 ohm
+-----------------------
+
+The first hybrid was fitted for flat quadrature into 50 ohm terminations, with its centre near 38 GHz. The CB port
+reads about 48 ohm beside 15 fF at tt (41 to 55 ohm over the corners), and the 24 to 30 GHz sub-band, where the
+hybrid's I/Q amplitude imbalance was about 3 dB, was the worst at every corner. ``vm`` read 3.19 degrees RMS at tt and
+4.48 at slow_cold. The hybrid is now fitted into that port over the whole band, with 354 pH halves at Q 12 and a
+coupling of 0.756, and the tables were regenerated. ``vm`` now reads 2.88 degrees at tt, 3.68 at slow_cold, 2.83 at
+slow_hot, 3.41 at fast_cold and 3.25 at fast_hot (schematic, commit 7386e9e, nominal sample). ``front_sp`` now drives
+the hybrid pair into the core's own ports and takes the quadrature between the currents into them. Its stretch row
+of 1.6 degrees in 37 to 43.5 GHz reads 1.76 degrees at tt and 4.16 at slow_hot, because the MIM corners move the
+fitted capacitors. The tables absorb this imbalance, since the phase error is taken after selection.
 
 Mismatch through the resonant node
 ----------------------------------
