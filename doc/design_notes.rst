@@ -182,7 +182,8 @@ Hybrid fitted to 50 ohm
 -----------------------
 
 The first hybrid was fitted for flat quadrature into 50 ohm terminations, with its centre near 38 GHz. The CB port
-reads about 48 ohm beside 15 fF at tt (41 to 55 ohm over the corners), and the 24 to 30 GHz sub-band, where the
+reads about 48 ohm beside 15 fF at tt and 41 to 55 ohm over the corners, in an exploratory run that the project
+does not keep, and the 24 to 30 GHz sub-band, where the
 hybrid's I/Q amplitude imbalance was about 3 dB, was the worst at every corner. ``vm`` read 3.19 degrees RMS at tt and
 4.48 at slow_cold. The hybrid is now fitted into that port over the whole band, with 354 pH halves at Q 12 and a
 coupling of 0.756, and the tables were regenerated. ``vm`` now reads 2.88 degrees at tt, 3.68 at slow_cold, 2.83 at
