@@ -209,21 +209,26 @@ class Mos:
         return (left, span[0], right, span[1])
 
 
-# npn13G2 with its emitters along x about xc, straps per emitter
+# npn13G2 with its emitters along x about xc, straps per emitter; a flipped one has its collector below
 class Hbt:
-    def __init__(self, sheet, nx, xc, y):
+    def __init__(self, sheet, nx, xc, y, flip=False):
         self.sheet, self.nx, self.xc, self.y = sheet, nx, xc, y
+        self.sign = -1 if flip else 1
         x0 = xc - 0.925 * (nx - 1)
-        self.placed = sheet.place(sheet.device("npn13G2", Nx=nx), x0, y)
-        metal1 = sorted(self.placed.boxes("metal1"), key=lambda b: b[1])
+        self.placed = sheet.place(sheet.device("npn13G2", Nx=nx), x0, y, 0, flip)
+        metal1 = sorted(self.placed.boxes("metal1"), key=lambda b: self.sign * b[1])
         self.base_bar, self.collector_bar = metal1[0], metal1[-1]
         self.emitter_bar = self.placed.boxes("metal2")[0]
         self.emitters = [x0 + 1.85 * k for k in range(nx)]
         self.left, self.right = x0 - 3.35, self.emitters[-1] + 3.35
 
-    def base_pad(self, side=-1, top="metal2"):
-        x = self.emitters[0] - 2.2 if side < 0 else self.emitters[-1] + 2.2
-        pad = (x - 0.5, self.y - 1.5, x + 0.5, self.y - 0.9)
+    def span(self, near, far):
+        return tuple(sorted((self.y + self.sign * near, self.y + self.sign * far)))
+
+    def base_pad(self, side=-1, top="metal2", width=1.0, reach=2.2):
+        x = self.emitters[0] - reach if side < 0 else self.emitters[-1] + reach
+        low, high = self.span(-0.9, -1.5)
+        pad = (x - width / 2, low, x + width / 2, high)
         bar = self.base_bar
         self.sheet.box("metal1", min(pad[0], bar[0] + 0.1), bar[1], max(pad[2], bar[2] - 0.1), bar[3])
         self.sheet.stack("metal1", top, *pad)
@@ -237,11 +242,20 @@ class Hbt:
             self.sheet.box("metal2", x - 0.5, self.y + 1.8, x + 0.5, top)
             self.sheet.stack("metal2", "metal3", x - 0.5, bottom, x + 0.5, top)
 
-    def emitters_to(self, bottom, top):
-        """emitter straps down to a metal3 track"""
+    def collectors_on_metal1(self, bottom, top, width):
+        """collector straps on metal1 straight out to a metal3 track, under any track on the way"""
+        bar = self.collector_bar[1] if self.sign > 0 else self.collector_bar[3]
+        far = top if self.sign > 0 else bottom
         for x in self.emitters:
-            self.sheet.box("metal2", x - 0.5, bottom, x + 0.5, self.emitter_bar[3])
-            self.sheet.stack("metal2", "metal3", x - 0.5, bottom, x + 0.5, top)
+            self.sheet.box("metal1", x - width / 2, bar, x + width / 2, far)
+            self.sheet.stack("metal1", "metal3", x - width / 2, bottom, x + width / 2, top)
+
+    def emitters_to(self, bottom, top, width=1.0):
+        """emitter straps back to a metal3 track"""
+        far, bar = (bottom, self.emitter_bar[3]) if self.sign > 0 else (top, self.emitter_bar[1])
+        for x in self.emitters:
+            self.sheet.box("metal2", x - width / 2, far, x + width / 2, bar)
+            self.sheet.stack("metal2", "metal3", x - width / 2, bottom, x + width / 2, top)
 
 
 # cmim from the kit, with its plates led out to islands that vias reach from below
@@ -662,58 +676,86 @@ def draw_adder_load(layout, cell_name="adder_load", ports=True):
 
 
 # vga rows and tracks in um; its tail_d track lies on the dac's and its tail_s track is tied to the dac's on metal4
+# the upper row is flipped and its substrate ring abuts the lower row's, so both rows' collectors meet the output
+# tracks between them
 VGA_TAIL_D = (0.0, 4.0)
 VGA_TAIL_S = (5.0, 9.0)
-VGA_IN = (10.4, 11.6)
+VGA_IN = (12.9, 13.4)
 VGA_ROW = 15.5
-VGA_INNER = (19.5, 21.5)
-VGA_OUTER = (22.5, 24.5)
+VGA_INNER = (16.77, 18.77)
+VGA_OUTER = (19.77, 21.77)
+VGA_ROW_UPPER = 23.06
+VGA_IN_UPPER = (25.1, 25.6)
+VGA_TAIL_S_UPPER = (26.7, 28.7)
+VGA_TAIL_D_UPPER = (29.3, 31.3)
 VGA_RREP = 32.0
 VGA_CREP = 36.0
+VGA_REP_BAR = (9.3, 9.8)
+VGA_BIAS = 9.83
+VGA_NEUTRAL = (3.4, 20.2)
 
-# one half from the middle out: dump to this half's output, signal, dump to the other output
-VGA_HALF = [("dump", 4, 15.125, VGA_INNER), ("signal", 8, 33.075, VGA_INNER), ("dump", 4, 51.025, VGA_OUTER)]
+# one half from the middle out, one-emitter devices sharing their substrate rings: signal (s), dump to this
+# half's output (d) and dump to the other output (x), each kind centred on the half in both rows
+# the x devices share their columns, so that no strap to the inner track meets one to the outer in a column
+VGA_PITCH = 5.8
+VGA_FIRST = 12.35
+VGA_LOWER = "sdsxxsds"
+VGA_UPPER = "dssxxssd"
+VGA_STRAP = 0.5
 VGA_EDGE = 57.15
 VGA_TAIL_TIES = (-54.0, -20.0, 20.0, 54.0)
+
+# the upper tails fed from the lower ones on metal4, one riser each near the middle of the half, because every
+# riser crosses both output tracks
+VGA_RISERS = [(31.8, VGA_TAIL_S, VGA_TAIL_S_UPPER), (37.6, VGA_TAIL_D, VGA_TAIL_D_UPPER)]
+VGA_RISER = 1.0
 
 
 # the half on in_n, drawn once and mirrored for in_p; its neutralising mim ties its input to its outer track
 def draw_vga_half(layout):
     sheet = Sheet(layout, "vga_half", ports=False)
-    pads = []
-    for kind, nx, xc, track in VGA_HALF:
-        hbt = Hbt(sheet, nx, xc, VGA_ROW)
-        pad = hbt.base_pad(-1)
-        pads.append(pad)
-        sheet.box("metal2", pad[0], VGA_IN[0], pad[2], pad[3])
-        sheet.stack("metal2", "metal3", pad[0], VGA_IN[0], pad[2], VGA_IN[1])
-        hbt.collectors(*track)
-        hbt.emitters_to(*(VGA_TAIL_S if kind == "signal" else VGA_TAIL_D))
-    sheet.box("metal3", 1.0, VGA_IN[0], pads[-1][2] + 0.5, VGA_IN[1])
+    rows = [(VGA_LOWER, VGA_ROW, False, VGA_IN, VGA_TAIL_S, VGA_TAIL_D),
+            (VGA_UPPER, VGA_ROW_UPPER, True, VGA_IN_UPPER, VGA_TAIL_S_UPPER, VGA_TAIL_D_UPPER)]
+    for kinds, row, flip, base, tail_s, tail_d in rows:
+        for column, kind in enumerate(kinds):
+            hbt = Hbt(sheet, 1, VGA_FIRST + column * VGA_PITCH, row, flip)
+            pad = hbt.base_pad(-1, width=VGA_STRAP, reach=1.6)
+            sheet.box("metal2", pad[0], min(pad[1], base[0]), pad[2], max(pad[3], base[1]))
+            sheet.stack("metal2", "metal3", pad[0], base[0], pad[2], base[1])
+            hbt.collectors_on_metal1(*(VGA_OUTER if kind == "x" else VGA_INNER), VGA_STRAP)
+            hbt.emitters_to(*(tail_s if kind == "s" else tail_d), VGA_STRAP)
+        sheet.box("metal3", 1.0, base[0], pad[2] + 0.5, base[1])
     for track in (VGA_INNER, VGA_OUTER):
         sheet.box("metal3", 3.0, track[0], VGA_EDGE, track[1])
+    for track in (VGA_TAIL_S_UPPER, VGA_TAIL_D_UPPER):
+        sheet.box("metal3", VGA_FIRST - 4.0, track[0], VGA_EDGE, track[1])
 
-    # base bias from rep, its top end on a bar that meets the other half's
-    placed = sheet.place(sheet.device("rppd", w="0.5u", l="4u"), 3.5, 12.2)
+    for x, lower, upper in VGA_RISERS:
+        left, right = x - VGA_RISER / 2, x + VGA_RISER / 2
+        sheet.stack("metal3", "metal4", left, lower[0], right, lower[1])
+        sheet.box("metal4", left, lower[0], right, upper[1])
+        sheet.stack("metal3", "metal4", left, upper[0], right, upper[1])
+
+    # base bias from rep, its lower end on a bar that meets the other half's at the rep line
+    placed = sheet.place(sheet.device("rppd", w="0.5u", l="4u"), 3.5, VGA_BIAS)
     low, high = sorted(placed.pins(), key=lambda b: b[1])
-    sheet.stack("metal1", "metal2", *low)
-    sheet.box("metal2", 3.5, VGA_IN[0], 4.0, low[3])
-    sheet.stack("metal2", "metal3", 3.5, VGA_IN[0], 4.0, VGA_IN[1])
-    sheet.stack("metal1", "metal3", *high)
-    sheet.box("metal2", high[0], 16.2, high[2], 16.8)
-    sheet.box("metal3", -0.5, 16.2, high[2], 16.8)
+    sheet.stack("metal1", "metal2", *high)
+    sheet.box("metal2", high[0], VGA_IN[0], high[2], high[3])
+    sheet.stack("metal2", "metal3", high[0], VGA_IN[0], high[2], VGA_IN[1])
+    sheet.box("metal1", -0.5, VGA_REP_BAR[0], low[2], VGA_REP_BAR[1])
+    sheet.stack("metal1", "metal4", -0.5, VGA_REP_BAR[0], 0.5, VGA_REP_BAR[1])
 
-    # input riser on metal4, where the feed from below lands and the mim's top plate comes down
-    sheet.box("metal4", 1.5, VGA_IN[0], 2.5, 31.0)
+    # input riser on metal4 to both base tracks, where the feed from below lands and the mim's top plate comes down
+    sheet.box("metal4", 1.5, VGA_IN[0], 2.5, VGA_IN_UPPER[1])
     sheet.stack("metal3", "metal4", 1.5, VGA_IN[0], 2.5, VGA_IN[1])
+    sheet.stack("metal3", "metal4", 1.5, VGA_IN_UPPER[0], 2.5, VGA_IN_UPPER[1])
 
-    # neutralisation, the input on the top plate and the outer track under it
-    mim = Mim(sheet, NEUTRAL_SIDE, 3.0, 26.5)
-    mim.bottom_lead(3.5, VGA_OUTER[0], 4.5, mim.y1 - 0.6)
+    # neutralisation, its bottom plate on the outer track and its top plate beside the input riser
+    mim = Mim(sheet, NEUTRAL_SIDE, *VGA_NEUTRAL)
     sheet.stack("metal3", "metal5", 3.5, VGA_OUTER[0], 4.5, VGA_OUTER[1])
-    mim.top_tap(2.0, 30.5)
-    middle = (mim.x1 + mim.x2) / 2
-    mim.top_lead(middle - 0.82, (mim.y1 + mim.y2) / 2 - 0.82, middle + 0.82, 31.4)
+    middle = ((mim.x1 + mim.x2) / 2, (mim.y1 + mim.y2) / 2)
+    mim.top_tap(2.0, middle[1])
+    mim.top_lead(2.0, middle[1] - 0.82, middle[0] + 0.82, middle[1] + 0.82)
     return sheet
 
 
@@ -744,8 +786,7 @@ def draw_vga(layout, cell_name="vga", ports=True):
     sheet.port("in_p", "metal3", -6.5, VGA_IN[0], -4.5, VGA_IN[1])
 
     # rep line up the middle to the replica load and its capacitor
-    sheet.box("metal4", -0.5, 16.2, 0.5, VGA_CREP - 1.3)
-    sheet.stack("metal3", "metal4", -0.5, 16.2, 0.5, 16.8)
+    sheet.box("metal4", -0.5, VGA_REP_BAR[0], 0.5, VGA_CREP - 1.3)
     sheet.port("rep", "metal4", -0.5, 17.0, 0.5, 19.0)
     left, right = horizontal_resistor(sheet, "rsil", 0.5, 94, -94.2, VGA_RREP)
     sheet.box("metal1", right[0], VGA_RREP - 0.1, 0.6, VGA_RREP + 0.6)
@@ -1203,7 +1244,8 @@ CORE_ADDER = (-5.5, CORE_SUM_P[1] + 1.9)
 CORE_VCC = (CB_TOP + 58.0, CB_TOP + 60.0)
 CORE_GROUND = (CB_TOP + 32.0, CB_TOP + 34.0)
 CORE_ADDER_GROUND = (CB_TOP + 20.0, CB_TOP + 22.0)
-CORE_REP = (VGA_Y + 16.4, VGA_Y + 17.4)
+# the replica line crosses the vga's lower row, between the input feeds' tops and the inner output track
+CORE_REP = (VGA_Y + 15.2, VGA_Y + 16.1)
 
 # the rest of the on-level reservoir: a 70 um plate in each corner beside a vga, the third beyond the q dac
 RESERVOIR_SIDE = 70.0
