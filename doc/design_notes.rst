@@ -200,6 +200,72 @@ nineteen times over (source and gmin stepping failed, then the testbench's next 
 schematic, every bench converges, and ``dac_law`` on the schematic is again a listed miss at 1.22 to 1.53 percent.
 The extracted DAC in ``core.toml`` self-heats and reads 0.28 to 0.37 percent.
 
+VGA devices drawn apart
+-----------------------
+
+Each VGA device was drawn as one npn13G2 of four or eight emitters, so the extracted core held one mismatch draw
+where the schematic has four or eight one-emitter instances (see 'Mismatch through the resonant node'). Each half
+of a VGA now holds its sixteen devices as one-emitter npn13G2 in two rows of eight. One row would have doubled the
+VGA's width and the summing lines with it. The upper row is therefore flipped, and both rows' collectors meet the
+output tracks between them. The upper row's base and tail tracks lie beyond it, and every riser from the lower
+tails crosses both output tracks, so each half has one riser a tail.
+
+The extracted capacitance of the RF nets was summed from the netlist of ``core.toml`` on the layout before the
+change (commit 7386e9e) and after it (commit 637cc69). The ground column counts the capacitors to gnd only, and the
+total column every capacitor on the net. The Q nets read the same as the I nets to within 0.05 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Ground before (fF)
+     - Ground after (fF)
+     - Total before (fF)
+     - Total after (fF)
+   * - ci_p
+     - 13.57
+     - 13.57
+     - 33.43
+     - 33.43
+   * - ci_n
+     - 10.11
+     - 10.11
+     - 33.88
+     - 33.88
+   * - sum_p
+     - 46.68
+     - 43.22
+     - 87.00
+     - 86.83
+   * - sum_n
+     - 45.27
+     - 38.78
+     - 87.86
+     - 87.16
+   * - vi_p
+     - 14.61
+     - 17.52
+     - 37.92
+     - 42.30
+   * - vi_n
+     - 15.41
+     - 18.34
+     - 38.83
+     - 43.42
+
+The output tracks moved 2.7 um down with the rows, and the summing lines across the corridor with them, partly out
+from under the reservoir plates, so the summing nets lost ground capacitance. Their coupling to each tail net rose
+by about 1.1 fF, from the emitters beside the tracks and from the risers. Each VGA input gained about 4.5 fF, mostly
+to ground, from its second base track and its sixteen base pads. Through the coupling MIM this lies on the CB
+collector node, which must be tuned on the extraction anyway. The coupling from a VGA input to each summing line
+rose by 0.4 to 0.7 fF, in the neutralising and the Miller sense alike.
+
+The netlist that ``core.toml`` writes holds the 32 signal devices of the core as one-emitter instances, but each
+group of four dump devices on the same four nets as one npn13G2 with nx=4, although Magic's own netlist of the LVS
+run holds all 64 VGA devices apart. In a scratch run, not kept, with the buffer's rail diodes set to three emitters
+in both schematic and layout, the dump devices came out apart, so the merge follows the rail diodes' size of four
+emitters. It is signoff's and is listed as pending.
+
 Crossed corners
 ---------------
 

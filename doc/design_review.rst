@@ -299,8 +299,9 @@ the same circuit.
      - serious
      - The worst sample was rerun with one family's mismatch library at a time, and only the HBTs mattered. Each
        VGA device is split into one-emitter instances. The hybrid refit to the CB port (C8) is not done yet.
-     - ``vm`` ten samples at tt: 3.45 to 5.87 degrees, four above 4.0, listed. On the drawn core the VGA
-       devices are still whole, listed.
+     - ``vm`` ten samples at tt: 3.45 to 5.87 degrees, four above 4.0, listed. On the drawn core every VGA
+       device is a one-emitter npn13G2, but the extracted netlist writes each group of four dump devices as one,
+       listed.
    * - W5
      - A sign flip lifted an HBT to 1.68 V at fast_cold, and the other branch took 14.5 to 22 ns to settle.
      - serious

@@ -100,23 +100,36 @@ two 56 um reservoir MIMs above the summing lines. Its PMOS mirror is one row of 
 reservoir plates don't fit in the middle, so one sits in each top corner beside a VGA and the third beyond the Q
 DAC, which makes the core 57 um wider on the Q side. Their top plates reach the middle ones on TopMetal1.
 
-Each VGA is two mirrored halves, each holding from the middle out a dump device to its own output, the signal device
-and a dump device to the other output. The halves' output tracks cross in the middle, and each half's neutralising
-MIM ties its input to the other output. The VGA's tail_d track lies on the DAC's, and its tail_s track is tied to the
-DAC's on metal4. The DAC is one row of columns, each an npn13G2 over its rppd and its lv NMOS switch (three 10 um
-fingers in a unit), with the units
-of every bit mirrored about the middle of the array and a grounded dummy at each end. The adder loads are two rsil
-bars about a substrate tie strip. Inner nets that benches probe (the buffer's emitter, base and on-level nets, the
-DAC units' emitter and source nets, the tails and the VGA inputs) are labelled in the top cell.
+Each VGA is two mirrored halves, and each half draws its sixteen devices of the schematic as one-emitter npn13G2 in
+two rows of eight at a pitch of 5.8 um, where neighbours in a row share their substrate ring. The upper row is
+flipped, so the collectors of both rows reach the two output tracks between them on short metal1 straps. Each row has
+its base track and its tail tracks on its far side, and the upper tails are fed from the lower ones through one
+metal4 riser each. The columns hold the signal devices (s), the dump devices to the half's own output (d) and those
+to the other output (x) as below, counted from the middle out, so each kind is centred on the half in both directions
+and a linear gradient does not skew the pair against the dump.
 
-Each VGA device is still drawn as one npn13G2 of four or eight emitters. The schematic's one-emitter instances are
-in parallel, so LVS merges them and matches, but the extracted netlist then holds one device and one mismatch draw
-where the schematic has four or eight. Drawing them apart is pending.
+| Row | Columns from the middle out |
+|---|---|
+| upper, flipped | d s s x x s s d |
+| lower | s d s x x s d s |
+
+The halves' output tracks cross in the middle, and each half's neutralising MIM sits on its outer track beside the
+input riser. The VGA's lower tail_d track lies on the DAC's, and its lower tail_s track is tied to the DAC's on
+metal4. The DAC is one row of columns, each an npn13G2 over its rppd and its lv NMOS switch (three 10 um fingers in a
+unit), with the units of every bit mirrored about the middle of the array and a grounded dummy at each end. The adder
+loads are two rsil bars about a substrate tie strip. Inner nets that benches probe (the buffer's emitter, base and
+on-level nets, the DAC units' emitter and source nets, the tails and the VGA inputs) are labelled in the top cell.
+
+The extracted netlist holds every VGA signal device as its own one-emitter instance. Each group of four dump devices
+on the same four nets comes out as one npn13G2 of four emitters, though Magic extracts all 64 VGA devices apart. The
+merge happens when signoff writes the netlist and follows the buffer's rail diodes, which are drawn as npn13G2 of
+four emitters (see the design notes), so an extracted simulation still draws one mismatch a dump group. This is
+pending.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
-the benches below on their extracted netlists at the five corners. One run of the layout at commit d9fd0bf passed
-whole in 33 s with two cores (DRC 21 s, LVS 6 s, extraction 5 s, benches 17 s, the planted fault 11 s, which LVS of
-the DAC caught).
+the benches below on their extracted netlists at the five corners. One run of the layout at commit 637cc69 passed
+whole in 84 s with two cores (DRC 51 s, LVS 8 s, extraction 7 s, benches 65 s, the planted fault 17 s, which LVS of
+the DAC caught), on a machine shared with other runs.
 
 | Check | core | dac |
 |---|---|---|
@@ -132,9 +145,11 @@ An extracted core is one flat subcircuit, so a buffer device that the schematic 
 run `benches/tb/cbpath.sh`, which looks for the flat name in the run's netlist and leaves the path in the variable
 `cb`, and the vce post script accepts both forms.
 
-The extracted core holds 178 lv NMOS and 33 hv PMOS fingers and 67 npn13G2. With the core's layout key in a copy of
+The extracted core holds 178 lv NMOS and 33 hv PMOS fingers and 95 npn13G2 (45 of one emitter). At commit d9fd0bf,
+before the VGA devices were drawn apart, it held 67 npn13G2, and with the core's layout key in a copy of
 `signoff/crispvector.toml`, which is not in the repository, `signoff sim` at tt with the nominal sample only ran as
-follows on the layout at commit d9fd0bf, one thread a run and two runs at once:
+follows on that layout, one thread a run and two runs at once. These runs have not been repeated on the present
+layout.
 
 | Bench | Extracted core | Schematic | Extracted figures | Schematic figures |
 |---|---|---|---|---|
