@@ -11,7 +11,7 @@ CROSSED := signoff/crossed.toml
 CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 
-.PHONY: check test layout signoff bench review-bench tables review-runs corners compression crossed clean
+.PHONY: check test layout picture signoff bench review-bench tables review-runs corners compression crossed clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -22,6 +22,10 @@ test:
 # the drawn blocks, one gds a cell under build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# the committed picture of the core, doc/core_layout.png, from the gds of make layout
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 # the pending list is printed first, so every unmet row and unbuilt part shows in the log
 signoff: layout
