@@ -19,7 +19,7 @@ check: test signoff
 test:
 	python3 -m pytest -q tests
 
-# the drawn blocks, one gds a cell under build/gds
+# the drawn blocks, one gds a cell under build/gds, which every simulation of the whole core extracts
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
@@ -31,21 +31,21 @@ signoff: layout
 	signoff run $(DRAWN)
 
 # one bench at one corner while designing, nominal sample only
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-review-bench:
+review-bench: layout
 	signoff sim $(REVIEW) $(BENCH) --corner $(CORNER)
 
 # code tables from all 256 states of the whole circuit swept at typical
-tables:
+tables: layout
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	rm -rf $(SWEEP) && mkdir -p $(dir $(SWEEP))
 	cp -r build/signoff/crispvector.sim.sweep/spec/sweep/tt/sp $(SWEEP)
 	python3 -m crispvector.tables $(SWEEP)
 
 # the review decks at typical, each log kept under build/review
-review-runs:
+review-runs: layout
 	mkdir -p build/review
 	for bench in $(REVIEW_BENCHES); do \
 		signoff sim $(REVIEW) $$bench --corner tt > build/review/$$bench.tt.log 2>&1 \
@@ -54,7 +54,7 @@ review-runs:
 	cat build/review/*.tt.log
 
 # every bench of the main configuration at every corner, failures recorded under build/corners
-corners:
+corners: layout
 	mkdir -p build/corners
 	rm -f build/corners/failures.txt
 	for corner in $(CORNERS); do \
@@ -67,7 +67,7 @@ corners:
 	cat build/corners/rows.txt
 
 # compression of the vgas and adder alone at every corner, beside p1db's whole-circuit figure
-compression:
+compression: layout
 	mkdir -p build/compression
 	rm -f build/compression/failures.txt
 	for corner in $(CORNERS); do \
@@ -79,7 +79,7 @@ compression:
 # the shortest bench of each block at the crossed corners, outside make check
 # two benches run at once, each walking the corners in turn, because a second run of the same bench would empty
 # the first one's folder under build/signoff
-crossed:
+crossed: layout
 	rm -rf build/crossed && mkdir -p build/crossed
 	touch build/crossed/failures.txt
 	$(MAKE) -j2 $(addprefix crossed-,$(CROSSED_BENCHES))

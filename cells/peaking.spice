@@ -12,8 +12,4 @@ rpkn pkn mkn 1.99
 xcop mkp out_p cap_cmim w=26u l=26u
 xcon mkn out_n cap_cmim w=26u l=26u
 
-* estimated wire loads of the summing nets, kept here while the whole circuit still simulates the core's schematic
-xwsp sum_p gnd cparasitic c=12f
-xwsn sum_n gnd cparasitic c=12f
-
 .ends peaking
