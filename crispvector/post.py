@@ -259,6 +259,10 @@ def post_noise(folder):
 # an extracted core is flat, so its devices are xcore.xcb_xqipa where the schematic has xcore.xcb.xqipa
 VCE_GROUPS = {"vga": r"\.xvga", "cb": r"\.xcb[._]xq", "dac": r"\.xdac"}
 
+# the extraction merges each vga's one-emitter devices into drawn ones with numbered names, so a vga device is
+# also known by its base on a vga input
+VGA_BASE = r"\.v[iq]_[pn]$"
+
 
 def _read(path):
     if not path.is_file():
@@ -268,9 +272,10 @@ def _read(path):
 
 def _group_devices(devices, source):
     groups = {group: [name for name in devices if re.search(marker, name)] for group, marker in VCE_GROUPS.items()}
+    groups["vga"] = [name for name in devices if re.search(VCE_GROUPS["vga"], name) or re.search(VGA_BASE, devices[name][1])]
     for group, names in groups.items():
         if not names:
-            raise InputError(f"{source}: no device name contains {VCE_GROUPS[group]}")
+            raise InputError(f"{source}: no {group} device")
     return groups
 
 

@@ -648,6 +648,18 @@ def test_vce_reads_an_extracted_core(post, vce_case):
     assert "worst device: q.xdut.xcore.xcb_xqipa.qnpn13g2\n" in result.out
 
 
+def test_vce_finds_merged_vga_devices(post, vce_case):
+    # lvs merges the vga's one-emitter devices, and the extraction numbers the drawn device
+    folder = vce_case / "vce"
+    for path in folder.glob("*.txt"):
+        path.write_text(path.read_text().replace("xcore.xvgai.xqsp.", "xcore.x355.").replace("xcore.xcb.", "xcore.xcb_"))
+    raw = folder / "powerup.raw"
+    raw.write_text(raw.read_text().replace("xcore.xcb.", "xcore.xcb_"))
+    result = post("vce", vce_case)
+    assert result.code == 0, result.message
+    assert result.figures["vcb_min_v"] == pytest.approx(1.84 - 1.95)
+
+
 @pytest.mark.parametrize(
     "fault",
     [
@@ -659,7 +671,7 @@ def test_vce_reads_an_extracted_core(post, vce_case):
         ),
         lambda folder: (folder / "vce" / "listing.txt").unlink(),
         lambda folder: (folder / "vce" / "listing.txt").write_text(
-            (folder / "vce" / "listing.txt").read_text().replace("xvga", "xamp")
+            "".join(line for line in LISTING.splitlines(keepends=True) if "xvga" not in line)
         ),
         lambda folder: (folder / "vce" / "powerup.raw").unlink(),
         lambda folder: (folder / "vce" / "powerup.raw").write_text(
