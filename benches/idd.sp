@@ -48,7 +48,9 @@ foreach bit 7 6 5 4 3 2 1 0
   end
 end
 save vcc#branch vddl#branch
-tran 20p 512n 0 20p
+
+* steps as long as the 50 ps edges halve the run on the extracted core and leave the highest state current unchanged
+tran 50p 512n 0 50p
 let idd_max = 0
 let idd_min = 1000
 let worst = 0

@@ -4,7 +4,9 @@ p1db: stepped-power transient at 38 ghz through compression, in the weakest stat
 .include $ROOT/benches/tb/drive.spice
 .include $ROOT/tables/band_states.spice
 
-* envelope steps of 1 db from -25 dbm available, 1 ns each, 50 ps edges
+* envelope steps of 1 db from -25 to -5 dbm available, 1 ns each, 50 ps edges
+* the staircase ends about 7 db above the input that compresses the extracted circuit at tt, since the higher
+* steps took 40 percent of the transient's time points. The post script fails where the gain never falls by 1 db.
 * vsmall drives the small-signal search and stays at zero in the transient
 venv envelope 0 dc 0
 vsmall small 0 dc 0 ac 1
@@ -52,7 +54,7 @@ op
 let ib_cb_ua = 1e6 * i(v.xbias.vscb)
 echo "ib_cb_ua = $&ib_cb_ua"
 
-let steps = 31
+let steps = 21
 let envelope = vector(4 * steps)
 shell rm -f p1db_steps.txt
 let k = 0
@@ -72,7 +74,7 @@ alter @venv[pwl] = envelope
 
 * the conducting device of port ip depends on sign_i
 save v(rfout_p) v(rfout_n) @q.xdut.xcore.{$cb}xqipa.qnpn13g2[ie] @q.xdut.xcore.{$cb}xqipb.qnpn13g2[ie]
-tran 0.5p 31n 0 1p
+tran 0.5p 21n 0 1p
 let vout = v(rfout_p) - v(rfout_n)
 if const.raw >= 128
   let ie_cb = -@q.xdut.xcore.{$cb}xqipb.qnpn13g2[ie]
