@@ -3,7 +3,8 @@ Design notes
 
 Each note records a failure met while building the circuit, its cause and the fix. The figures are
 schematic simulations at tt unless a corner is named, from ``make bench`` or ``make review-bench`` runs of the
-configurations ``crispvector`` and ``review`` on the commit that the note describes. Where a note quotes an exploratory run that the project
+configurations ``crispvector`` and ``review`` on the commit that the note describes. From 'Gain lost to the
+core's wiring' on, the whole circuit simulates the extracted core, and the notes say so. Where a note quotes an exploratory run that the project
 does not keep, it says so. That run was an AC deck of ``core`` alone, driven at its four CB ports in quadrature
 from 50 ohm sources behind DC blocks, with an ideal current-source stand-in for the DAC.
 
@@ -373,3 +374,161 @@ a sign flip, against 2 ns.
 
 The whole run took 13.6 minutes, almost all of it the vce bench (78 to 244 s a corner, longest at ff_wcs_hot).
 cbbuf_flip took 19 to 22 s a corner, and each of the other benches under 8 s.
+
+Gain lost to the core's wiring
+------------------------------
+
+The lumped cells carried 10 fF on each CB collector and 12 fF on each summing net for the wiring of the core. The
+extraction of the drawn core holds 13.6 fF from each collector to ground and 13.5 fF between the two collectors of
+a pair, and 46.7 fF from each summing net to ground and 26.3 fF between the two summing nets. Differentially that
+is about 47 fF on each collector and 113 fF on each summing net. With the schematic's resonator of 2 x 140 pH the
+collector node resonated below the band, and with tables picked from the extracted sweep at tt the mean gain at
+43.5 GHz was -7.88 dB at tt and -11.67 dB at slow_hot.
+
+The estimated loads were taken out of ``cbtank`` and ``peaking``, and the resonator was tuned down to 2 x 67 pH
+with 2.0 ohm of series loss, which holds its differential Q at 12 at 38 GHz. The values came from 256-state sweeps
+of the extracted circuit at tt and slow_hot, with tables picked at tt and applied at slow_hot, and from an
+exploratory grid of four table states at both corners (neither kept). The peaking inductors were swept from 30 to
+220 pH and stay at 100 pH, which gave the highest worst sub-band at every resonator value tried. Every sweep in the
+table below used 100 pH of peaking but the one that names another value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resonator half
+     - Mean gain, 24 to 30 GHz, tt
+     - Mean gain, 37 to 43.5 GHz, tt
+     - RMS phase, tt
+     - Mean gain, 24 to 30 GHz, slow_hot
+     - Mean gain, 37 to 43.5 GHz, slow_hot
+     - RMS phase, slow_hot
+   * - 140 pH
+     - 1.29 dB
+     - -7.88 dB
+     - 2.62 deg
+     - -1.99 dB
+     - -11.67 dB
+     - 2.95 deg
+   * - 100 pH
+     - 0.41 dB
+     - -7.41 dB
+     - 2.58 deg
+     - -2.23 dB
+     - -11.32 dB
+     - 2.65 deg
+   * - 70 pH, 60 pH peaking
+     - -5.04 dB
+     - -4.82 dB
+     - 2.56 deg
+     - -7.78 dB
+     - -8.82 dB
+     - 2.69 deg
+   * - 67 pH
+     - -5.52 dB
+     - -4.35 dB
+     - 2.55 deg
+     - -8.25 dB
+     - -8.35 dB
+     - 2.60 deg
+   * - 63 pH
+     - -6.19 dB
+     - -4.02 dB
+     - 2.51 deg
+     - -8.93 dB
+     - -8.05 dB
+     - 2.61 deg
+
+Near 67 pH each picohenry more raises the mean gain of the lowest sub-band by about 0.17 dB and lowers that of
+the highest by about 0.08 dB, at tt and at slow_hot alike, and the RMS phase error moves by under 0.1 degree from
+63 to 70 pH. The two band edges meet near -8.3 dB at slow_hot, so no resonator value meets the mean gain row
+there, and ``vm`` reads -8.35 dB at slow_hot against -5.52 dB at tt. The row is listed. Capacitance added on the
+collectors or the VGA inputs lowers the resonance as more inductance would. In an exploratory AC run at tt (not
+kept), 10 fF more on each collector moved the peak of the node's transimpedance from 36.5 to 35.75 GHz and 10 fF
+more on each VGA input moved it to 36.0 GHz, so the half inductance must fall about 3 pH for the first and 2 pH
+for the second to keep the band edges balanced. The summing lines cost gain that no inductor returns. Halving
+their extracted capacitance in an exploratory run at slow_hot (not kept) raised the mean gain of four table states
+by 1.1 dB at 24 GHz and 1.4 dB at 43.5 GHz, so they are the next lever in the layout.
+
+P1dB and mismatch on the extracted core
+---------------------------------------
+
+With the resonator of 2 x 67 pH, ``p1db`` at tt steps state 0x3b, whose small-signal gain at 38 GHz is -1.04 dB,
+and reads -13.34 dBm with the CB emitter current swinging 60 percent of its bias at compression. The schematic of
+commit 7386e9e, with its 2 x 140 pH resonator and estimated loads, stepped 0x0d at -0.08 dB and read -8.98 dBm at
+86 percent. The CB buffer therefore no longer sets the point. The VGAs likely compress first, because the loaded
+summing nodes need more signal current for the same output, and the resonator, now peaking near 36.5 GHz, gives
+them a larger input swing. The ten mismatch samples of ``vm`` at tt read 2.68 to 6.72 degrees, six above 4.0,
+against four above on the schematic. The extraction holds one mismatch draw for each merged VGA device, where the
+schematic averages four or eight, so this run overstates the VGAs' share until they are drawn apart. Both rows
+are listed.
+
+Operating points through gmin stepping
+--------------------------------------
+
+On the extracted core no operating point converges by plain Newton iteration from ngspice's junction guess, and
+every one completes only by dynamic gmin stepping, after the 100 iterations of the failed first attempt. The
+``crispvector`` configuration now passes ``noopiter``, which starts each operating point with gmin stepping. A
+sweep of 32 states at tt fell from 34.8 to 18.7 s of CPU, a 32-state sweep at slow_hot took 40 s against about 65
+s at the full sweep's rate without the option, and the S-parameters agreed within 1e-6 of their magnitude at
+both corners.
+
+Merged VGA devices in the vce post script
+-----------------------------------------
+
+The post script of ``vce`` found the VGA devices by the name ``xvga``. LVS merges each VGA's one-emitter devices
+into the drawn multi-emitter ones, which the extraction numbers (``xcore.x355``), so the post script refused the
+first extracted run. A VGA device is now also known by its base on a VGA input net.
+
+Simulation time on the extracted core
+-------------------------------------
+
+The extracted core holds 178 lv NMOS and 33 hv PMOS fingers, each its own device, and 1214 wiring capacitors. The
+benches that solve one operating point a state run about as fast as on the schematic once ``noopiter`` is set, and
+the transients run two to three times slower. The table gives the CPU time of each bench at tt, one thread a run
+and two runs at once, on the extracted core with ``noopiter`` and on the schematic of commit 7386e9e without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Extracted core
+     - Schematic
+   * - vm
+     - 37 s
+     - 32 s
+   * - zin
+     - 98 s
+     - 103 s
+   * - stab
+     - 211 s
+     - 227 s
+   * - p1db, 31 steps
+     - 1263 s
+     - 668 s
+   * - func
+     - 445 s
+     - 203 s
+   * - vce
+     - 86 s
+     - 99 s
+   * - idd, 20 ps steps
+     - 394 s
+     - 159 s
+   * - noise
+     - 16 s
+     - 14 s
+
+At slow_hot vm took 90 s, zin 345 s and stab 568 s, and at fast_hot vm took 150 s and vce 630 s, so the slow and
+hot corners cost two to seven times tt where operating points dominate. The steps of ``p1db`` above -5 dBm held 40
+percent of its time points and lie 7 dB and more above the input that compresses the circuit at tt, so the
+staircase now ends at -5 dBm. The stored record of the tt run, cut at that step, gave the same figures. A rerun of
+the stored ``idd`` deck with 50 ps steps, the length of its edges, took 205 s and gave the same highest state
+current (29.73 mA), so the bench now takes them.
+
+From these runs, one ``signoff run`` of the whole configuration on the extracted core is estimated at about 250
+CPU minutes with the three savings, near 31 minutes on 8 cores, against about 390 without them. The estimate
+takes the measured corner factors for the operating-point benches (three at slow_hot, five and a half at
+fast_hot), 1.5 times tt for the transients at the hot corners, where they were not run, the ten mismatch samples
+of vm and the planted fault, which reruns zin at every corner. The longest single run is likely stab at fast_hot,
+at about 20 minutes.
+

@@ -328,5 +328,5 @@ the same circuit.
      - moderate
      - ``vm`` sweeps the 79 states of the tables, and the 256-state sweep is the bench ``sweep`` of ``make
        tables``.
-     - The clean-clone CI run. The whole circuit still simulates the core's schematic, so CI time on the
-       extraction is not measured yet; a zin run on the extracted core took 1.9 times the schematic's time.
+     - The clean-clone CI run. The whole circuit simulates the extracted core, and the CPU time of each bench
+       on it is given in the design notes ('Simulation time on the extracted core').

@@ -23,47 +23,54 @@ code. The two VGAs sum their collector currents into rsil loads behind series pe
 
 Each CB collector pair is resonated by a lumped centre-tapped inductor outside the drawn core, and lv NMOS sinks
 set the CB emitter currents, so a sign change moves only the emitter voltages. Every block is transistors and kit
-passives. The core (CB buffer, VGAs, DACs and adder loads) is drawn and passes DRC and LVS, but the whole-circuit
-benches still simulate its schematic, with estimated wire loads on its RF pins carried in the lumped cells.
+passives. The core (CB buffer, VGAs, DACs and adder loads) is drawn and passes DRC and LVS, and the whole-circuit
+benches simulate its extraction. The hybrids, the resonators and the peaking inductors stay lumped on its pins.
 
 ## Results
 
-Schematic simulations of the whole circuit, from one `signoff run signoff/crispvector.toml` on commit ba28aca
-(every bench at the five corners and ten fixed-seed mismatch samples of vm at tt). The tt column is the nominal
-sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
+Simulations of the whole circuit on the extracted core of commit 9d8b7a4, each from one `signoff sim
+signoff/crispvector.toml BENCH --corner C --samples 0` (one thread a run, two runs at once).
+The mismatch row is one run of vm at tt with its ten fixed-seed samples. signoff prints these rows as "on the
+schematic" because it names the three lumped cells, which have no layout, while every device and wire of the core
+comes from the extraction. An empty cell was not run on the extraction, and `signoff run` of the whole
+configuration has not been run on it yet.
 
-| Row | Limit | tt | Worst over the corners | Bench |
-|---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 3.19 deg | 4.48 deg, slow_cold | vm |
-| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | | 5.87 deg, sample 4 | vm |
-| RMS gain error | at most 0.8 dB | 0.50 dB | 0.62 dB, slow_hot | vm |
-| Mean gain of the 32 states | at least -8 dB | -2.42 dB | -6.24 dB, slow_hot | vm |
-| Maximum phase error (stretch) | below 5.625 deg | 7.57 deg | 10.67 deg, slow_cold | vm |
-| Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 0.93 %, 0.82 deg | 1.48 %, 0.89 deg, fast_hot | zin |
-| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -8.91 dBm | -10.95 dBm, slow_hot | p1db |
-| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.185 | 1.176, fast_hot | stab |
-| Supply current, worst state | at most 30 mA | 29.13 mA | tt only | idd |
-| HBT collector-emitter, every state | at most 1.6 V | 1.20 V | 1.43 V, fast_cold | vce |
-| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.08 dB | 16.77 dB, slow_hot | noise |
-| Function, eight table states switched at 38 GHz | at most 11.25 deg | 1.11 deg | 2.24 deg, slow_hot | func |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 2.55 | 3.27 | 2.60 | 2.89 | 2.88 | vm |
+| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | 2.68 to 6.72, six above | | | | | vm |
+| RMS gain error | at most 0.8 dB | 0.50 | 0.56 | 0.58 | 0.55 | 0.59 | vm |
+| Mean gain of the 32 states | at least -8 dB | -5.52 | -6.21 | -8.35 | -2.84 | -5.00 | vm |
+| Maximum phase error (stretch) | below 5.625 deg | 5.49 | 7.38 | 5.73 | 7.05 | 6.43 | vm |
+| Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 1.71 %, 0.84 deg | | 1.23 %, 0.83 deg | | | zin |
+| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -13.34 dBm | | | | | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.061 | | 1.086 | | | stab |
+| Supply current, worst state | at most 30 mA | 29.73 mA | | | | | idd |
+| HBT collector-emitter, every state | at most 1.6 V | 1.20 V | | | | 1.42 V | vce |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.73 dB | | | | | noise |
+| Function, eight table states switched at 38 GHz | at most 11.25 deg | 3.09 deg | | | | | func |
 
-vm simulates the 79 distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no
+vm simulates the 74 distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no
 row reads, so `signoff run` leaves it out and `make tables` runs it. The stab bench judges the differential
 two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the lower of the two.
-The noise figure takes the source at 290 K at every corner. p1db finds, at each corner, the state of the 37 to 43.5
-GHz table with the lowest small-signal gain at 38 GHz and steps that one: 0x0d at tt and the slow corners, 0x3c at
-the fast ones, where P1dB is met (-7.70 and -7.85 dBm). The VGAs and adder alone (`make compression`, review deck vga_p1db in state 0x3d) compress at -8.51
-dBm at tt and -9.23 dBm at slow_cold, so P1dB is short in the output stage as well as in the CB buffer. Rows that
-are not met stand in `signoff/pending` with their figures, as do the parts not built yet: the model and its
-agreement row, the control logic and its flow, the simulation of the whole circuit on the extracted core and the
-datasheet.
+At tt the lowest is the common-mode pass's 1.061 at 79 GHz in state 0x33, against 1.161 for the differential pass.
+The noise figure takes the source at 290 K at every corner. p1db finds the state of the 37 to 43.5 GHz table with
+the lowest small-signal gain at 38 GHz and steps that one, 0x3b at tt, whose CB emitter current swings 60 percent
+of its bias at compression against 86 percent on the schematic, so the VGAs and the output compress first. The VGAs
+and adder alone (`make compression`, review deck vga_p1db in state 0x3d, schematic) compress at -8.51 dBm at tt and
+-9.23 dBm at slow_cold. The mean gain is short at slow_hot because the drawn summing lines carry about 113 fF a
+side, see the design notes. Rows that are not met stand in `signoff/pending` with their figures, as do the parts
+not built yet: the model and its agreement row, the control logic and its flow and the datasheet.
 
-The project's own rows from the design reviews are in `signoff/review.toml`. One `signoff run` of it on commit
-08d55c4 met every row but three: the unchanged branch settles 2.29 ns after a sign flip at slow_cold (2 ns row),
-the I branch's phase at 38 GHz moves up to 8.49 degrees across codes at slow_hot (3 degree row), and the DAC's law
-error is 1.22 to 1.53 percent with its self-heating off (1 percent row; the self-heating extracted DAC of
-`signoff/core.toml` reads 0.28 to 0.37 percent). `make crossed` runs
-the blocks' shortest benches at crossed corners outside CI, see the design notes.
+The project's own rows from the design reviews are in `signoff/review.toml`. Its decks of the whole core
+(cbbuf_ac, cbbuf_flip) simulate the extraction too, and the decks of one block simulate that block's schematic,
+since only the core and the DAC are drawn and the DAC's law rows on its extraction are in `signoff/core.toml`. On
+the extracted core the I branch's phase at 38 GHz moves 4.26 degrees across codes at tt and 6.96 at slow_hot (3
+degree row), and the unchanged branch settles 2.14 ns after a sign flip at slow_cold (2 ns row). One `signoff run`
+of the review configuration on commit 08d55c4, still on the schematic, met every other row but the DAC's law error
+of 1.22 to 1.53 percent with its self-heating off (1 percent row, the self-heating extracted DAC of
+`signoff/core.toml` reads 0.28 to 0.37 percent). `make crossed` runs the blocks' shortest benches at crossed
+corners outside CI, see the design notes.
 
 ## Ports
 
@@ -132,18 +139,25 @@ An extracted core is one flat subcircuit, so a buffer device that the schematic 
 run `benches/tb/cbpath.sh`, which looks for the flat name in the run's netlist and leaves the path in the variable
 `cb`, and the vce post script accepts both forms.
 
-The extracted core holds 178 lv NMOS and 33 hv PMOS fingers and 67 npn13G2. With the core's layout key in a copy of
-`signoff/crispvector.toml`, which is not in the repository, `signoff sim` at tt with the nominal sample only ran as
-follows on the layout at commit d9fd0bf, one thread a run and two runs at once:
+The extracted core holds 178 lv NMOS and 33 hv PMOS fingers, each its own device, 67 npn13G2 and 1214 wiring
+capacitors. Every operating point of it needs gmin stepping, so `signoff/crispvector.toml` passes ngspice's
+`noopiter`, which skips the plain Newton attempt that always fails. CPU time of each bench at tt, one thread a run
+and two runs at once:
 
-| Bench | Extracted core | Schematic | Extracted figures | Schematic figures |
-|---|---|---|---|---|
-| zin | 168 s | 90 s | spread 0.90 %, 0.32 deg | spread 2.17 %, 0.69 deg |
-| vm | 73 s | 37 s | RMS phase 4.78 deg (30 to 37 GHz), RMS gain 0.70 dB | RMS phase 3.22 deg (24 to 30 GHz), RMS gain 0.55 dB |
-| cbbuf_flip | 30 s | 15 s | settling 1.50 ns, peak VCE 1.27 V | settling 1.64 ns, peak VCE 1.28 V |
+| Bench | Extracted core | Schematic, commit 7386e9e |
+|---|---|---|
+| vm | 37 s | 32 s |
+| sweep (`make tables`) | 124 s | |
+| zin | 98 s | 103 s |
+| stab | 211 s | 227 s |
+| p1db | 1263 s with 31 steps, about 60 percent of that with 21 | 668 s |
+| func | 445 s | 203 s |
+| vce | 86 s | 99 s |
+| idd | 394 s with 20 ps steps, 205 s with 50 ps | 159 s |
+| noise | 16 s | 14 s |
 
-The code tables were chosen on the schematic, so on the extracted core vm misses the 4.0 deg RMS phase row at tt.
-cbbuf_flip ran from a copy of `signoff/review.toml` with the same key.
+The slow and hot corners cost two to seven times tt where operating points dominate (vm 90 s, zin 345 s and stab
+568 s at slow_hot, vm 150 s and vce 630 s at fast_hot).
 
 ## Tools
 
