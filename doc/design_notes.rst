@@ -612,3 +612,48 @@ fast_hot), 1.5 times tt for the transients at the hot corners, where they were n
 of vm and the planted fault, which reruns zin at every corner. The longest single run is likely stab at fast_hot,
 at about 20 minutes.
 
+
+Summing tracks narrowed
+-----------------------
+
+Most of the coupling between the two summing nets lay inside the VGAs, where each half's inner and outer output
+tracks ran 2 um wide with 1 um between them for 54 um. Both tracks are now 1.2 um wide with 2.6 um between them,
+their outer edges where they were, so the collector straps and the neutralising MIM keep their places. A half's
+track carries about 1.9 mA at its inner end. The corridor lines carry a whole VGA's share, about 3.75 mA, so they
+keep 2 um and only move apart to 1.8 um. The kit's current density limits were not checked. The area of the core
+is unchanged at 107309 um2.
+
+The capacitance was summed from the netlist of ``core.toml`` before the change (commit bd6ab68) and after it. The
+Q side reads the same as the I side, and the CB collector nets did not change (33.43 and 33.88 fF in total).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Ground before (fF)
+     - Ground after (fF)
+     - To the other summing net before (fF)
+     - To the other summing net after (fF)
+     - Total before (fF)
+     - Total after (fF)
+   * - sum_p
+     - 43.22
+     - 42.96
+     - 24.38
+     - 14.12
+     - 86.83
+     - 74.82
+   * - sum_n
+     - 38.78
+     - 37.47
+     - 24.38
+     - 14.12
+     - 87.16
+     - 74.23
+
+Differentially each summing net now carries about 89 fF against 111 fF. The coupling to each tail net fell from
+2.76 to 2.49 fF. With the corridor lines at 1.2 um as well, in an extraction that was not kept, the totals read
+69.5 fF and the pair 12.5 fF, but at 3.1 mA/um in the corridor. The corridor runs under the grounded reservoir
+plates, and the extraction rules give TopMetal2 over TopMetal1 or Metal5 about as much capacitance a micrometre as
+Metal3 under Metal5, so moving the corridor up would not pay without moving it out from under the plates. The
+whole circuit was not simulated on this layout.

@@ -682,8 +682,9 @@ VGA_TAIL_D = (0.0, 4.0)
 VGA_TAIL_S = (5.0, 9.0)
 VGA_IN = (12.9, 13.4)
 VGA_ROW = 15.5
-VGA_INNER = (16.77, 18.77)
-VGA_OUTER = (19.77, 21.77)
+# the output tracks are narrow and 2.6 um apart to keep the summing nets' coupling low
+VGA_INNER = (16.77, 17.97)
+VGA_OUTER = (20.57, 21.77)
 VGA_ROW_UPPER = 23.06
 VGA_IN_UPPER = (25.1, 25.6)
 VGA_TAIL_S_UPPER = (26.7, 28.7)
@@ -1238,8 +1239,9 @@ def draw_cbbuf(layout, cell_name="cbbuf", ports=True):
 # core floorplan: the buffer in the middle, each dac with its right end at the buffer and its vga over it
 CORE_DAC = CB_HALF + 258.0
 CORE_VGA = (-CB_VGA, VGA_Y)
-CORE_SUM_P = (VGA_OUTER[0] + VGA_Y, VGA_OUTER[1] + VGA_Y)
-CORE_SUM_N = (VGA_INNER[0] + VGA_Y, VGA_INNER[1] + VGA_Y)
+# the summing lines stay 2 um wide, because each carries a whole vga's collector current
+CORE_SUM_P = (VGA_OUTER[1] + VGA_Y - 2.0, VGA_OUTER[1] + VGA_Y)
+CORE_SUM_N = (VGA_INNER[1] + VGA_Y - 2.0, VGA_INNER[1] + VGA_Y)
 CORE_ADDER = (-5.5, CORE_SUM_P[1] + 1.9)
 CORE_VCC = (CB_TOP + 58.0, CB_TOP + 60.0)
 CORE_GROUND = (CB_TOP + 32.0, CB_TOP + 34.0)
