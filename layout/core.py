@@ -1239,10 +1239,12 @@ def draw_cbbuf(layout, cell_name="cbbuf", ports=True):
 # core floorplan: the buffer in the middle, each dac with its right end at the buffer and its vga over it
 CORE_DAC = CB_HALF + 258.0
 CORE_VGA = (-CB_VGA, VGA_Y)
-# the summing lines stay 2 um wide, because each carries a whole vga's collector current
-CORE_SUM_P = (VGA_OUTER[1] + VGA_Y - 2.0, VGA_OUTER[1] + VGA_Y)
-CORE_SUM_N = (VGA_INNER[1] + VGA_Y - 2.0, VGA_INNER[1] + VGA_Y)
-CORE_ADDER = (-5.5, CORE_SUM_P[1] + 1.9)
+# the summing lines drop from the vgas' output tracks into the empty band below the reservoir plates, 6 um apart
+# they stay 2 um wide, because each carries a whole vga's collector current
+CORE_SUM_P = (VGA_Y + 12.4, VGA_Y + 14.4)
+CORE_SUM_N = (VGA_Y + 4.4, VGA_Y + 6.4)
+CORE_SUM_DROP = {"sum_p": 5.5, "sum_n": 1.5}
+CORE_ADDER = (-5.5, VGA_OUTER[1] + VGA_Y + 1.9)
 CORE_VCC = (CB_TOP + 58.0, CB_TOP + 60.0)
 CORE_GROUND = (CB_TOP + 32.0, CB_TOP + 34.0)
 CORE_ADDER_GROUND = (CB_TOP + 20.0, CB_TOP + 22.0)
@@ -1349,12 +1351,17 @@ def draw_core(layout):
 
     # summing lines from each vga's inner end across the corridor, the adder loads on them in the middle
     inner = CORE_VGA[0] - VGA_EDGE
-    for track in (CORE_SUM_P, CORE_SUM_N):
-        sheet.box("metal3", -inner, track[0], inner, track[1])
+    for name, track, line in (("sum_p", VGA_OUTER, CORE_SUM_P), ("sum_n", VGA_INNER, CORE_SUM_N)):
+        top = track[1] + VGA_Y
+        drop = inner - CORE_SUM_DROP[name]
+        for side in (-1, 1):
+            sheet.box("metal3", side * inner, top - 2.0, side * (drop - 1.0), top)
+            sheet.box("metal3", side * (drop - 1.0), line[0], side * (drop + 1.0), top)
+        sheet.box("metal3", -drop - 1.0, line[0], drop + 1.0, line[1])
     at_adder = sheet.insert(adder, *CORE_ADDER)
     metal, box = adder.pins["sum_p"]
     box = at_adder * box
-    sheet.box("metal3", box.left, CORE_SUM_P[1] - 0.5, box.right, box.top)
+    sheet.box("metal3", box.left, CORE_SUM_P[0], box.right, box.top)
     metal, box = adder.pins["sum_n"]
     box = at_adder * box
     sheet.stack("metal3", "metal4", box.left, box.bottom, box.right, box.top)
