@@ -839,6 +839,9 @@ CB_HALF = 75.0
 CB_VGA = -153.0
 VGA_Y = TRACKS["tail_d"][1] + 1.0
 CB_VI = (VGA_IN[0] + VGA_Y, VGA_IN[1] + VGA_Y)
+# the collector lines to the coupling mims run 5 um apart to keep the pair's coupling low
+CB_LINE_P = (6.0, 7.64)
+CB_LINE_N = (12.78, 14.42)
 
 # the quad from the outside in: both devices of a port side by side, the collector pair interleaved
 CB_QUAD_DEVICES = [(-52.5, "ipa", CB_CI_P, "bia"), (-42.0, "ipb", CB_CI_N, "bib"),
@@ -1013,15 +1016,16 @@ def draw_cb_half(layout):
     sheet.stack("metal3", "metal5", -74.0, CB_CI_P[0], -72.5, CB_CI_P[1])
     sheet.stack("metal3", "metal5", -74.0, CB_CI_N[0], -72.5, CB_CI_N[1])
     sheet.box("metal5", -74.0, CB_CI_N[0], -70.5, CB_CI_N[1])
-    sheet.box("metal5", -74.0, 9.5, -72.5, CB_CI_P[1])
-    sheet.box("metal5", -72.0, 12.78, -70.5, CB_CI_N[1])
-    for x, y in ((-73.25, 10.32), (-71.25, 13.6)):
+    sheet.box("metal5", -74.0, CB_LINE_P[0], -72.5, CB_CI_P[1])
+    sheet.box("metal5", -72.0, CB_LINE_N[0], -70.5, CB_CI_N[1])
+    for x, line in ((-73.25, CB_LINE_P), (-71.25, CB_LINE_N)):
+        y = (line[0] + line[1]) / 2
         sheet.box("metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
         sheet.cuts("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21, 0.42, 0.42)
-    sheet.box("topmetal1", middle - 3.84, 9.5, -72.35, 11.14)
-    sheet.box("topmetal1", middle + 2.2, 12.78, -70.35, 14.42)
-    sheet.box("topmetal1", middle - 3.84, 9.5, middle - 2.2, 18.5)
-    sheet.box("topmetal1", middle + 2.2, 12.78, middle + 3.84, 18.5)
+    sheet.box("topmetal1", middle - 3.84, CB_LINE_P[0], -72.35, CB_LINE_P[1])
+    sheet.box("topmetal1", middle + 2.2, CB_LINE_N[0], -70.35, CB_LINE_N[1])
+    sheet.box("topmetal1", middle - 3.84, CB_LINE_P[0], middle - 2.2, 18.5)
+    sheet.box("topmetal1", middle + 2.2, CB_LINE_N[0], middle + 3.84, 18.5)
     sheet.pins["ci_p"] = ("metal3", pya.DBox(-72.0, CB_CI_P[0], -70.0, CB_CI_P[1]))
     sheet.pins["ci_n"] = ("metal3", pya.DBox(-69.0, CB_CI_N[0], -67.0, CB_CI_N[1]))
     for side, name in ((-1, "vi_p"), (1, "vi_n")):
