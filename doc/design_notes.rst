@@ -613,18 +613,21 @@ of vm and the planted fault, which reruns zin at every corner. The longest singl
 at about 20 minutes.
 
 
-Summing tracks narrowed
------------------------
+Summing and collector wiring thinned out
+----------------------------------------
 
 Most of the coupling between the two summing nets lay inside the VGAs, where each half's inner and outer output
-tracks ran 2 um wide with 1 um between them for 54 um. Both tracks are now 1.2 um wide with 2.6 um between them,
-their outer edges where they were, so the collector straps and the neutralising MIM keep their places. A half's
-track carries about 1.9 mA at its inner end. The corridor lines carry a whole VGA's share, about 3.75 mA, so they
-keep 2 um and only move apart to 1.8 um. The kit's current density limits were not checked. The area of the core
-is unchanged at 107309 um2.
+tracks ran 2 um wide with 1 um between them. Both tracks are now 1.2 um wide with 2.6 um between them, their outer
+edges where they were, so the collector straps and the neutralising MIM keep their places. A half's track carries
+about 1.9 mA at its inner end. Across the corridor the summing lines ran side by side under the ground plates of
+the on-level reservoir. Each now drops at the VGA's inner end into the empty band below the plates, sum_p 3.4 um
+under the plates' edge and sum_n 6 um below sum_p. These lines carry a whole VGA's share, about 3.75 mA, so they
+keep 2 um on Metal3. The kit's current density limits were not checked. The CB collector line ci_p (cq_p) to its
+coupling MIM moved 3.5 um down, so the pair runs 5.14 um apart where it ran 1.64 um. The core's area is unchanged
+at 107309 um2.
 
 The capacitance was summed from the netlist of ``core.toml`` before the change (commit bd6ab68) and after it. The
-Q side reads the same as the I side, and the CB collector nets did not change (33.43 and 33.88 fF in total).
+Q nets read the same as the I nets to within 0.06 fF.
 
 .. list-table::
    :header-rows: 1
@@ -632,28 +635,45 @@ Q side reads the same as the I side, and the CB collector nets did not change (3
    * - Net
      - Ground before (fF)
      - Ground after (fF)
-     - To the other summing net before (fF)
-     - To the other summing net after (fF)
+     - To its pair before (fF)
+     - To its pair after (fF)
      - Total before (fF)
      - Total after (fF)
    * - sum_p
      - 43.22
-     - 42.96
+     - 40.16
      - 24.38
-     - 14.12
+     - 11.16
      - 86.83
-     - 74.82
+     - 70.84
    * - sum_n
      - 38.78
-     - 37.47
+     - 37.40
      - 24.38
-     - 14.12
+     - 11.16
      - 87.16
-     - 74.23
+     - 72.18
+   * - ci_p
+     - 13.57
+     - 14.99
+     - 13.50
+     - 9.41
+     - 33.43
+     - 30.74
+   * - ci_n
+     - 10.11
+     - 10.70
+     - 13.50
+     - 9.41
+     - 33.88
+     - 30.50
 
-Differentially each summing net now carries about 89 fF against 111 fF. The coupling to each tail net fell from
-2.76 to 2.49 fF. With the corridor lines at 1.2 um as well, in an extraction that was not kept, the totals read
-69.5 fF and the pair 12.5 fF, but at 3.1 mA/um in the corridor. The corridor runs under the grounded reservoir
-plates, and the extraction rules give TopMetal2 over TopMetal1 or Metal5 about as much capacitance a micrometre as
-Metal3 under Metal5, so moving the corridor up would not pay without moving it out from under the plates. The
-whole circuit was not simulated on this layout.
+Differentially each summing net now carries about 83 fF where it carried 111 fF, and each collector about 40 fF
+where it carried 47 fF. The narrower VGA tracks gave most of the summing nets' share (74.8 fF in total and 14.1 fF
+to the pair with the corridor lines still at their old height). The coupling from sum_p to von rose from 0.40 to
+1.11 fF and from sum_n to the replica line from 1.93 to 2.06 fF. Two more steps were extracted and not kept. The
+corridor lines on Metal5 read 71.2 and 74.1 fF in total, because Metal5's sidewall coupling and the von risers
+above it outweigh its lower ground capacitance, and the extraction rules give TopMetal2 the same trade. With the
+corridor lines at 1.2 um the totals fell by about 5 fF, but at 3.1 mA/um. The VGAs cannot move closer to the middle
+without the coupling MIMs under them landing on the rail capacitor. The whole circuit was not simulated on this
+layout, so its gain at slow_hot is not known.
