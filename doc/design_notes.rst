@@ -673,7 +673,8 @@ where it carried 47 fF. The narrower VGA tracks gave most of the summing nets' s
 to the pair with the corridor lines still at their old height). The coupling from sum_p to von rose from 0.40 to
 1.11 fF and from sum_n to the replica line from 1.93 to 2.06 fF. Two more steps were extracted and not kept. The
 corridor lines on Metal5 read 71.2 and 74.1 fF in total, because Metal5's sidewall coupling and the von risers
-above it outweigh its lower ground capacitance, and the extraction rules give TopMetal2 the same trade. With the
-corridor lines at 1.2 um the totals fell by about 5 fF, but at 3.1 mA/um. The VGAs cannot move closer to the middle
+above it outweigh its lower ground capacitance. The extraction rules' values give TopMetal2 the same trade, which
+was not extracted. Corridor lines of 1.2 um, still at their old height, read about 5 fF less in total than those
+of 2 um, but at 3.1 mA/um. The VGAs cannot move closer to the middle
 without the coupling MIMs under them landing on the rail capacitor. The whole circuit was not simulated on this
 layout, so its gain at slow_hot is not known.
