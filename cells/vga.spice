@@ -24,22 +24,30 @@ xqsn7 out_n in_n tail_s gnd npn13G2 nx=1
 
 * dump quad, four one-emitter devices each, at the signal pair's density when the code is mid-scale
 * each input drives both outputs equally, so the dump adds no differential signal
-xqdpp0 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpp1 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpp2 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpp3 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpn0 out_n in_p tail_d gnd npn13G2 nx=1
-xqdpn1 out_n in_p tail_d gnd npn13G2 nx=1
-xqdpn2 out_n in_p tail_d gnd npn13G2 nx=1
-xqdpn3 out_n in_p tail_d gnd npn13G2 nx=1
-xqdnp0 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnp1 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnp2 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnp3 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnn0 out_n in_n tail_d gnd npn13G2 nx=1
-xqdnn1 out_n in_n tail_d gnd npn13G2 nx=1
-xqdnn2 out_n in_n tail_d gnd npn13G2 nx=1
-xqdnn3 out_n in_n tail_d gnd npn13G2 nx=1
+* each group of four has its own emitter resistor. An area error otherwise moves a group's share of the dump
+* current and its transconductance together, and the quad leaks the difference into the output, most at low
+* codes where the dump carries most of the tail. About 24 ohm, twice 1/gm of a group at code 1, cuts that leak
+* to about a seventh.
+xqdpp0 out_p in_p edpp gnd npn13G2 nx=1
+xqdpp1 out_p in_p edpp gnd npn13G2 nx=1
+xqdpp2 out_p in_p edpp gnd npn13G2 nx=1
+xqdpp3 out_p in_p edpp gnd npn13G2 nx=1
+xqdpn0 out_n in_p edpn gnd npn13G2 nx=1
+xqdpn1 out_n in_p edpn gnd npn13G2 nx=1
+xqdpn2 out_n in_p edpn gnd npn13G2 nx=1
+xqdpn3 out_n in_p edpn gnd npn13G2 nx=1
+xqdnp0 out_p in_n ednp gnd npn13G2 nx=1
+xqdnp1 out_p in_n ednp gnd npn13G2 nx=1
+xqdnp2 out_p in_n ednp gnd npn13G2 nx=1
+xqdnp3 out_p in_n ednp gnd npn13G2 nx=1
+xqdnn0 out_n in_n ednn gnd npn13G2 nx=1
+xqdnn1 out_n in_n ednn gnd npn13G2 nx=1
+xqdnn2 out_n in_n ednn gnd npn13G2 nx=1
+xqdnn3 out_n in_n ednn gnd npn13G2 nx=1
+xredpp edpp tail_d gnd rppd w=8.5u l=0.5u
+xredpn edpn tail_d gnd rppd w=8.5u l=0.5u
+xrednp ednp tail_d gnd rppd w=8.5u l=0.5u
+xrednn ednn tail_d gnd rppd w=8.5u l=0.5u
 
 * neutralisation of the signal pair's base-collector capacitance
 xcnp in_p out_n cap_cmim w=1.15u l=1.15u
