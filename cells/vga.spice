@@ -24,43 +24,22 @@ xqsn7 out_n in_n tail_s gnd npn13G2 nx=1
 
 * dump quad, four one-emitter devices each, at the signal pair's density when the code is mid-scale
 * each input drives both outputs equally, so the dump adds no differential signal
-* every dump device has its own emitter resistor. An area error otherwise moves a group's share of the dump
-* current and its transconductance together, and the quad leaks the difference into the output, most at low
-* codes where the dump carries most of the tail. About 94 ohm a device (24 ohm a group, twice 1/gm of a group
-* at code 1) cuts that leak to about a seventh. At the shortest length, w=2.12u gives four times the 23.5 ohm
-* of w=8.5u in the kit's model.
-xqdpp0 out_p in_p edpp0 gnd npn13G2 nx=1
-xqdpp1 out_p in_p edpp1 gnd npn13G2 nx=1
-xqdpp2 out_p in_p edpp2 gnd npn13G2 nx=1
-xqdpp3 out_p in_p edpp3 gnd npn13G2 nx=1
-xqdpn0 out_n in_p edpn0 gnd npn13G2 nx=1
-xqdpn1 out_n in_p edpn1 gnd npn13G2 nx=1
-xqdpn2 out_n in_p edpn2 gnd npn13G2 nx=1
-xqdpn3 out_n in_p edpn3 gnd npn13G2 nx=1
-xqdnp0 out_p in_n ednp0 gnd npn13G2 nx=1
-xqdnp1 out_p in_n ednp1 gnd npn13G2 nx=1
-xqdnp2 out_p in_n ednp2 gnd npn13G2 nx=1
-xqdnp3 out_p in_n ednp3 gnd npn13G2 nx=1
-xqdnn0 out_n in_n ednn0 gnd npn13G2 nx=1
-xqdnn1 out_n in_n ednn1 gnd npn13G2 nx=1
-xqdnn2 out_n in_n ednn2 gnd npn13G2 nx=1
-xqdnn3 out_n in_n ednn3 gnd npn13G2 nx=1
-xredpp0 edpp0 tail_d gnd rppd w=2.12u l=0.5u
-xredpp1 edpp1 tail_d gnd rppd w=2.12u l=0.5u
-xredpp2 edpp2 tail_d gnd rppd w=2.12u l=0.5u
-xredpp3 edpp3 tail_d gnd rppd w=2.12u l=0.5u
-xredpn0 edpn0 tail_d gnd rppd w=2.12u l=0.5u
-xredpn1 edpn1 tail_d gnd rppd w=2.12u l=0.5u
-xredpn2 edpn2 tail_d gnd rppd w=2.12u l=0.5u
-xredpn3 edpn3 tail_d gnd rppd w=2.12u l=0.5u
-xrednp0 ednp0 tail_d gnd rppd w=2.12u l=0.5u
-xrednp1 ednp1 tail_d gnd rppd w=2.12u l=0.5u
-xrednp2 ednp2 tail_d gnd rppd w=2.12u l=0.5u
-xrednp3 ednp3 tail_d gnd rppd w=2.12u l=0.5u
-xrednn0 ednn0 tail_d gnd rppd w=2.12u l=0.5u
-xrednn1 ednn1 tail_d gnd rppd w=2.12u l=0.5u
-xrednn2 ednn2 tail_d gnd rppd w=2.12u l=0.5u
-xrednn3 ednn3 tail_d gnd rppd w=2.12u l=0.5u
+xqdpp0 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpp1 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpp2 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpp3 out_p in_p tail_d gnd npn13G2 nx=1
+xqdpn0 out_n in_p tail_d gnd npn13G2 nx=1
+xqdpn1 out_n in_p tail_d gnd npn13G2 nx=1
+xqdpn2 out_n in_p tail_d gnd npn13G2 nx=1
+xqdpn3 out_n in_p tail_d gnd npn13G2 nx=1
+xqdnp0 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnp1 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnp2 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnp3 out_p in_n tail_d gnd npn13G2 nx=1
+xqdnn0 out_n in_n tail_d gnd npn13G2 nx=1
+xqdnn1 out_n in_n tail_d gnd npn13G2 nx=1
+xqdnn2 out_n in_n tail_d gnd npn13G2 nx=1
+xqdnn3 out_n in_n tail_d gnd npn13G2 nx=1
 
 * neutralisation of the signal pair's base-collector capacitance
 xcnp in_p out_n cap_cmim w=1.15u l=1.15u

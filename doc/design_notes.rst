@@ -279,8 +279,7 @@ The netlist that ``core.toml`` writes holds the 32 signal devices of the core as
 group of four dump devices on the same four nets as one npn13G2 with nx=4, although Magic's own netlist of the LVS
 run holds all 64 VGA devices apart. In a scratch run, not kept, with the buffer's rail diodes set to three emitters
 in both schematic and layout, the dump devices came out apart, so the merge follows the rail diodes' size of four
-emitters. It is signoff's and is listed as pending. Once every dump device had its own emitter resistor and so
-its own emitter node, the netlist of ``core.toml`` held all 64 VGA devices apart.
+emitters. It is signoff's and is listed as pending.
 
 Crossed corners
 ---------------

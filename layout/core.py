@@ -257,22 +257,6 @@ class Hbt:
             self.sheet.box("metal2", x - width / 2, far, x + width / 2, bar)
             self.sheet.stack("metal2", "metal3", x - width / 2, bottom, x + width / 2, top)
 
-    def emitters_through(self, resistor, y, bottom, top, width=1.0):
-        """each emitter through its own resistor in line with it at y, flipped with the device, then to a metal3 track"""
-        for x in self.emitters:
-            placed = self.sheet.place(resistor, x - resistor.dbbox().center().x, y, 0, self.sign < 0)
-            near, far = sorted(placed.pins(), key=lambda b: -self.sign * b[1])
-            for contact in (near, far):
-                self.sheet.box("metal2", x - 0.6, contact[1], x + 0.6, contact[3])
-                self.sheet.cuts("via1", x - 0.55, contact[1] + 0.055, x + 0.55, contact[3] - 0.055)
-            if self.sign > 0:
-                self.sheet.box("metal2", x - width / 2, near[1], x + width / 2, self.emitter_bar[3])
-                self.sheet.box("metal2", x - width / 2, bottom, x + width / 2, far[3])
-            else:
-                self.sheet.box("metal2", x - width / 2, self.emitter_bar[1], x + width / 2, near[3])
-                self.sheet.box("metal2", x - width / 2, far[1], x + width / 2, top)
-            self.sheet.stack("metal2", "metal3", x - width / 2, bottom, x + width / 2, top)
-
 
 # cmim from the kit, with its plates led out to islands that vias reach from below
 class Mim:
@@ -727,30 +711,20 @@ VGA_TAIL_TIES = (-54.0, -20.0, 20.0, 54.0)
 VGA_RISERS = [(31.8, VGA_TAIL_S, VGA_TAIL_S_UPPER), (37.6, VGA_TAIL_D, VGA_TAIL_D_UPPER)]
 VGA_RISER = 1.0
 
-# every dump emitter has its own rppd just clear of its device's substrate ring, the upper row's mirrored about
-# the line where the rings meet, so the upper ones lie under the upper tail_s track
-VGA_BALLAST = ("2.12u", "0.5u")
-VGA_BALLAST_Y = 10.67
-VGA_BALLAST_Y_UPPER = VGA_ROW + VGA_ROW_UPPER - VGA_BALLAST_Y
-
 
 # the half on in_n, drawn once and mirrored for in_p; its neutralising mim ties its input to its outer track
 def draw_vga_half(layout):
     sheet = Sheet(layout, "vga_half", ports=False)
-    ballast = sheet.device("rppd", w=VGA_BALLAST[0], l=VGA_BALLAST[1])
-    rows = [(VGA_LOWER, VGA_ROW, False, VGA_IN, VGA_TAIL_S, VGA_TAIL_D, VGA_BALLAST_Y),
-            (VGA_UPPER, VGA_ROW_UPPER, True, VGA_IN_UPPER, VGA_TAIL_S_UPPER, VGA_TAIL_D_UPPER, VGA_BALLAST_Y_UPPER)]
-    for kinds, row, flip, base, tail_s, tail_d, ballast_y in rows:
+    rows = [(VGA_LOWER, VGA_ROW, False, VGA_IN, VGA_TAIL_S, VGA_TAIL_D),
+            (VGA_UPPER, VGA_ROW_UPPER, True, VGA_IN_UPPER, VGA_TAIL_S_UPPER, VGA_TAIL_D_UPPER)]
+    for kinds, row, flip, base, tail_s, tail_d in rows:
         for column, kind in enumerate(kinds):
             hbt = Hbt(sheet, 1, VGA_FIRST + column * VGA_PITCH, row, flip)
             pad = hbt.base_pad(-1, width=VGA_STRAP, reach=1.6)
             sheet.box("metal2", pad[0], min(pad[1], base[0]), pad[2], max(pad[3], base[1]))
             sheet.stack("metal2", "metal3", pad[0], base[0], pad[2], base[1])
             hbt.collectors_on_metal1(*(VGA_OUTER if kind == "x" else VGA_INNER), VGA_STRAP)
-            if kind == "s":
-                hbt.emitters_to(*tail_s, VGA_STRAP)
-            else:
-                hbt.emitters_through(ballast, ballast_y, *tail_d, VGA_STRAP)
+            hbt.emitters_to(*(tail_s if kind == "s" else tail_d), VGA_STRAP)
         sheet.box("metal3", 1.0, base[0], pad[2] + 0.5, base[1])
     for track in (VGA_INNER, VGA_OUTER):
         sheet.box("metal3", 3.0, track[0], VGA_EDGE, track[1])

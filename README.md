@@ -110,13 +110,10 @@ DAC, which makes the core 57 um wider on the Q side. Their top plates reach the 
 Each VGA is two mirrored halves, and each half draws its sixteen devices of the schematic as one-emitter npn13G2 in
 two rows of eight at a pitch of 5.8 um, where neighbours in a row share their substrate ring. The upper row is
 flipped, so the collectors of both rows reach the two output tracks between them on short metal1 straps. Each row has
-its base track and its tail tracks on its far side, and the upper tails are fed from the lower ones through one metal4
-riser each. The columns hold the signal devices (s), the dump devices to the half's own output (d) and those to the
-other output (x) as below, counted from the middle out, so each kind is centred on the half in both directions and a
-linear gradient does not skew the pair against the dump. Every d and x device reaches tail_d through its own rppd of
-2.12 by 0.5 um (about 94 ohm), placed in line with its emitter strap just beyond its substrate ring. The upper row's
-resistors are the mirror image of the lower row's about the line where the rings meet, so they lie under the upper
-tail_s track.
+its base track and its tail tracks on its far side, and the upper tails are fed from the lower ones through one
+metal4 riser each. The columns hold the signal devices (s), the dump devices to the half's own output (d) and those
+to the other output (x) as below, counted from the middle out, so each kind is centred on the half in both directions
+and a linear gradient does not skew the pair against the dump.
 
 | Row | Columns from the middle out |
 |---|---|
@@ -130,8 +127,11 @@ unit), with the units of every bit mirrored about the middle of the array and a 
 loads are two rsil bars about a substrate tie strip. Inner nets that benches probe (the buffer's emitter, base and
 on-level nets, the DAC units' emitter and source nets, the tails and the VGA inputs) are labelled in the top cell.
 
-The extracted netlist holds each of the 64 VGA devices as its own one-emitter instance, because every dump device
-has its own emitter node, so an extracted simulation draws one mismatch a device.
+The extracted netlist holds every VGA signal device as its own one-emitter instance. Each group of four dump devices
+on the same four nets comes out as one npn13G2 of four emitters, though Magic extracts all 64 VGA devices apart. The
+merge happens when signoff writes the netlist and follows the buffer's rail diodes, which are drawn as npn13G2 of
+four emitters (see the design notes), so an extracted simulation still draws one mismatch a dump group. This is
+pending.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
 the benches below on their extracted netlists at the five corners. One run of the layout at commit 637cc69 passed
