@@ -555,8 +555,8 @@ both corners.
 Merged VGA devices in the vce post script
 -----------------------------------------
 
-The post script of ``vce`` found the VGA devices by the name ``xvga``. LVS merges each VGA's one-emitter devices
-into the drawn multi-emitter ones, which the extraction numbers (``xcore.x355``), so the post script refused the
+The post script of ``vce`` found the VGA devices by the name ``xvga``. The extraction numbers the VGA devices
+(``xcore.x355``), and at first merged them into the drawn multi-emitter ones, so the post script refused the
 first extracted run. A VGA device is now also known by its base on a VGA input net.
 
 Simulation time on the extracted core
@@ -676,5 +676,26 @@ corridor lines on Metal5 read 71.2 and 74.1 fF in total, because Metal5's sidewa
 above it outweigh its lower ground capacitance. The extraction rules' values give TopMetal2 the same trade, which
 was not extracted. Corridor lines of 1.2 um, still at their old height, read about 5 fF less in total than those
 of 2 um, but at 3.1 mA/um. The VGAs cannot move closer to the middle
-without the coupling MIMs under them landing on the rail capacitor. The whole circuit was not simulated on this
-layout, so its gain at slow_hot is not known.
+without the coupling MIMs under them landing on the rail capacitor. With the tables regenerated on this
+layout (commit b46259d), ``vm`` reads a mean gain of -7.78 dB at slow_hot, where both band edges now meet, and -5.06
+dB at tt, so the row is met at every corner with 0.22 dB to spare. The resonator stays at 2 x 67 pH.
+
+Dump emitter resistors tried and withdrawn
+------------------------------------------
+
+On the extracted core of commit b46259d, the ten mismatch samples of ``vm`` at tt read 3.70 to 6.21 degrees, nine
+above 4.0. The netlist that signoff writes from the extraction joins each group of four dump devices on the same
+nets into one npn13G2 of four emitters, with one mismatch draw where the schematic has four. An area error of one
+dump group moves its share of the dump current and its transconductance together, and the quad then leaks the
+difference into the output, most at low codes. An exploratory run on the schematic (not kept) found that an
+emitter resistor of about 24 ohm on each group cut that leak to about a seventh.
+
+Each dump device was then given its own rppd of about 94 ohm to tail_d (w = 2.12 um, l = 0.5 um), drawn beside its
+emitter, which also kept every VGA device apart in the extraction. With tables regenerated on that layout
+(commit 8d78c7f), the ten samples read 2.72 to 3.53 degrees and met the row. The degeneration, though, cut the
+dump devices' input admittance while the signal pair kept its own, so the VGA input capacitance moved with code
+again. ``cbbuf_ac`` read 18.9 degrees of branch phase spread at tt against 3.98 without the resistors, and ``vm``
+read 4.70 degrees RMS at slow_cold (37 to 43.5 GHz) against 3.23. The change was reverted. A signal pair degenerated
+alike would restore the balance, but at about 0.47 mA a device it would cut the VGA's transconductance by more than
+half. Less inductive tapping of the collector node, which lowers the weight of every VGA input capacitance on it,
+is the remaining lever and needs the resonator and the coupling MIMs redrawn.
