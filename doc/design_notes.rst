@@ -697,5 +697,6 @@ dump devices' input admittance while the signal pair kept its own, so the VGA in
 again. ``cbbuf_ac`` read 18.9 degrees of branch phase spread at tt against 3.98 without the resistors, and ``vm``
 read 4.70 degrees RMS at slow_cold (37 to 43.5 GHz) against 3.23. The change was reverted. A signal pair degenerated
 alike would restore the balance, but at about 0.47 mA a device it would cut the VGA's transconductance by more than
-half. Less inductive tapping of the collector node, which lowers the weight of every VGA input capacitance on it,
-is the remaining lever and needs the resonator and the coupling MIMs redrawn.
+half. A capacitive tap of the collector node (a smaller coupling MIM in series with the VGA input), which passes the
+signal at its ratio but the input capacitance and its errors at the ratio squared, is the lever left. It has not
+been run on the whole circuit here, and it needs a larger resonator and the coupling MIMs redrawn.
