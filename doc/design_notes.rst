@@ -680,6 +680,160 @@ without the coupling MIMs under them landing on the rail capacitor. With the tab
 layout (commit b46259d), ``vm`` reads a mean gain of -7.78 dB at slow_hot, where both band edges now meet, and -5.06
 dB at tt, so the row is met at every corner with 0.22 dB to spare. The resonator stays at 2 x 67 pH.
 
+Mismatch carried by the dump quads
+----------------------------------
+
+This study ran on the schematic of commit 7386e9e, before the whole circuit moved to the extracted core, and its
+circuits were not landed. After the hybrid was refitted, the ten-sample ``vm`` run at tt read 3.26, 3.11, 4.97, 5.44, 2.95,
+3.06, 3.77, 2.88, 3.15 and 3.31 degrees against 2.88 nominal, so samples 3 and 4 missed 4.0. The decks of those two
+samples were rerun with the mismatch of one group of HBTs removed at a time. These reruns, the code scans, the area
+steps and the runs on the draws of 7386e9e below were copies of run folders that the project does not keep.
+
+The kit draws the area factor of each npn13G2 instance with agauss. Setting ``mm_ok=0`` on an instance skips its
+draw, which hands every later instance the draw of the one before it, so it cannot isolate a group. The copies
+included a copy of the kit's HBT library in which the area is (1 - hold) times the draw plus hold, so that a held
+instance still draws and is set to 1. With nothing held, a copy reproduced its sample to the last printed digit.
+The table gives the RMS phase error and the phase and gain of state 0x07 against 0x70 at 38 GHz, which read -83.75
+degrees and -0.61 dB nominally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch removed from
+     - Sample 4
+     - Sample 4, 0x07 against 0x70
+     - Sample 3
+     - Sample 3, 0x07 against 0x70
+   * - nothing
+     - 5.44
+     - -80.08 deg, -0.38 dB
+     - 4.97
+     - -84.81 deg, -0.48 dB
+   * - every HBT
+     - 2.89
+     - -83.73 deg, -0.63 dB
+     - 3.05
+     - -83.85 deg, -0.52 dB
+   * - CB devices
+     - 5.53
+     - -80.11 deg, -0.42 dB
+     - 4.65
+     - -84.52 deg, -0.56 dB
+   * - VGA signal pairs
+     - 4.81
+     - -81.71 deg, -0.66 dB
+     - 5.13
+     - -85.52 deg, -0.58 dB
+   * - VGA dump quads
+     - 3.99
+     - -81.77 deg, -0.46 dB
+     - 3.15
+     - -83.32 deg, -0.34 dB
+   * - DAC units
+     - 5.28
+     - -80.20 deg, -0.35 dB
+     - 5.11
+     - -84.97 deg, -0.46 dB
+   * - DAC reference and follower
+     - 5.02
+     - -80.26 deg, -0.29 dB
+     - 5.00
+     - -84.82 deg, -0.47 dB
+
+The DAC keep-alives, the DAC replica, the on-level replica, the collector-rail diodes and the testbench's next
+driver each moved the RMS figure by under 0.01 degree and the 0x07 phase by under 0.1 degree.
+
+Each input of a dump quad drives a group of four devices to each output, and the two groups cancel only while their
+areas match. A group's share of the dump current and its transconductance both follow its area, so an area
+difference leaks that input's signal into the output in proportion to the dump current, which is most of the tail
+at low codes. Scans of one branch through codes 1 to 7 with the other at code 0 showed it as an error of the
+magnitude law. In sample 4 at 38 GHz, code 1 against code 7 read 1.2 dB high in the I branch and 1.0 dB low in the Q
+branch, and both came back within 0.3 dB of nominal with the dumps held. The leak, the areas of the four groups
+summed as pp - pn - np + nn over half the quad's area, was -10.8 and +9.8 percent in the I and Q quads of sample 3
+and +10.6 and -6.8 percent in sample 4, the largest of opposite sign among the ten samples. With the dumps held, the
+ten samples read 2.93 to 3.99 degrees.
+
+With the dumps held, sample 4 still read 3.99 degrees, and its I signal pair had 6.4 percent more area than its Q
+pair. In the nominal deck, a 5 percent area step on every device of the I pair moved the phase of 0x07 against 0x70
+by 1.6, 2.8 and 1.2 degrees at 24, 30 and 38 GHz. The same step on the base-collector capacitances of the model alone
+(cjc, cbco and cjep) moved it by 1.2, 1.8 and 0.8 degrees, on the base-emitter capacitances by 0.4, 0.6 and 0.4, and
+on the resistances or currents by under 0.3. The signal pair's base-collector capacitance reaches the resonant node
+multiplied by the VGA's gain, and the neutralisation MIM cancels only its nominal value. With the dumps and the
+signal pairs held, the ten samples read 2.92 to 3.46 degrees.
+
+The three recorded attempts below each regenerated the tables with ``make tables`` and were measured with the
+ten-sample ``vm`` run at tt. A change in the number of kit devices moves every later draw, so each attempt's ten
+samples are new draws. The draws of commit 7386e9e were therefore also rerun in copies, with the change built of
+ideal resistors and capacitors, which draw nothing, and with tables generated for the change. The op1db figure of
+7386e9e comes from its ``p1db`` deck rerun in a copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Ten samples
+     - Draws of 7386e9e
+     - Nominal
+     - Mean gain
+     - vga_am_pm
+     - op1db (state)
+   * - commit 7386e9e
+     - 2.88 to 5.44 deg
+     - 2.88 to 5.44 deg
+     - 2.88 deg
+     - -2.19 dB
+     - 4.23 deg
+     - -8.98 dBm (0x0d)
+   * - 1. dump emitter resistors
+     - 2.82 to 3.62 deg
+     - 2.61 to 4.61 deg
+     - 2.66 deg
+     - -1.07 dB
+     - 10.83 deg
+     - -10.85 dBm (0x9d)
+   * - 2. as 1, with a capacitive CB tap
+     - 2.33 to 3.28 deg
+     - 2.41 to 3.81 deg
+     - 2.37 deg
+     - -2.03 dB
+     - 2.51 deg
+     - -12.70 dBm (0x9c)
+   * - 3. dump collectors on their own rail
+     - 3.24 to 3.71 deg
+     - 3.25 to 4.19 deg
+     - 3.21 deg
+     - -1.63 dB
+     - not run
+     - -10.92 dBm (0x38)
+
+1. Each dump group of four has its own rppd of 23.5 ohm (8.5 by 0.5 um) to tail_d, about twice 1/gm of a group at
+   code 1, which cuts the leak to about a seventh. On the old draws, 12 and 40 ohm gave 4.75 and 4.60 degrees in
+   sample 4, and 40 ohm raised the nominal figure to 2.97. The degenerated dump presents less input
+   capacitance at low codes, so the branch phase spread of ``cbbuf_ac`` at 38 GHz rose from 4.23 to 10.83 degrees.
+   Its ten new samples pass, but the draws of sample 4 still read 4.61 degrees.
+2. Attempt 1 with the coupling MIMs cut from 26 to 10 um (about 1.0 to 0.16 pF) and the inductors of cbtank raised
+   from 140 to 210 pH, their series loss scaled for the same Q. A tap of ratio k passes the signal times k but the
+   VGA's capacitance times k squared. In the nominal deck it cut the phase step of a 5 percent area error on the I
+   pair to 0.65, 1.39 and 0.64 degrees at 24, 30 and 38 GHz, against 1.64, 2.79 and 1.30 without the tap, for about
+   1 dB of gain in 0x70. Lower CB loads did worse. In the circuit of 7386e9e, loads of about 110 ohm moved the 30 GHz
+   step only from 2.78 to 2.06 degrees for 2.5 dB of gain there. In that circuit, at tt the maximum phase error reads 5.14 degrees (6.66 before), the RMS gain
+   error 0.499 dB, the supply current 29.13 mA, mu 1.257, and the zin spread 1.22 percent and 1.06 degrees.
+3. From commit 7386e9e, the dump collectors went to a rail one vbe below vcc (a diode of eight emitters) instead of
+   the outputs, which removes the leak whatever the areas. The adder loads then carry only the signal current, so the
+   outputs rise at low codes. The maximum phase error read 8.05 degrees, and ``vce`` at fast_cold read 1.43 V, with the
+   lowest VGA collector-base voltage at -0.42 V. With the tap of attempt 2 as well, the old draws read 2.62 to 3.32 degrees
+   (nominal 2.56, mean gain -2.30 dB), but that circuit was not run as an attempt.
+
+The output P1dB fell in every attempt, and with it the weakest state of the band 2 table, which ``p1db`` steps. In
+attempts 2 and 3 that state holds four and three units in its larger branch, against five in 0x0d. In attempt 1,
+0x9d holds five like 0x0d and still reads 1.9 dB lower. ``cbbuf_ac`` reads a higher CB node impedance at code 1 with
+the dump resistors (165 against 126 ohm), and the tap raises the CB node's swing for a given VGA input, so the CB
+collector's headroom is a likely cause. It has not been isolated.
+
+None of the three was landed. Attempt 2 needs the coupling MIMs of the drawn core cut to 10 um squares, the dump
+groups' resistors drawn, the resonator retuned on the extraction and P1dB, which it lowers by 3.7 dB at tt, found
+again. The extracted run of attempt 1 alone is in 'Dump emitter resistors tried and withdrawn' below.
+
 Dump emitter resistors tried and withdrawn
 ------------------------------------------
 
@@ -687,8 +841,8 @@ On the extracted core of commit b46259d, the ten mismatch samples of ``vm`` at t
 above 4.0. The netlist that signoff writes from the extraction joins each group of four dump devices on the same
 nets into one npn13G2 of four emitters, with one mismatch draw where the schematic has four. An area error of one
 dump group moves its share of the dump current and its transconductance together, and the quad then leaks the
-difference into the output, most at low codes. An exploratory run on the schematic (not kept) found that an
-emitter resistor of about 24 ohm on each group cut that leak to about a seventh.
+difference into the output, most at low codes, and an emitter resistor of about 24 ohm on each group cuts that
+leak to about a seventh (see 'Mismatch carried by the dump quads').
 
 Each dump device was then given its own rppd of about 94 ohm to tail_d (w = 2.12 um, l = 0.5 um), drawn beside its
 emitter, which also kept every VGA device apart in the extraction. With tables regenerated on that layout
@@ -697,6 +851,6 @@ dump devices' input admittance while the signal pair kept its own, so the VGA in
 again. ``cbbuf_ac`` read 18.9 degrees of branch phase spread at tt against 3.98 without the resistors, and ``vm``
 read 4.70 degrees RMS at slow_cold (37 to 43.5 GHz) against 3.23. The change was reverted. A signal pair degenerated
 alike would restore the balance, but at about 0.47 mA a device it would cut the VGA's transconductance by more than
-half. A capacitive tap of the collector node (a smaller coupling MIM in series with the VGA input), which passes the
-signal at its ratio but the input capacitance and its errors at the ratio squared, is the lever left. It has not
-been run on the whole circuit here, and it needs a larger resonator and the coupling MIMs redrawn.
+half. The capacitive tap of attempt 2 above, which passes the signal at its ratio but the VGA input capacitance and its
+errors at the ratio squared, brought the schematic's spread back to 2.51 degrees with the resistors in place. It is
+the lever left for this row, and it has run only on the schematic.

@@ -98,6 +98,11 @@ one GDS a cell under `build/gds`, the top cell `core` among them. The layout is 
 each VGA over the inner end of its DAC, and the adder loads on the summing lines above the buffer. The hybrids, the
 collector resonators and the peaking inductors are lumped and outside the core, on its pins.
 
+![The drawn core](doc/core_layout.png)
+
+The picture shows the core's metals, MIMs and active areas as drawn at commit 3186795. `make picture` draws it
+again from the GDS.
+
 The buffer's I half is drawn once and mirrored for Q. Each port comes up from the bottom edge through its rppd onto
 its emitter node, with the emitter sink beside it. The four devices of a half sit in one row, both devices of a port
 side by side and the collector pair interleaved. The collector pair leaves on TopMetal1 as two parallel lines of
@@ -132,6 +137,12 @@ on the same four nets comes out as one npn13G2 of four emitters, though Magic ex
 merge happens when signoff writes the netlist and follows the buffer's rail diodes, which are drawn as npn13G2 of
 four emitters (see the design notes), so an extracted simulation still draws one mismatch a dump group. This is
 pending.
+
+Two faults are planted, each a patch under `tests/faults` that signoff applies to a copy of the project. In
+`signoff/core.toml` a missing via in the DAC's reference leg must fail LVS of the DAC. In
+`signoff/crispvector.toml` the gates of the push-pull of base line b are drawn onto the sign line sia instead of
+sib, so both base lines of a branch move together and the port load changes with the sign. The layout is drawn
+again and the whole circuit simulated on its extraction, where the input impedance spread must fail its phase row.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
 the benches below on their extracted netlists at the five corners. One run of the layout at commit 637cc69 passed
