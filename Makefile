@@ -99,7 +99,7 @@ crossed-%:
 		signoff sim $(CROSSED) $* --corner $$corner > $$log 2>&1; \
 		status=$$?; \
 		echo "$* $$corner $$(( $$(date +%s) - start )) s" >> build/crossed/times.txt; \
-		grep "^row" $$log | grep -v ", met on" | sed "s/^/$* /" >> build/crossed/failures.txt; \
+		grep "^row" $$log | grep -v ", met" | sed "s/^/$* /" >> build/crossed/failures.txt; \
 		[ $$status -eq 0 ] || echo "$* exited $$status at $$corner, see $$log" >> build/crossed/failures.txt; \
 	done
 
