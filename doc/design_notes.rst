@@ -455,6 +455,105 @@ a sign flip, against 2 ns.
 The whole run took 13.6 minutes, almost all of it the vce bench (78 to 244 s a corner, longest at ff_wcs_hot).
 cbbuf_flip took 19 to 22 s a corner, and each of the other benches under 8 s.
 
+Crossed corners on the extracted core
+-------------------------------------
+
+``make crossed`` was run again at commit 4efdcce, where the whole core, the DAC's decks and ``vce`` simulate the
+extraction, the resonator is 2 x 67 pH and the hybrid is refitted. The corners are those of 'Crossed corners' above.
+The run shared the machine with a CI run and took about 30 minutes, most of it ``vce`` (119 to 768 s a corner, longest at
+ff_wcs_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss_bcs_cold
+     - ff_wcs_hot
+     - ff_hot_low
+     - ss_cold_high
+     - tt_wcs
+     - tt_bcs
+   * - cb_on_current (cbbuf_op)
+     - at most 5 %
+     - 4.75
+     - 2.09
+     - 0.851
+     - 2.49
+     - 0.53
+     - 0.136
+   * - cb_off_current (cbbuf_op)
+     - at most 1 uA
+     - 1.5e-06
+     - 1.6e-06
+     - 1.6e-06
+     - 1.7e-06
+     - 1.6e-06
+     - 1.6e-06
+   * - dac_law (dac_law)
+     - at most 1 %
+     - 0.332
+     - 0.289
+     - 0.335
+     - 0.308
+     - 0.297
+     - 0.352
+   * - dac_vce (dac_law)
+     - at most 1.6 V
+     - 1.15
+     - 1.18
+     - 1.16
+     - 1.37
+     - 1.21
+     - 1.2
+   * - vga_am_pm (cbbuf_ac)
+     - at most 3 deg
+     - 4.39
+     - 2.51
+     - 3.41
+     - 4.35
+     - 3.95
+     - 4.03
+   * - hybrid_phase_imbalance (front_sp, stretch)
+     - at most 1.6 deg
+     - 3.1
+     - 2.74
+     - 3.73
+     - 2.55
+     - 2.69
+     - 3.37
+   * - sign_flip_settling (cbbuf_flip)
+     - at most 2 ns
+     - 2.09
+     - 1.41
+     - 1.41
+     - 1.77
+     - 1.59
+     - 1.49
+   * - sign_flip_vce (cbbuf_flip)
+     - at most 1.6 V
+     - 1.22
+     - 1.22
+     - 1.2
+     - 1.45
+     - 1.27
+     - 1.26
+   * - vce_max (vce)
+     - at most 1.6 V
+     - 1.15
+     - 1.18
+     - 1.16
+     - 1.37
+     - 1.21
+     - 1.2
+
+Every run converged. Two rows of the review configuration miss at a crossing, both already listed at the
+specified corners. ``vga_am_pm`` reads 3.41 to 4.39 degrees at five crossings and 2.51 at ff_wcs_hot, against 3.98 at
+tt and 6.35 at slow_hot, so the crossings add no case worse than slow_hot. ``sign_flip_settling`` reads 2.09 ns at
+ss_bcs_cold, just over the 2 ns row, as slow_cold does (2.14 ns). The CB on-current error at ss_bcs_cold (4.75
+percent) again sits above slow_cold's and within its 5 percent row. The stretch row of the hybrid's quadrature misses
+at every crossing, as at the specified corners. Every collector-emitter voltage stays at or below 1.45 V.
+
 Gain lost to the core's wiring
 ------------------------------
 
@@ -541,6 +640,11 @@ them a larger input swing. The ten mismatch samples of ``vm`` at tt read 2.68 to
 against four above on the schematic. The extraction holds one mismatch draw for each merged VGA device, where the
 schematic averages four or eight, so this run overstates the VGAs' share until they are drawn apart. Both rows
 are listed.
+
+After the wiring was thinned out (commit b46259d), ``p1db`` steps 0x0d again, whose small-signal gain at 38 GHz reads
+-0.65 dB against -0.08 dB on the schematic, and the CI run of commit 3186795 reads -11.39 dBm at tt and -9.62 to
+-12.53 dBm over the corners, with the CB emitter swinging 77 percent of its bias at tt. The 2.4 dB lost against the
+schematic is far more than the 0.57 dB of small-signal gain, and its cause has not been isolated.
 
 Operating points through gmin stepping
 --------------------------------------

@@ -286,27 +286,33 @@ the same circuit.
      - Output P1dB was set by the low impedance of the CB collector node.
      - serious
      - C5 to C10 above, reviewed before use. ``vga_p1db`` splits the compression budget.
-     - ``p1db``: -8.91 dBm at tt, -7.70 to -10.95 dBm over the corners in the weakest table state, unmet at tt
-       and the slow corners after three recorded attempts. ``make compression`` runs ``vga_p1db``: the VGAs and adder alone compress at
-       -8.51 dBm at tt and -9.23 dBm at slow_cold.
+     - ``p1db``: on the schematic -8.91 dBm at tt and -7.70 to -10.95 dBm over the corners in the weakest table
+       state, unmet at tt and the slow corners after three recorded attempts. On the extracted core, in the CI run
+       of commit 3186795, -11.39 dBm at tt and -9.62 to -12.53 dBm over the corners, listed. ``make compression``
+       runs ``vga_p1db``: the VGAs and adder alone compress at -8.51 dBm at tt and -9.23 dBm at slow_cold.
    * - W3
      - Mean gain fell to -10.2 dB at 43.5 GHz at slow_hot.
      - serious
-     - The resonator of C5.
-     - ``vm``: -6.24 dB at worst (slow_hot), -2.42 dB at tt, against -8 dB.
+     - The resonator of C5, retuned to 2 x 67 pH for the extracted core, and the core's summing and collector
+       wiring thinned out.
+     - ``vm`` on the extracted core, CI run of commit 3186795: -7.77 dB at worst (slow_hot), -5.06 dB at tt,
+       against -8 dB. On the schematic it read -6.24 dB at worst.
    * - W4
      - Mismatch skewed the quadrature by several degrees.
      - serious
      - The worst sample was rerun with one family's mismatch library at a time, and only the HBTs mattered. Each
-       VGA device is split into one-emitter instances. The hybrid refit to the CB port (C8) is not done yet.
-     - ``vm`` ten samples at tt: 3.45 to 5.87 degrees, four above 4.0, listed. On the drawn core every VGA
-       device is a one-emitter npn13G2, but the extracted netlist writes each group of four dump devices as one,
-       listed.
+       VGA device is split into one-emitter instances and drawn apart, and the hybrid is refitted to the CB port
+       (C8). Reruns with the mismatch of one group held found the dump quads' leak and the signal pairs'
+       base-collector capacitance, and dump emitter resistors and a capacitive tap were tried (design notes).
+     - ``vm`` ten samples at tt on the extracted core, CI run of commit 3186795: 3.70 to 6.21 degrees, nine above
+       4.0, listed. The netlist that signoff writes joins each group of four dump devices into one device, listed
+       with a reason that starts with 'tool:'. The schematic read 2.88 to 5.44 degrees after the refit.
    * - W5
      - A sign flip lifted an HBT to 1.68 V at fast_cold, and the other branch took 14.5 to 22 ns to settle.
      - serious
      - Sinks set the CB current (C7), and the on-level reservoir grew to about 30 pF of MIM.
-     - ``cbbuf_flip``: peak 1.50 V at worst; settling 1.24 to 2.29 ns, unmet at slow_cold only.
+     - ``cbbuf_flip`` on the extracted core, CI run of commit 3186795: peak 1.48 V at worst (fast_hot); settling
+       1.17 to 2.14 ns, unmet at slow_cold only, listed after three recorded attempts.
    * - W6
      - The noise bench took the source's noise at the run's temperature.
      - moderate
@@ -329,5 +335,6 @@ the same circuit.
      - moderate
      - ``vm`` sweeps the 79 states of the tables, and the 256-state sweep is the bench ``sweep`` of ``make
        tables``.
-     - The clean-clone CI run. The whole circuit simulates the extracted core, and the CPU time of each bench
-       on it is given in the design notes ('Simulation time on the extracted core').
+     - The clean-clone CI run of commit 3186795 took 55.8 minutes on a shared machine, above the 30 minutes aimed at.
+       The whole circuit simulates the extracted core, and the CPU time of each bench on it is given in the
+       design notes ('Simulation time on the extracted core').

@@ -28,49 +28,51 @@ benches simulate its extraction. The hybrids, the resonators and the peaking ind
 
 ## Results
 
-Simulations of the whole circuit on the extracted core of commit 9d8b7a4, each from one `signoff sim
-signoff/crispvector.toml BENCH --corner C --samples 0` (one thread a run, two runs at once).
-The mismatch row is one run of vm at tt with its ten fixed-seed samples. signoff prints these rows as "on the
-schematic" because it names the three lumped cells, which have no layout, while every device and wire of the core
-comes from the extraction. An empty cell was not run on the extraction, and `signoff run` of the whole
-configuration has not been run on it yet.
+Simulations of the whole circuit on the extracted core, from the `signoff run signoff/crispvector.toml` of one
+`.ci/run` in a clean clone of commit 3186795 (every bench at the five corners and ten fixed-seed mismatch samples of
+vm at tt). Every device and wire of the core comes from its extraction, and the hybrids, the resonators and the
+peaking inductors are lumped, as the specification places them outside the drawn core. signoff prints these rows as
+"on the schematic" because it names the three lumped cells, which have no layout. The tt column is the nominal
+sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 2.55 | 3.27 | 2.60 | 2.89 | 2.88 | vm |
-| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | 2.68 to 6.72, six above | | | | | vm |
-| RMS gain error | at most 0.8 dB | 0.50 | 0.56 | 0.58 | 0.55 | 0.59 | vm |
-| Mean gain of the 32 states | at least -8 dB | -5.52 | -6.21 | -8.35 | -2.84 | -5.00 | vm |
-| Maximum phase error (stretch) | below 5.625 deg | 5.49 | 7.38 | 5.73 | 7.05 | 6.43 | vm |
-| Input impedance spread over 256 states, 38 GHz | 10 %, 5 deg | 1.71 %, 0.84 deg | | 1.23 %, 0.83 deg | | | zin |
-| Output P1dB, 38 GHz, stepped-power transient, weakest state | at least -8 dBm | -13.34 dBm | | | | | p1db |
-| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.061 | | 1.086 | | | stab |
-| Supply current, worst state | at most 30 mA | 29.73 mA | | | | | idd |
-| HBT collector-emitter, every state | at most 1.6 V | 1.20 V | | | | 1.42 V | vce |
-| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.73 dB | | | | | noise |
-| Function, eight table states switched at 38 GHz | at most 11.25 deg | 3.09 deg | | | | | func |
+| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 2.56 | 3.23 | 2.65 | 2.86 | 3.01 | vm |
+| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | 3.70 to 6.21, nine above 4.0 | | | | | vm |
+| RMS gain error | at most 0.8 dB | 0.50 | 0.55 | 0.56 | 0.53 | 0.60 | vm |
+| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -5.06 | -5.82 | -7.77 | -2.46 | -4.51 | vm |
+| Maximum phase error (stretch) | below 5.625 deg | 5.69 | 5.91 | 5.32 | 7.12 | 6.36 | vm |
+| Input impedance spread over 256 states, 38 GHz, magnitude | within 10 % | 1.96 | 1.68 | 1.51 | 1.88 | 2.00 | zin |
+| Input impedance spread over 256 states, 38 GHz, phase | within 5 deg | 0.85 | 0.84 | 0.90 | 0.61 | 0.66 | zin |
+| Output P1dB, 38 GHz, stepped-power transient, weakest table state | at least -8 dBm | -11.39 | -12.20 | -12.53 | -9.62 | -10.43 | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.051 | 1.060 | 1.075 | 1.046 | 1.045 | stab |
+| Supply current, highest state | at most 30 mA | 29.73 | | | | | idd |
+| HBT collector-emitter, every state | at most 1.6 V | 1.20 | 1.10 | 1.03 | 1.39 | 1.42 | vce |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.96 | 15.09 | 17.31 | 12.68 | 14.72 | noise |
+| Function, eight table states switched at 38 GHz | at most 11.25 deg | 3.80 | 2.28 | 3.51 | 3.81 | 4.88 | func |
 
-vm simulates the 74 distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no
-row reads, so `signoff run` leaves it out and `make tables` runs it. The stab bench judges the differential
-two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the lower of the two.
-At tt the lowest is the common-mode pass's 1.061 at 79 GHz in state 0x33, against 1.161 for the differential pass.
-The noise figure takes the source at 290 K at every corner. p1db finds the state of the 37 to 43.5 GHz table with
-the lowest small-signal gain at 38 GHz and steps that one, 0x3b at tt, whose CB emitter current swings 60 percent
-of its bias at compression against 86 percent on the schematic, so the VGAs and the output compress first. The VGAs
-and adder alone (`make compression`, review deck vga_p1db in state 0x3d, schematic) compress at -8.51 dBm at tt and
--9.23 dBm at slow_cold. The mean gain is short at slow_hot because the drawn summing lines carry about 113 fF a
-side, see the design notes. Rows that are not met stand in `signoff/pending` with their figures, as do the parts
-not built yet: the model and its agreement row, the control logic and its flow and the datasheet.
+vm simulates the distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no row
+reads, so `signoff run` leaves it out and `make tables` runs it on the extracted core at tt. The stab bench judges
+the differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the
+lower of the two, the common-mode pass's at every corner. The noise figure takes the source at 290 K at every
+corner. p1db finds the state of the 37 to 43.5 GHz table with the lowest small-signal gain at 38 GHz and steps that
+one, 0x0d at tt, where the CB emitter current swings 77 percent of its bias at compression. The VGAs and adder alone
+(`make compression`, review deck vga_p1db in state 0x3d, schematic of an earlier circuit) compressed at -8.51 dBm at
+tt and -9.23 dBm at slow_cold. The mismatch row and P1dB are listed as unmet after three recorded attempts each, see
+the design notes. Rows that are not met stand in `signoff/pending` with their figures, as do the parts not built
+yet: the model and its agreement row, the control logic and its flow and the datasheet.
 
 The project's own rows from the design reviews are in `signoff/review.toml`. Its decks of the whole core
-(cbbuf_ac, cbbuf_flip) simulate the extraction too, and the decks of one block simulate that block's schematic,
-since only the core and the DAC are drawn and the DAC's law rows on its extraction are in `signoff/core.toml`. On
-the extracted core the I branch's phase at 38 GHz moves 4.26 degrees across codes at tt and 6.96 at slow_hot (3
-degree row), and the unchanged branch settles 2.14 ns after a sign flip at slow_cold (2 ns row). One `signoff run`
-of the review configuration on commit 08d55c4, still on the schematic, met every other row but the DAC's law error
-of 1.22 to 1.53 percent with its self-heating off (1 percent row, the self-heating extracted DAC of
-`signoff/core.toml` reads 0.28 to 0.37 percent). `make crossed` runs the blocks' shortest benches at crossed
+(cbbuf_ac, cbbuf_flip) simulate the extraction, the DAC's decks simulate the drawn DAC, and the decks of one other
+block simulate that block's schematic. Its `signoff run` in the same CI run met every row but two. The I branch's
+phase at 38 GHz moves 3.49 to 6.76 degrees across codes over the corners (3 degree row, worst at fast_cold, 3.98 at
+tt), and the unchanged branch settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the
+other corners). The DAC's law error on the drawn DAC is 0.28 to 0.37 percent. `make crossed` runs the blocks' shortest benches at crossed
 corners outside CI, see the design notes.
+
+The whole `.ci/run` took 55.8 minutes on 8 cores, of which the crispvector configuration took most. This is above the
+30 minutes that CI aims at. The run shared the machine with `make crossed` and two p1db runs for part of its time,
+so its wall time overstates an unshared run. CPU time of the benches on the extracted core is in the design notes.
 
 ## Ports
 
