@@ -259,8 +259,7 @@ def post_noise(folder):
 # an extracted core is flat, so its devices are xcore.xcb_xqipa where the schematic has xcore.xcb.xqipa
 VCE_GROUPS = {"vga": r"\.xvga", "cb": r"\.xcb[._]xq", "dac": r"\.xdac"}
 
-# the extraction merges each vga's one-emitter devices into drawn ones with numbered names, so a vga device is
-# also known by its base on a vga input
+# the extraction gives the vga devices numbered names, so a vga device is also known by its base on a vga input
 VGA_BASE = r"\.v[iq]_[pn]$"
 
 
@@ -270,9 +269,14 @@ def _read(path):
     return path.read_text(errors="replace")
 
 
+def _in_group(group, name, nodes):
+    if re.search(VCE_GROUPS[group], name):
+        return True
+    return group == "vga" and re.search(VGA_BASE, nodes[1]) is not None
+
+
 def _group_devices(devices, source):
-    groups = {group: [name for name in devices if re.search(marker, name)] for group, marker in VCE_GROUPS.items()}
-    groups["vga"] = [name for name in devices if re.search(VCE_GROUPS["vga"], name) or re.search(VGA_BASE, devices[name][1])]
+    groups = {group: [name for name, nodes in devices.items() if _in_group(group, name, nodes)] for group in VCE_GROUPS}
     for group, names in groups.items():
         if not names:
             raise InputError(f"{source}: no {group} device")
