@@ -455,6 +455,17 @@ a sign flip, against 2 ns.
 The whole run took 13.6 minutes, almost all of it the vce bench (78 to 244 s a corner, longest at ff_wcs_hot).
 cbbuf_flip took 19 to 22 s a corner, and each of the other benches under 8 s.
 
+Planted fault hidden by the extraction
+--------------------------------------
+
+The planted circuit fault of ``crispvector`` was a patch to ``cells/cbbuf.spice`` that drove the push-pull of base
+line b from the same inverter as line a. Once the whole circuit simulated the extracted core, that schematic no
+longer reached any run, so the fault could not fail its row. The same slip is now planted in ``layout/core.py``, where
+the gates of line b's push-pull land on the sign line sia. The fault entry rebuilds the layout with ``make layout``,
+and on its extraction ``zin`` at tt read a spread of 11.2 percent and 41.7 degrees, against 1.96 percent and 0.85
+degrees without it (commit 3186795). LVS of ``core.toml`` also rejects it, with the nets sia and sib unmatched.
+The fault is judged by the phase row, which it misses by the wider margin.
+
 Crossed corners on the extracted core
 -------------------------------------
 
