@@ -463,7 +463,7 @@ line b from the same inverter as line a. Once the whole circuit simulated the ex
 longer reached any run, so the fault could not fail its row. The same slip is now planted in ``layout/core.py``, where
 the gates of line b's push-pull land on the sign line sia. The fault entry rebuilds the layout with ``make layout``,
 and on its extraction ``zin`` at tt read a spread of 11.2 percent and 41.7 degrees, against 1.96 percent and 0.85
-degrees without it (commit 3186795). LVS of ``core.toml`` also rejects it, with the nets sia and sib unmatched.
+degrees without it (layout of commit d980f1c, whose circuit 3186795 holds unchanged). LVS of ``core.toml`` also rejects it, with the nets sia and sib unmatched.
 The fault is judged by the phase row, which it misses by the wider margin.
 
 Crossed corners on the extracted core
