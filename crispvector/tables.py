@@ -118,20 +118,73 @@ def write_pwl(path, band_states):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_band_states(path, selections):
+def write_band_states(path, band_states):
     """Control vectors bB_sI holding the state number of band B, phase index I."""
     lines = [f"* {GENERATED}", ".control"]
-    for band, selection in enumerate(selections):
-        lines += [f"let b{band}_s{index} = {state}" for index, state in enumerate(selection.states)]
+    for band in range(len(BANDS)):
+        lines += [f"let b{band}_s{index} = {state}" for index, state in enumerate(band_states[band])]
     lines.append(".endc")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_rom(path, band_states):
+    """The code tables as the control logic's rom, one case item a band and phase index."""
+    lines = [
+        f"// {GENERATED}",
+        "`timescale 1ns / 1ps",
+        "",
+        "module crispvector_rom (",
+        "    input  logic [1:0] band,",
+        "    input  logic [4:0] phase,",
+        "    output logic [7:0] state,",
+        "    output logic       known",
+        ");",
+        "",
+        "    always_comb begin",
+        "        known = 1'b1;",
+        "        case ({band, phase})",
+    ]
+    for band in range(len(BANDS)):
+        for index, state in enumerate(band_states[band]):
+            lines.append(f"            7'd{band * INDEX_COUNT + index}: state = 8'h{state:02x};")
+    lines += [
+        "            default: begin",
+        "                state = 8'h00;",
+        "                known = 1'b0;",
+        "            end",
+        "        endcase",
+        "    end",
+        "",
+        "endmodule",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_outputs(out, rom, band_states):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    write_pwl(out / "func_pwl.spice", band_states[FUNC_BAND])
+    write_band_states(out / "band_states.spice", band_states)
+    Path(rom).parent.mkdir(parents=True, exist_ok=True)
+    write_rom(rom, band_states)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m crispvector.tables")
-    parser.add_argument("sweep", help="folder of the 256 files sXX.s2p")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("sweep", nargs="?", help="folder of the 256 files sXX.s2p")
+    source.add_argument("--table", help="rewrite the other outputs from this code table, selecting nothing")
     parser.add_argument("--out", default="tables", help="folder for the generated files")
+    parser.add_argument("--rom", default="logic/crispvector_rom.sv", help="rom of the control logic")
     args = parser.parse_args(argv)
+
+    if args.table:
+        try:
+            table = read_code_table(args.table)
+        except InputError as error:
+            sys.exit(f"crispvector.tables: {error}")
+        write_outputs(args.out, args.rom, table)
+        return
 
     try:
         s21 = sweep_s21(args.sweep)
@@ -139,11 +192,8 @@ def main(argv=None):
         sys.exit(f"crispvector.tables: {error}")
     selections = build_tables(s21)
 
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    write_code_table(out / "code_tables.csv", selections)
-    write_pwl(out / "func_pwl.spice", selections[FUNC_BAND].states)
-    write_band_states(out / "band_states.spice", selections)
+    write_code_table(Path(args.out) / "code_tables.csv", selections)
+    write_outputs(args.out, args.rom, {band: selection.states for band, selection in enumerate(selections)})
     for band, selection in enumerate(selections):
         print(
             f"band {band}: rms phase error {selection.rms_phase_deg:.3f} deg, "
@@ -151,7 +201,6 @@ def main(argv=None):
         )
         if not selection.feasible:
             print(f"warning: band {band} rms gain error is not under the 0.5 dB limit", file=sys.stderr)
-
 
 if __name__ == "__main__":
     main()
