@@ -11,7 +11,7 @@ CROSSED := signoff/crossed.toml
 CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 
-.PHONY: check test layout picture signoff bench review-bench tables review-runs corners compression crossed clean
+.PHONY: check test layout picture signoff bench review-bench tables sweep review-runs corners compression crossed clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -41,12 +41,18 @@ bench: layout
 review-bench: layout
 	signoff sim $(REVIEW) $(BENCH) --corner $(CORNER)
 
-# code tables from all 256 states of the whole circuit swept at typical
+# code tables picked by the model at typical, with the rom and the testbench files written from them
 tables: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/tables
+	python3 -m crispvector.tables --model build/tables/spec/model/tt/model.json
+
+# all 256 states of the whole circuit swept at typical, and the tables the transistors alone would pick,
+# under build/sweep for comparison with the model's
+sweep: layout
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	rm -rf $(SWEEP) && mkdir -p $(dir $(SWEEP))
 	cp -r build/signoff/crispvector.sim.sweep/spec/sweep/tt/sp $(SWEEP)
-	python3 -m crispvector.tables $(SWEEP)
+	python3 -m crispvector.tables $(SWEEP) --out build/sweep/tables --rom build/sweep/tables/crispvector_rom.sv
 
 # the review decks at typical, each log kept under build/review
 review-runs: layout

@@ -171,15 +171,15 @@ def read_stepped_state(path):
         raise InputError(f"{path}: garbled state {text[0]!r}") from None
 
 
-def weakest_check(gains, stepped, path):
-    """The stepped state must hold the lowest small-signal gain of the table, to print precision."""
-    if stepped not in gains:
+def weakest_check(predicted, stepped, path):
+    """The stepped state must hold the model's lowest output P1dB of the table, to print precision."""
+    if stepped not in predicted:
         raise InputError(f"{path}: stepped state {stepped} is not in the table")
-    weakest = min(gains, key=lambda state: gains[state])
-    if gains[stepped] > gains[weakest] + TIE_DB:
+    weakest = min(predicted, key=lambda state: predicted[state])
+    if predicted[stepped] > predicted[weakest] + TIE_DB:
         raise MeasureError(
-            f"{path}: stepped state 0x{stepped:02x} at {gains[stepped]:.4f} dB, but 0x{weakest:02x} "
-            f"has the lowest small-signal gain, {gains[weakest]:.4f} dB"
+            f"{path}: stepped state 0x{stepped:02x} at {predicted[stepped]:.4f} dBm, but the model puts "
+            f"0x{weakest:02x} lowest, at {predicted[weakest]:.4f} dBm"
         )
 
 
@@ -199,9 +199,9 @@ def post_vga_p1db(folder):
 
 def post_p1db(folder):
     states = read_code_table(CODE_TABLE)[P1DB_BAND]
-    gains = read_band_values(folder / "p1db_gains.txt", states, P1DB_TONE_HZ)
+    predicted = read_band_values(folder / "p1db_model.txt", states, P1DB_TONE_HZ)
     stepped = read_stepped_state(folder / "p1db_state.txt")
-    weakest_check(gains, stepped, folder / "p1db_state.txt")
+    weakest_check(predicted, stepped, folder / "p1db_state.txt")
 
     _, (time, vout, current) = read_wrdata(folder / "p1db.txt", 3)
     point, powers, windows = _stepped_compression(folder, time, vout)
@@ -218,7 +218,7 @@ def post_p1db(folder):
         _figure("op1db_dbm", point.output_dbm),
         _figure("gain_db", point.gain_db),
         _figure("cb_swing_pct", float(swing)),
-        _figure("small_signal_gain_db", gains[stepped]),
+        _figure("model_op1db_dbm", predicted[stepped]),
         f"stepped state: 0x{stepped:02x}, band {P1DB_BAND} index {states.index(stepped)}",
     ]
 

@@ -1,4 +1,5 @@
 import argparse
+import json
 from pathlib import Path
 import sys
 
@@ -18,6 +19,27 @@ def sweep_s21(folder):
     """S21 of all states of a sweep folder, shaped (state, frequency)."""
     networks = read_states(folder, freqs=SWEEP_HZ)
     return np.array([networks[state].s[:, 1, 0] for state in range(STATE_COUNT)])
+
+
+def read_predictions(path):
+    """S21 of all states, shaped (state, frequency), from the model's predictions at typical."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    try:
+        record = json.loads(path.read_text())
+        freqs = np.array(record["freqs_hz"], dtype=float)
+        s21 = np.array(record["s21_re"], dtype=float) + 1j * np.array(record["s21_im"], dtype=float)
+        corner = record["corner"]
+    except (ValueError, KeyError, TypeError):
+        raise InputError(f"{path}: garbled model predictions") from None
+    if s21.shape != (STATE_COUNT, len(SWEEP_HZ)) or freqs.shape != SWEEP_HZ.shape or not np.allclose(freqs, SWEEP_HZ):
+        raise InputError(f"{path}: predictions do not cover the {STATE_COUNT} states on the sweep grid")
+    if not np.all(np.isfinite(s21)):
+        raise InputError(f"{path}: predictions hold NaN or infinity")
+    if corner != "tt":
+        raise InputError(f"{path}: predictions are from corner {corner!r}, and the tables are picked at tt")
+    return s21
 
 
 def build_tables(s21, freqs=SWEEP_HZ):
@@ -173,6 +195,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m crispvector.tables")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("sweep", nargs="?", help="folder of the 256 files sXX.s2p")
+    source.add_argument("--model", help="the model's predictions at typical, model.json of its bench")
     source.add_argument("--table", help="rewrite the other outputs from this code table, selecting nothing")
     parser.add_argument("--out", default="tables", help="folder for the generated files")
     parser.add_argument("--rom", default="logic/crispvector_rom.sv", help="rom of the control logic")
@@ -187,7 +210,7 @@ def main(argv=None):
         return
 
     try:
-        s21 = sweep_s21(args.sweep)
+        s21 = read_predictions(args.model) if args.model else sweep_s21(args.sweep)
     except InputError as error:
         sys.exit(f"crispvector.tables: {error}")
     selections = build_tables(s21)
@@ -201,6 +224,7 @@ def main(argv=None):
         )
         if not selection.feasible:
             print(f"warning: band {band} rms gain error is not under the 0.5 dB limit", file=sys.stderr)
+
 
 if __name__ == "__main__":
     main()

@@ -358,17 +358,17 @@ def stepped_tone(folder, phase):
     return time, step, vout
 
 
-def p1db_gains(weakest, second, order=1):
-    gains = {state: -6.0 + 0.01 * position for position, state in enumerate(P1DB_STATES)}
-    gains[weakest], gains[second] = -9.5, -9.4
-    return "\n".join(f"{state} 3.8E+10 {gains[state]:.6g}" for state in P1DB_STATES[::order]) + "\n"
+def p1db_model(weakest, second, order=1):
+    points = {state: -7.0 + 0.01 * position for position, state in enumerate(P1DB_STATES)}
+    points[weakest], points[second] = -11.5, -11.4
+    return "\n".join(f"{state} 3.8E+10 {points[state]:.6g}" for state in P1DB_STATES[::order]) + "\n"
 
 
 @pytest.fixture
 def p1db_case(tmp_path, monkeypatch):
     write_band_table(tmp_path, [range(0x00, 0x20), range(0x20, 0x40), P1DB_STATES])
     monkeypatch.chdir(tmp_path)
-    (tmp_path / "p1db_gains.txt").write_text(p1db_gains(0x6b, 0x74))
+    (tmp_path / "p1db_model.txt").write_text(p1db_model(0x6b, 0x74))
     (tmp_path / "p1db_state.txt").write_text("107\n")
 
     time, step, vout = stepped_tone(tmp_path, 0.3)
@@ -388,18 +388,18 @@ def test_p1db_figures(post, p1db_case):
     assert result.figures["op1db_dbm"] == pytest.approx(exact, abs=0.1)
     assert result.figures["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=2e-3)
     assert result.figures["cb_swing_pct"] == pytest.approx(100 * (0.1 + 0.01 * nearest), rel=2e-3)
-    assert result.figures["small_signal_gain_db"] == pytest.approx(-9.5)
+    assert result.figures["model_op1db_dbm"] == pytest.approx(-11.5)
     assert "stepped state: 0x6b, band 2 index 11\n" in result.out
 
 
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("weakest, second", [(0x6b, 0x74), (0x74, 0x6b)])
 def test_p1db_needs_the_weakest_state(post, p1db_case, weakest, second, order):
-    (p1db_case / "p1db_gains.txt").write_text(p1db_gains(weakest, second, order))
+    (p1db_case / "p1db_model.txt").write_text(p1db_model(weakest, second, order))
     result = post("p1db", p1db_case)
     if weakest == 0x6b:
         assert result.code == 0, result.message
-        assert result.figures["small_signal_gain_db"] == pytest.approx(-9.5)
+        assert result.figures["model_op1db_dbm"] == pytest.approx(-11.5)
     else:
         assert result.code != 0
         assert result.figures == {}
@@ -446,14 +446,14 @@ def test_vga_p1db_refuses_bad_input(post, vga_p1db_case, fault):
         lambda folder: garble_line(folder / "p1db.txt", 300),
         lambda folder: (folder / "p1db_steps.txt").write_text("0 1 -30\n1 2\n"),
         lambda folder: (folder / "p1db_steps.txt").write_text("0 1 -30\n1 2 -29\n2 3 -28\n3 4 -27\n"),
-        lambda folder: (folder / "p1db_gains.txt").unlink(),
+        lambda folder: (folder / "p1db_model.txt").unlink(),
         lambda folder: (folder / "p1db_state.txt").unlink(),
         lambda folder: (folder / "p1db_state.txt").write_text("1O7\n"),
         lambda folder: (folder / "p1db_state.txt").write_text("36\n"),
         lambda folder: (folder / "p1db_state.txt").write_text(""),
-        lambda folder: (folder / "p1db_gains.txt").write_text(p1db_gains(0x6b, 0x74).replace("96 3.8E+10", "96 3.7E+10")),
-        lambda folder: (folder / "p1db_gains.txt").write_text("".join(p1db_gains(0x6b, 0x74).splitlines(True)[1:])),
-        lambda folder: (folder / "p1db_gains.txt").write_text(p1db_gains(0x6b, 0x74).replace("99 3.8E+10", "99 3.8F+10")),
+        lambda folder: (folder / "p1db_model.txt").write_text(p1db_model(0x6b, 0x74).replace("96 3.8E+10", "96 3.7E+10")),
+        lambda folder: (folder / "p1db_model.txt").write_text("".join(p1db_model(0x6b, 0x74).splitlines(True)[1:])),
+        lambda folder: (folder / "p1db_model.txt").write_text(p1db_model(0x6b, 0x74).replace("99 3.8E+10", "99 3.8F+10")),
     ],
 )
 def test_p1db_refuses_bad_input(post, p1db_case, fault):
