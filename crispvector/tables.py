@@ -192,6 +192,7 @@ def main(argv=None):
         sys.exit(f"crispvector.tables: {error}")
     selections = build_tables(s21)
 
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     write_code_table(Path(args.out) / "code_tables.csv", selections)
     write_outputs(args.out, args.rom, {band: selection.states for band, selection in enumerate(selections)})
     for band, selection in enumerate(selections):

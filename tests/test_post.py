@@ -115,7 +115,7 @@ def test_vm_needs_only_the_table_states(post, vm_case):
 def test_vm_matches_the_predicted_tables(post, ideal_sweep, tmp_path, monkeypatch):
     from crispvector.tables import main as tables_main
 
-    tables_main([str(ideal_sweep), "--out", str(tmp_path / "tables")])
+    tables_main([str(ideal_sweep), "--out", str(tmp_path / "tables"), "--rom", str(tmp_path / "rom.sv")])
     monkeypatch.chdir(tmp_path)
     result = post("vm", ideal_sweep.parent)
     assert result.code == 0, result.message

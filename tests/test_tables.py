@@ -13,7 +13,7 @@ from crispvector.tables import TABLE_HEADER, main, pwl_sources, read_code_table
 @pytest.fixture(scope="module")
 def generated(ideal_sweep, tmp_path_factory):
     out = tmp_path_factory.mktemp("tables")
-    main([str(ideal_sweep), "--out", str(out)])
+    main([str(ideal_sweep), "--out", str(out), "--rom", str(out / "crispvector_rom.sv")])
     return out
 
 
