@@ -1,4 +1,4 @@
-# shared by the table writer and the post scripts
+# shared by the post scripts and the test of the func deck
 FUNC_BAND = 2
 FUNC_INDICES = tuple(range(0, 32, 4))
 FUNC_HOLD_S = 3e-9

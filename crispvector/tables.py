@@ -4,9 +4,8 @@ import sys
 
 import numpy as np
 
-from .codes import BANDS, BIT_NAMES, INDEX_COUNT, STATE_COUNT, SWEEP_HZ, band_mask, bits, parse_state
+from .codes import BANDS, INDEX_COUNT, STATE_COUNT, SWEEP_HZ, band_mask, parse_state
 from .errors import InputError
-from .schedule import FUNC_BAND, FUNC_EDGE_S, FUNC_HOLD_S, FUNC_INDICES, func_length
 from .select import select_band
 from .touchstone import read_states
 
@@ -85,39 +84,6 @@ def read_code_table(path):
     return {band: tuple(states) for band, states in table.items()}
 
 
-def _time(seconds):
-    return "0" if seconds == 0 else f"{seconds * 1e9:.6g}n"
-
-
-def pwl_sources(states):
-    """PWL control sources stepping through the given states, one per FUNC_HOLD_S."""
-    lines = []
-    half_edge = FUNC_EDGE_S / 2
-    for position, name in enumerate(BIT_NAMES):
-        levels = [bits(state)[position] for state in states]
-        points = [(0.0, levels[0])]
-        for entry in range(1, len(levels)):
-            if levels[entry] != levels[entry - 1]:
-                boundary = entry * FUNC_HOLD_S
-                points.append((boundary - half_edge, levels[entry - 1]))
-                points.append((boundary + half_edge, levels[entry]))
-        points.append((len(levels) * FUNC_HOLD_S, levels[-1]))
-        pairs = " ".join(f"{_time(time)} {'{vddl}' if level else '0'}" for time, level in points)
-        lines.append(f"v_{name} drv_{name} 0 pwl({pairs})")
-    return lines
-
-
-def write_pwl(path, band_states):
-    states = [band_states[index] for index in FUNC_INDICES]
-    lines = [
-        f"* {GENERATED}",
-        f"* band {FUNC_BAND} indices {' '.join(str(index) for index in FUNC_INDICES)}, "
-        f"{_time(FUNC_HOLD_S)}s each, {_time(func_length())}s in all",
-    ]
-    lines += pwl_sources(states)
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def write_band_states(path, band_states):
     """Control vectors bB_sI holding the state number of band B, phase index I."""
     lines = [f"* {GENERATED}", ".control"]
@@ -163,7 +129,6 @@ def write_rom(path, band_states):
 def write_outputs(out, rom, band_states):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    write_pwl(out / "func_pwl.spice", band_states[FUNC_BAND])
     write_band_states(out / "band_states.spice", band_states)
     Path(rom).parent.mkdir(parents=True, exist_ok=True)
     write_rom(rom, band_states)
