@@ -969,3 +969,21 @@ alike would restore the balance, but at about 0.47 mA a device it would cut the 
 half. The capacitive tap of attempt 2 above, which passes the signal at its ratio but the VGA input capacitance and its
 errors at the ratio squared, brought the schematic's spread back to 2.51 degrees with the resistors in place. It is
 the lever left for this row, and it has run only on the schematic.
+
+Control logic under d_cosim
+---------------------------
+
+A trial deck of the control logic alone, under d_cosim with ADC and DAC bridges, solved an operating point before
+its transient, as the func deck did with its PWL sources. d_cosim then started Icarus again for the transient, and
+libvvp, which starts only once a process, came up with no ports (ngspice warned of 19 against 0 inputs and 8
+against 0 outputs) and never moved the pins. The func deck now runs the transient alone and reads ib_cb at its
+first point.
+
+In the same trial, a vvp file that was missing or could not be read left d_cosim waiting for Icarus, and ngspice ran
+until it was stopped. The func deck compiles the RTL in its run folder and ends ngspice with ``kill`` when iverilog
+fails, so a broken RTL fails the run at once and not at signoff's time-out.
+
+The first pytest run on the control logic's commit wrote the ROM of the tests' ideal sweep over
+``logic/crispvector_rom.sv``, because the table writer's ``--rom`` defaults to that file, and failed in the vm test
+of the predicted tables, because the writer wrote ``code_tables.csv`` before it created its folder. The tests now
+give ``--rom`` in their temporary folder, and the writer creates the folder first.

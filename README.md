@@ -60,7 +60,7 @@ one, 0x0d at tt, where the CB emitter current swings 77 percent of its bias at c
 (`make compression`, review deck vga_p1db in state 0x3d, schematic of an earlier circuit) compressed at -8.51 dBm at
 tt and -9.23 dBm at slow_cold. The mismatch row and P1dB are listed as unmet after three recorded attempts each, see
 the design notes. Rows that are not met stand in `signoff/pending` with their figures, as do the parts not built
-yet: the model and its agreement row, the control logic and its flow and the datasheet.
+yet: the model and its agreement row, the control logic's flow and the datasheet.
 
 The project's own rows from the design reviews are in `signoff/review.toml`. Its decks of the whole core
 (cbbuf_ac, cbbuf_flip) simulate the extraction, the DAC's decks simulate the drawn DAC, and the decks of one other
@@ -91,6 +91,46 @@ so its wall time overstates an unshared run. CPU time of the benches on the extr
 The raw state is `{sign_i, mag_i, sign_q, mag_q}` with sign_i as bit 7. Magnitude code m steers m of the seven
 units of a DAC to its signal pair and the rest to its dump quad. A set sign bit turns its branch by 180 degrees.
 The state vector is I at 0 degrees plus Q at -90 degrees.
+
+## Control logic
+
+The control logic, `crispvector_ctrl` in `logic/crispvector_ctrl.sv`, registers the eight control bits. It holds
+the code tables as a ROM, `logic/crispvector_rom.sv`, which `python3 -m crispvector.tables` writes from the code
+tables it selects, or with `--table` from a given `tables/code_tables.csv`.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | the state is registered on the rising edge |
+| rst_n | in | asynchronous reset, active low, clears the state to 0x00 |
+| load | in | registers a new state on the next rising edge |
+| raw_mode | in | takes raw_state in place of the table entry |
+| raw_state[7:0] | in | raw state, in the order of the state output |
+| band[1:0] | in | sub-band 0 to 2, and a table load of band 3 is ignored |
+| phase[4:0] | in | phase index in the sub-band's table |
+| state[7:0] | out | `{sign_i, mag_i, sign_q, mag_q}` to the control pins |
+
+The bench `logic` runs `python3 -m crispvector.logic`, which writes the code table into the run folder as a
+`$readmemh` file, compiles the RTL with `benches/logic/crispvector_ctrl_tb.sv` in Icarus Verilog and prints
+failures, reset_unknown and checks. The testbench loads every entry of the three tables, all 256 raw states over
+random bands and phases, and band 3 at every phase, holds with load low, and checks the state before and after
+each rising edge. Reset is asserted with the clock and every input unknown, and again in mid cycle over a raw
+load. From the first assertion of reset on, the unknown output bits are counted every 100 ps and at every change of
+the state into reset_unknown, and a change of the state away from a rising edge while reset is released is a
+failure. No corner bears on the bench, so its rows are judged at tt, where `signoff sim signoff/crispvector.toml
+logic --corner tt` printed 0 failures and 0 unknown bits over 841 checks.
+
+The planted fault `tests/faults/raw_priority.patch` makes the logic try the table before raw mode, so logic_bench
+must fail. `signoff run --only faults` on a copy of the configuration without the layout fault caught it with 399
+failures.
+
+The func bench drives the control pins from this logic. Its deck compiles the RTL with
+`benches/logic/crispvector_ctrl_cosim.sv`, a wrapper of one input and one output vector, in its run folder and
+runs it in Icarus through ngspice's d_cosim. PULSE sources through ADC bridges make a 1 GHz clock, the reset, the
+load strobe and band 2 at phase indices 0, 4 to 28, each loaded on the first edge of its 3 ns hold. DAC bridges with
+50 ps edges drive the 1 kohm resistors into the pins. Reset is held through the operating point and released before
+the first edge, so each state's edge runs from 7 to 57 ps after its 3 ns boundary. On the extracted core at tt the
+worst phase error read 3.66 degrees (row function_typical, at most 11.25), against 3.80 with the PWL sources of the
+CI run above. The run took 15 minutes of CPU on a shared machine.
 
 ## Drawn blocks
 
@@ -189,8 +229,9 @@ The slow and hot corners cost two to seven times tt where operating points domin
 
 The project needs `signoff`, the sign-off command installed on the machine, and it is the project's sign-off. Only
 a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
-It also needs ngspice 45, KLayout 0.30, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 or later
-with numpy, scikit-rf, matplotlib and pytest.
+It also needs ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13 built with libvvp, KLayout
+0.30, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 or later with numpy, scikit-rf, matplotlib and
+pytest.
 
 Debian's python3 refuses `pip install` outside a virtual environment, so the packages go into `build/venv`
 (Debian's python3-venv package provides the venv module). On a fresh machine, from the project's root:
@@ -225,8 +266,9 @@ make check
 | Folder | Contents |
 |---|---|
 | `cells` | one subcircuit a file: qhybrid, cbbuf, cbtank, vga, dac, adder_load, peaking, and the levels front, core (the drawn part), crispvector |
-| `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks |
-| `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts |
+| `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks, `benches/logic` the control logic's testbench and its d_cosim wrapper |
+| `logic` | the control logic and its generated ROM |
+| `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts, the control logic's bench |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
 | `layout` | the KLayout script that draws the blocks and the core, and the one that draws its picture |
 | `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows), `core` (the drawn core) and `crossed` (crossed corners, run only by `make crossed`), and `pending` |
