@@ -209,9 +209,9 @@ class Compression:
         return np.exp(self._interpolate(powers_dbm, self.powers_dbm, self.buffer))
 
     def vga_factor(self, code, amplitude_v):
-        """K at a code and cb node amplitude; codes under the lowest stepped code take its factor."""
+        """K at a code and cb node amplitude."""
         low, high = COMPRESSION_CODES
-        weight = np.clip((code - low) / (high - low), 0.0, None)
+        weight = (code - low) / (high - low)
         logarithms = [self._interpolate(np.log(amplitude_v), np.log(self.node[stepped]), self.vga[stepped]) for stepped in (low, high)]
         return np.exp((1.0 - weight) * logarithms[0] + weight * logarithms[1])
 

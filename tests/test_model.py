@@ -144,10 +144,10 @@ def test_compression_picks_the_weakest_state(synthetic, order):
     node = {code: stepped_nodes(synthetic, code) for code in (low, high)}
     vga = {low: limiting(node[low], 0.05), high: limiting(node[high], 0.2)}
     compression = Compression(np.array(COMPRESSION_DBM), np.ones(len(COMPRESSION_DBM)), node, vga)
-    states = [0x70, 0x07, 0x30, 0x44][::order]
+    states = [0x70, 0x07, 0x10, 0x44][::order]
     points = {state: compression.output_p1db(model, state) for state in states}
     weakest = min(points, key=lambda state: points[state].output_dbm)
-    assert weakest == 0x30
+    assert weakest == 0x10
 
     # one branch at the top stepped code compresses where its own limiter does
     gain = 20 * np.log10(abs(model.s21(0x70, TONE_INDEX)))
@@ -176,9 +176,9 @@ def test_compression_factor_interpolates_codes():
     node = {code: np.linspace(0.01, 0.5, len(COMPRESSION_DBM)) for code in (low, high)}
     vga = {low: np.full(len(COMPRESSION_DBM), 0.5), high: np.full(len(COMPRESSION_DBM), 2.0)}
     compression = Compression(np.array(COMPRESSION_DBM), np.ones(len(COMPRESSION_DBM)), node, vga)
-    assert compression.vga_factor(1, np.array([0.1]))[0] == pytest.approx(0.5)
-    assert compression.vga_factor(5, np.array([0.1]))[0] == pytest.approx(1.0)
-    assert compression.vga_factor(7, np.array([0.1]))[0] == pytest.approx(2.0)
+    assert compression.vga_factor(low, np.array([0.1]))[0] == pytest.approx(0.5)
+    assert compression.vga_factor((low + high) / 2, np.array([0.1]))[0] == pytest.approx(1.0)
+    assert compression.vga_factor(high, np.array([0.1]))[0] == pytest.approx(2.0)
 
 
 def test_noise_adds_over_branches(synthetic):
