@@ -11,7 +11,7 @@ CROSSED := signoff/crossed.toml
 CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 
-.PHONY: check test layout picture signoff bench review-bench tables sweep review-runs corners compression crossed clean
+.PHONY: check test layout picture signoff bench review-bench tables sweep records review-runs corners compression crossed clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -53,6 +53,24 @@ sweep: layout
 	rm -rf $(SWEEP) && mkdir -p $(dir $(SWEEP))
 	cp -r build/signoff/crispvector.sim.sweep/spec/sweep/tt/sp $(SWEEP)
 	python3 -m crispvector.tables $(SWEEP) --out build/sweep/tables --rom build/sweep/tables/crispvector_rom.sv
+
+# records too long for ci: the model at every corner (the tables' figures and the compression curves of the top
+# table in each model.json) and the noise of the three tables across their sub-bands at tt, failures recorded
+records: layout
+	rm -rf build/records && mkdir -p build/records
+	touch build/records/failures.txt
+	$(MAKE) -j2 $(addprefix record-model-,$(CORNERS)) record-noise
+	grep -h "^model\|^noise_band" build/records/*.log
+	cat build/records/failures.txt
+	test ! -s build/records/failures.txt
+
+record-model-%:
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/records/model.$* > build/records/model.$*.log 2>&1 \
+		|| echo "model failed at $*" >> build/records/failures.txt
+
+record-noise:
+	signoff sim $(CONFIG) noise_band --corner tt --samples 0 --out build/records/noise_band > build/records/noise_band.log 2>&1 \
+		|| echo "noise_band failed at tt" >> build/records/failures.txt
 
 # the review decks at typical, each log kept under build/review
 review-runs: layout

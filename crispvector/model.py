@@ -36,9 +36,10 @@ TONE_INDEX = int(np.argmin(np.abs(SWEEP_HZ - TONE_HZ)))
 # input grid of the predicted compression curves
 CURVE_DBM = np.arange(COMPRESSION_DBM[0], COMPRESSION_DBM[-1] + 1e-9, 0.05)
 
-# the transient staircase of the weakest state, 1 db steps of 1 ns
+# the transient staircase of the weakest state, 1 db steps of 0.5 ns; the stepped states of the model settle
+# within 0.1 ns of a step
 P1DB_DBM = tuple(float(power) for power in range(-25, -4))
-P1DB_STEP_S = 1e-9
+P1DB_STEP_S = 0.5e-9
 
 
 def fields(state):

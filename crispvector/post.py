@@ -256,6 +256,41 @@ def post_noise(folder):
     ]
 
 
+def read_density(path):
+    """A wrdata file of frequency and the input-referred noise density on the sweep grid."""
+    lines = [line.split() for line in _read(path).splitlines() if line.strip()]
+    if len(lines) != len(SWEEP_HZ) + 1 or len(lines[0]) != 2 or not lines[0][0].lower().startswith("freq"):
+        raise InputError(f"{path}: expected a header and {len(SWEEP_HZ)} frequencies of one vector")
+    try:
+        data = np.array([[float(token) for token in line] for line in lines[1:]])
+    except ValueError:
+        raise InputError(f"{path}: garbled line") from None
+    if data.shape != (len(SWEEP_HZ), 2) or not np.allclose(data[:, 0], SWEEP_HZ, rtol=1e-6):
+        raise InputError(f"{path}: frequencies differ from the sweep grid")
+    if not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] <= 0):
+        raise InputError(f"{path}: a noise density is not positive")
+    return data[:, 1]
+
+
+def post_noise_band(folder):
+    """Worst noise figure of each table over its own sub-band, and a record of every state's curve."""
+    table = read_code_table(CODE_TABLE)
+    rows = ["band,index,state," + ",".join(f"{freq / 1e9:g}" for freq in SWEEP_HZ)]
+    lines = []
+    worst = []
+    for band, states in table.items():
+        mask = band_mask(SWEEP_HZ, band)
+        figures = []
+        for index, state in enumerate(states):
+            figure = noise_figure_db(read_density(folder / "band" / f"b{band}_s{index}.txt"))
+            figures.append(figure)
+            rows.append(f"{band},{index},0x{state:02x}," + ",".join(f"{value:.4f}" for value in figure))
+        worst.append(float(np.max(np.array(figures)[:, mask])))
+        lines.append(_figure(f"nf_band_db_b{band}", worst[-1]))
+    (folder / "noise_band.csv").write_text("\n".join(rows) + "\n")
+    return [_figure("nf_band_db", max(worst))] + lines
+
+
 # an extracted core is flat, so its devices are xcore.xcb_xqipa where the schematic has xcore.xcb.xqipa
 VCE_GROUPS = {"vga": r"\.xvga", "cb": r"\.xcb[._]xq", "dac": r"\.xdac"}
 
@@ -370,6 +405,7 @@ BENCHES = {
     "p1db": post_p1db,
     "vga_p1db": post_vga_p1db,
     "noise": post_noise,
+    "noise_band": post_noise_band,
     "vce": post_vce,
     "flip": post_flip,
 }

@@ -987,3 +987,40 @@ The first pytest run on the control logic's commit wrote the ROM of the tests' i
 ``logic/crispvector_rom.sv``, because the table writer's ``--rom`` defaults to that file, and failed in the vm test
 of the predicted tables, because the writer wrote ``code_tables.csv`` before it created its folder. The tests now
 give ``--rom`` in their temporary folder, and the writer creates the folder first.
+
+Model without the output's feedback into the cb node
+----------------------------------------------------
+
+The first model summed the two branches as they were measured alone, each the product of its port, VGA and summing
+transfers, with the dump leak of the pair of signs added once. On the extracted core at tt, commit 4fc0ee7, the
+``agree`` bench read its RMS phase error 1.35 degrees away from the whole circuit's in the 37 to 43.5 GHz table
+(0.25 and 0.88 in the lower two), and single states with both branches on were off by up to 6 degrees and 1.3 dB.
+The output drives each cb node back through the signal pair's base-collector and neutralising capacitance, and
+the resonant cb node makes that path strong, about 0.24 of the output voltage at 38 GHz. A branch at code 0 closes
+no loop, so the branches measured alone never showed it. The summing-node run now also records both cb nodes, the
+feedback F is taken from it, and the state is the loop solved with both VGAs in it (see the model's equations in
+``crispvector/model.py``). The agreement came to 0.07, 0.11 and 0.17 degrees in the three tables, from the same
+block runs.
+
+Second transient of a session off its operating point
+-----------------------------------------------------
+
+The model's first compression runs stepped two states one after the other in one ngspice session. The second
+state's output grew for more than a nanosecond from a fifth of its gain, as if from a wrong operating point,
+while the same state alone settled within a tenth of a nanosecond. Each stepped state now runs in a session of
+its own.
+
+Compression referred to the input power
+---------------------------------------
+
+The first compression model scaled each VGA's gain by a factor that followed the available input power, stepped
+at codes 3 and 7 of the I branch and interpolated between them. At tt it put the weakest table state, 0x0d, at
+-12.91 dBm, 1.5 dB below the -11.39 dBm that the transient of that state gives. A VGA compresses with the
+amplitude of its own cb node, which the output feeds back into, so two branches at one input power do not
+compress alike. The buffer's factor now follows the input power, because the cb emitter swing does, and each
+VGA's factor follows its own cb node amplitude, and the loop is solved at each power. Stepped at codes 3 and 7,
+the model then read -11.37 dBm for 0x0d (transient of 0.4 ns steps -11.47), -11.22 for 0x50 (-10.98) and -12.37
+for 0xc1 (-13.07), so codes under 3 were still off. Stepped at codes 1 and 7 it read -11.62, -11.41 and -12.83
+against the same transients, within 0.5 dB. These comparisons were run in ``/tmp`` decks on the block runs of the
+model at tt and are not kept. The transient of 0xc1 also showed that the interim choice of p1db, the table state
+with the lowest small-signal gain, was not the weakest: 0xc1 compresses 1.6 dB lower than 0x0d.

@@ -750,3 +750,47 @@ def test_entry_point_prints_figures_only(tmp_path):
     assert done.returncode != 0
     assert "zin.txt" in done.stderr
     assert done.stdout == ""
+
+
+@pytest.fixture
+def noise_band_case(tmp_path, monkeypatch):
+    write_band_table(tmp_path, [range(0x00, 0x20), range(0x20, 0x40), range(0x40, 0x60)])
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "band").mkdir()
+    for band in range(3):
+        for index in range(32):
+            # 3 kT0 R above the source in band 1 index 5, at 33 ghz only
+            density = np.full(len(SWEEP_HZ), np.sqrt(KT0_100))
+            if (band, index) == (1, 5):
+                density[SWEEP_HZ == 33e9] = np.sqrt(3 * KT0_100)
+            # out of band 0's sub-band, so it must not count
+            if (band, index) == (0, 7):
+                density[SWEEP_HZ == 40e9] = np.sqrt(15 * KT0_100)
+            lines = ["frequency inoise_spectrum"] + [f"{freq:.6e} {value:.6e}" for freq, value in zip(SWEEP_HZ, density)]
+            (tmp_path / "band" / f"b{band}_s{index}.txt").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_noise_band_figures(post, noise_band_case):
+    result = post("noise_band", noise_band_case)
+    assert result.code == 0, result.message
+    assert result.figures["nf_band_db"] == pytest.approx(10 * np.log10(4), abs=1e-3)
+    assert result.figures["nf_band_db_b1"] == pytest.approx(10 * np.log10(4), abs=1e-3)
+    assert result.figures["nf_band_db_b0"] == pytest.approx(10 * np.log10(2), abs=1e-3)
+    record = (noise_band_case / "noise_band.csv").read_text().splitlines()
+    assert len(record) == 97 and record[38].startswith("1,5,0x25,")
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda folder: (folder / "band" / "b2_s31.txt").unlink(),
+        lambda folder: garble_line(folder / "band" / "b1_s3.txt", 4),
+        lambda folder: (folder / "band" / "b0_s0.txt").write_text("frequency inoise_spectrum\n2.4e10 1e-9\n"),
+    ],
+)
+def test_noise_band_refuses_bad_input(post, noise_band_case, change):
+    change(noise_band_case)
+    result = post("noise_band", noise_band_case)
+    assert result.code != 0
+    assert result.figures == {}
