@@ -64,13 +64,15 @@ records: layout
 	cat build/records/failures.txt
 	test ! -s build/records/failures.txt
 
+# a missed row is listed as it was printed, any other failure by its exit status
 record-model-%:
 	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/records/model.$* > build/records/model.$*.log 2>&1 \
-		|| echo "model failed at $*" >> build/records/failures.txt
+		|| { grep "^row" build/records/model.$*.log | grep -v ", met" | grep . \
+		|| echo "model exited with an error at $*, see build/records/model.$*.log"; } >> build/records/failures.txt
 
 record-noise:
 	signoff sim $(CONFIG) noise_band --corner tt --samples 0 --out build/records/noise_band > build/records/noise_band.log 2>&1 \
-		|| echo "noise_band failed at tt" >> build/records/failures.txt
+		|| echo "noise_band exited with an error at tt, see build/records/noise_band.log" >> build/records/failures.txt
 
 # the review decks at typical, each log kept under build/review
 review-runs: layout
