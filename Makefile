@@ -10,8 +10,11 @@ SWEEP := build/sweep/tt
 CROSSED := signoff/crossed.toml
 CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
+DATASHEET := build/datasheet
+# p1db is the longest run by far, so it is listed first and starts at once under make -j
+DATASHEET_RUNS := p1db.tt idd.tt $(foreach corner,$(CORNERS),vm.$(corner) noise.$(corner))
 
-.PHONY: check test layout picture signoff bench review-bench tables review-runs corners compression crossed clean
+.PHONY: check test layout picture signoff bench review-bench tables review-runs corners compression crossed datasheet clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -102,6 +105,25 @@ crossed-%:
 		grep "^row" $$log | grep -v ", met" | sed "s/^/$* /" >> build/crossed/failures.txt; \
 		[ $$status -eq 0 ] || echo "$* exited $$status at $$corner, see $$log" >> build/crossed/failures.txt; \
 	done
+
+# doc/datasheet.rst and its plots from the runs below, which make datasheet repeats every time
+datasheet: $(addprefix $(DATASHEET)/,$(addsuffix .log,$(DATASHEET_RUNS)))
+	python3 -m crispvector.datasheet $(DATASHEET)
+
+# one run a bench and corner, each in its own folder, so that parallel runs never share one
+# the log starts with the command and commit and ends with the run time and exit status, which the generator reads
+# signoff sim exits 1 where a binding row is missed, so the generator, not make, judges a run that exits 1
+$(DATASHEET)/%.log: layout
+	mkdir -p $(DATASHEET)
+	@command="signoff sim $(CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 --out $(DATASHEET)/$*"; \
+	echo "$$command"; \
+	python3 -m crispvector.datasheet stamp "$$command" > $@ || exit 1; \
+	start=$$(date +%s); \
+	$$command >> $@ 2>&1; \
+	status=$$?; \
+	echo "seconds: $$(( $$(date +%s) - start ))" >> $@; \
+	echo "status: $$status" >> $@; \
+	[ $$status -le 1 ] || { tail -n 20 $@; echo "$* failed, see $@" >&2; exit 1; }
 
 clean:
 	rm -rf build

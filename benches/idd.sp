@@ -51,6 +51,7 @@ save vcc#branch vddl#branch
 
 * steps as long as the 50 ps edges halve the run on the extracted core and leave the highest state current unchanged
 tran 50p 512n 0 50p
+shell rm -f idd.txt
 let idd_max = 0
 let idd_min = 1000
 let worst = 0
@@ -61,6 +62,7 @@ while k < 256
   meas tran icc_avg avg vcc#branch from=$&t_start to=$&t_stop
   meas tran iddl_avg avg vddl#branch from=$&t_start to=$&t_stop
   let idd_k = -1e3 * (icc_avg + iddl_avg)
+  echo "$&k $&idd_k" >> idd.txt
   if idd_k > idd_max
     let idd_max = idd_k
     let worst = k
