@@ -561,7 +561,7 @@ CONTROL_PORTS = {
 }
 
 BIAS = {
-    "ib_cb": ("100 uA at 27 C", "1.2 V scaled by absolute temperature over rppd, proportional to absolute temperature"),
+    "ib_cb": ("100 uA at 27 C", "1.2 V at 300 K over rppd, proportional to absolute temperature"),
     "ib_i": ("100 uA", "1.2 V over rppd and rsil in series"),
     "ib_q": ("100 uA", "1.2 V over rppd and rsil in series"),
 }
@@ -643,15 +643,17 @@ def _plt():
 
 def save(fig, path):
     """Write a plot as a palette PNG, which keeps line plots to a few tens of kB."""
-    from PIL import Image
+    from PIL import Image, PngImagePlugin
 
     buffer = io.BytesIO()
     fig.savefig(buffer, format="png", dpi=DPI)
     _plt().close(fig)
     buffer.seek(0)
     image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE)
+    text = PngImagePlugin.PngInfo()
+    text.add_text("Comment", GENERATED)
     path.parent.mkdir(parents=True, exist_ok=True)
-    image.save(path, optimize=True)
+    image.save(path, optimize=True, pnginfo=text)
 
 
 def _corner_values(limits, key, params=False):
@@ -1148,7 +1150,8 @@ def layout_section(context):
     lines = heading("Layout") + figure(
         CORE_PICTURE.name,
         "Layout of the drawn core (CB buffer, VGAs, DACs and adder loads), its metals, MIMs and active areas as "
-        "drawn, from ``make picture``. The lumped passives are outside it on its pins.",
+        "drawn. ``make picture`` draws it again from the GDS of ``make layout``, and this target does not. The "
+        "lumped passives are outside the core on its pins.",
     )
     if LOGIC_PICTURE.is_file():
         lines += figure(LOGIC_PICTURE.name, "Layout of the routed control logic.")
