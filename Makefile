@@ -12,7 +12,7 @@ CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 DATASHEET := build/datasheet
 # p1db is the longest run by far, so it is listed first and starts at once under make -j
-DATASHEET_RUNS := p1db.tt idd.tt $(foreach corner,$(CORNERS),vm.$(corner) noise.$(corner))
+DATASHEET_RUNS := p1db.tt idd.tt $(foreach corner,$(CORNERS),model.$(corner) vm.$(corner) noise.$(corner)) agree.tt
 
 .PHONY: check test layout picture signoff bench review-bench tables sweep records review-runs corners compression crossed datasheet clean
 

@@ -34,7 +34,7 @@ CORE_PICTURE = Path("doc/core_layout.png")
 LOGIC_PICTURE = Path("doc/logic_layout.png")
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
-NEEDED = {"vm": CORNERS, "noise": CORNERS, "p1db": ("tt",), "idd": ("tt",)}
+NEEDED = {"vm": CORNERS, "noise": CORNERS, "model": CORNERS, "p1db": ("tt",), "idd": ("tt",), "agree": ("tt",)}
 LABEL = "Extracted core with lumped passives"
 Q_HZ = 38e9
 
@@ -180,7 +180,8 @@ def read_run(log, root=Path(".")):
     folder = Path(root) / out / "spec" / bench / corner
     if not folder.is_dir():
         raise DatasheetError(f"{log}: the run folder {folder} is missing")
-    figures = read_figures(folder / "run.log")
+    # a deck leaves its figures in run.log and post.log, a command bench in command.log
+    figures = read_figures(folder / ("run.log" if (folder / "run.log").exists() else "command.log"))
     if (folder / "post.log").exists():
         figures.update(read_figures(folder / "post.log"))
     rows = read_row_values(Path(root) / out / "spec" / "values.csv", corner)
@@ -304,6 +305,56 @@ def compression_curve(run):
     output = dbm_from_peak(np.array(amplitudes))
     _agree(run, "op1db_dbm", point.output_dbm)
     return stepped, powers, output, point
+
+
+def read_model(run):
+    """The predictions that a model run wrote, model.json in its folder."""
+    path = run.folder / "model.json"
+    if not path.is_file():
+        raise DatasheetError(f"run {run.name}: {path} is missing")
+    try:
+        record = json.loads(path.read_text())
+        record["compression_input_dbm"], record["compression_output_dbm"], record["nf_db"]
+    except (ValueError, KeyError) as error:
+        raise DatasheetError(f"run {run.name}: {path} is garbled ({error})") from None
+    return record
+
+
+def model_curve(run, state):
+    """Available input power and output power of the model's compression curve of one state."""
+    record = read_model(run)
+    curves = record["compression_output_dbm"]
+    if str(state) not in curves:
+        raise DatasheetError(f"run {run.name}: the model has no compression curve of state 0x{state:02x}")
+    powers = np.array(record["compression_input_dbm"], dtype=float)
+    output = np.array(curves[str(state)], dtype=float)
+    if powers.shape != output.shape or not np.all(np.isfinite(output)):
+        raise DatasheetError(f"run {run.name}: the compression curve of state 0x{state:02x} is garbled")
+    return powers, output
+
+
+def agreement_curves(run, table):
+    """RMS phase error of each sub-band against frequency, the model's and the whole circuit's, from an agree run."""
+    from .blockruns import read_ac
+    from .model import read_transfer
+
+    try:
+        transfer = read_transfer(run.folder)
+        curves = []
+        for band in range(len(BANDS)):
+            mask = band_mask(SWEEP_HZ, band)
+            circuit = []
+            for state in table[band]:
+                drive, output = read_ac(run.folder / f"circuit_{state:02x}.txt", 2)
+                circuit.append(2.0 * output / drive)
+            predicted = band_figures(SWEEP_HZ[mask], np.array([transfer.s21(state) for state in table[band]])[:, mask])
+            measured = band_figures(SWEEP_HZ[mask], np.array(circuit)[:, mask])
+            curves.append((predicted, measured))
+    except (InputError, MeasureError) as error:
+        raise DatasheetError(f"run {run.name}: {error}") from None
+    difference = max(float(np.abs(model.rms_phase_deg - circuit.rms_phase_deg).max()) for model, circuit in curves)
+    _agree(run, "rms_phase_diff_deg", difference)
+    return curves
 
 
 def read_supply_currents(path):
@@ -682,8 +733,8 @@ def design_section(context):
         "set sign bit turns its branch by 180 degrees.",
         "",
         "A code table picks 32 of the 256 raw states for each of three sub-bands, and the control logic applies an "
-        "entry of it from a band and a phase index. The tables were selected from a sweep of all 256 states at tt "
-        "and apply unchanged at every corner.",
+        "entry of it from a band and a phase index. The tables were picked at tt by the model, which predicts all "
+        "256 states from block runs of the drawn core, and apply unchanged at every corner.",
         "",
         "The core (CB buffer, VGAs, DACs and adder loads) is drawn. The hybrids, the CB collector resonators and "
         "the peaking inductors are lumped cells on its pins. Every simulated figure below comes from the whole "
@@ -957,6 +1008,9 @@ def compression_section(context):
     stepped, powers, output, point = compression_curve(run)
     figure_path = context.plots / "compression.png"
     fig, axes = plt.subplots(2, 1, figsize=(5.6, 5.0), sharex=True)
+    model_powers, model_output = model_curve(context.runs["model", "tt"], stepped)
+    axes[0].plot(model_powers, model_output, color="grey", linewidth=1.2)
+    axes[1].plot(model_powers, model_output - model_powers, color="grey", linewidth=1.2)
     axes[0].plot(powers, output, "o-", color="black", markersize=3, linewidth=1)
     axes[0].plot(point.input_dbm, point.output_dbm, "s", color="tab:red")
     axes[0].set_ylabel("Output power (dBm)")
@@ -971,16 +1025,18 @@ def compression_section(context):
     tone = f"{P1DB_TONE_HZ / 1e9:g} GHz"
     step = float(np.median(np.diff(powers)))
     return heading("Compression") + [
-        f"The p1db run finds the state of the sub-band {P1DB_BAND} table with the lowest small-signal gain at "
-        f"{tone} and steps the available input power from {powers[0]:g} to {powers[-1]:g} dBm in {step:g} dB "
-        "steps through compression in one transient. The output tone of each step is taken over the second half "
-        "of the step. The run is long on the extracted core, so this target runs it at tt only.",
+        f"The p1db run fits the model at its corner, takes the state of the sub-band {P1DB_BAND} table with the "
+        f"model's lowest output P1dB at {tone}, and steps the available input power from {powers[0]:g} to "
+        f"{powers[-1]:g} dBm in {step:g} dB steps through compression in one transient. The output tone of each "
+        "step is taken over the second half of the step. The run is long on the extracted core, so this target "
+        "runs it at tt only. The grey line is the model's curve for the same state, from the model run at tt.",
         "",
     ] + figure(
         f"{context.plots.name}/{figure_path.name}",
-        f"{LABEL}. Output power and gain at {tone} in state 0x{stepped:02x} at tt. The square marks the output "
-        f"1 dB compression point, {point.output_dbm:.2f} dBm at {point.input_dbm:.2f} dBm available input power. "
-        + provenance([run]),
+        f"{LABEL} (black) and model (grey). Output power and gain at {tone} in state 0x{stepped:02x} at tt. The "
+        f"square marks the output 1 dB compression point of the transient, {point.output_dbm:.2f} dBm at "
+        f"{point.input_dbm:.2f} dBm available input power. "
+        + provenance([run, context.runs["model", "tt"]]),
     )
 
 
@@ -1046,7 +1102,74 @@ def supply_section(context):
     )
 
 
-ROW_BENCHES = ("vm", "noise", "p1db", "idd")
+def model_section(context):
+    plt = _plt()
+    run = context.runs["agree", "tt"]
+    curves = agreement_curves(run, context.table)
+    figure_path = context.plots / "model.png"
+    fig, axis = plt.subplots(figsize=(6.4, 3.4))
+    for band, (model, circuit) in enumerate(curves):
+        label = "model" if band == 0 else None
+        axis.plot(model.freqs / 1e9, model.rms_phase_deg, color="grey", linewidth=2.0, label=label)
+        axis.plot(circuit.freqs / 1e9, circuit.rms_phase_deg, color="black", linewidth=1.0,
+                  label="whole circuit" if band == 0 else None)
+    for low, _ in BANDS[1:]:
+        axis.axvline(low / 1e9, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("RMS phase error (deg)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    save(fig, figure_path)
+
+    rows = []
+    runs = context.bench_runs("model")
+    for model_run in runs:
+        rows.append(
+            [
+                model_run.corner,
+                f"{model_run.figure('rms_phase_deg'):.2f}",
+                f"{model_run.figure('rms_gain_db'):.2f}",
+                f"{model_run.figure('mean_gain_db'):.2f}",
+                f"{model_run.figure('op1db_min_dbm'):.2f}",
+                f"0x{int(model_run.figure('op1db_state')):02x}",
+                f"{model_run.figure('nf_db'):.2f}",
+            ]
+        )
+    lines = heading("Model") + [
+        "The model predicts every state from block runs of the drawn core with its lumped cells at the corner of "
+        "its run. Each branch's CB node is driven from the input through the hybrid and buffer and from the "
+        "output back through the VGA, the two VGAs sum into the loaded summing node, and a state is that loop "
+        "solved with both branches in it. Compression comes from stepped transients of one branch at codes 1 and "
+        "7, and noise from .noise runs of each branch alone. At tt the model picks the code tables, which then "
+        "apply unchanged at every corner.",
+        "",
+    ]
+    lines += figure(
+        f"{context.plots.name}/{figure_path.name}",
+        f"Model (grey) and {LABEL.lower()} (black). RMS phase error of each sub-band's table against frequency at "
+        f"tt, {run.figure('rms_phase_diff_deg'):.2f} degrees apart at most. " + provenance([run]),
+    )
+    lines += [
+        "The table gives the model's figures of the code tables at every corner: the worst RMS phase and gain "
+        f"errors and the lowest mean gain over the three sub-bands, the lowest output P1dB at "
+        f"{P1DB_TONE_HZ / 1e9:g} GHz of the sub-band {P1DB_BAND} table with its state, and the highest noise "
+        f"figure of that table at {NOISE_TONE_HZ / 1e9:g} GHz.",
+        "",
+    ]
+    lines += list_table(
+        ["Corner", "RMS phase (deg)", "RMS gain (dB)", "Mean gain (dB)", "Output P1dB (dBm)", "State", "NF (dB)"],
+        rows,
+    )
+    return lines + [provenance(runs), ""]
+
+
+SOURCES = {
+    "model": "model, fitted from block runs of the extracted core",
+    "agree": "model against the extracted core with lumped passives",
+}
+
+ROW_BENCHES = ("vm", "noise", "p1db", "idd", "model", "agree")
 
 
 def _bound_text(row):
@@ -1097,7 +1220,7 @@ def result_row(row, context):
             corner += f" (only {join_words([entry.corner for entry in runs])} run)"
         elif len(runs) > 1:
             corner += f" (worst of {len(runs)})"
-        return [label, limit, _value_text(row, value), _status(row, met, pending), corner, LABEL.lower(), run.name]
+        return [label, limit, _value_text(row, value), _status(row, met, pending), corner, SOURCES.get(bench, LABEL.lower()), run.name]
 
     report = context.report
     if report and name in report.items:
@@ -1120,7 +1243,7 @@ def result_row(row, context):
 def results_section(context):
     rows = [result_row(row, context) for row in context.limits.get("spec", [])]
     lines = heading("Results") + [
-        "Each row of the specification is given with its limit. Figures of the benches vm, noise, p1db and idd "
+        "Each row of the specification is given with its limit. Figures of the benches vm, noise, model, p1db, idd and agree "
         "come from the runs of this target, the worst over the corners run. A row that names fewer corners "
         "holds only at those. "
     ]
@@ -1183,6 +1306,7 @@ SECTIONS = [
     passives_section,
     frequency_section,
     polar_section,
+    model_section,
     compression_section,
     noise_section,
     supply_section,

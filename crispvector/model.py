@@ -264,6 +264,16 @@ class Model:
         return worst, points
 
 
+def read_transfer(folder):
+    """The small-signal part fitted again from the AC block runs that a model, agree or p1db run left."""
+    from .blockruns import read_ac, transfer_states
+
+    folder = Path(folder)
+    runs = {state: read_ac(folder / f"blocks_{state:02x}.txt", 4) for state in transfer_states()}
+    runs["summing"] = read_ac(folder / "summing.txt", 4)
+    return Transfer.fit(runs)
+
+
 def fit(bench, compression=True, noise=True):
     runs, bias = bench.transfers("blocks")
     model = Model(Transfer.fit(runs), bias=bias)
