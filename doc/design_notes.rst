@@ -1024,3 +1024,14 @@ for 0xc1 (-13.07), so codes under 3 were still off. Stepped at codes 1 and 7 it 
 against the same transients, within 0.5 dB. These comparisons were run in ``/tmp`` decks on the block runs of the
 model at tt and are not kept. The transient of 0xc1 also showed that the interim choice of p1db, the table state
 with the lowest small-signal gain, was not the weakest: 0xc1 compresses 1.6 dB lower than 0x0d.
+
+p1db on the model's weakest state
+---------------------------------
+
+Until the model existed, p1db stepped the state of the 37 to 43.5 GHz table with the lowest small-signal gain at
+38 GHz. With the tables the model picked at tt (commit 743294c), the model put state 0x40, I alone at code 4,
+lowest at -13.59 dBm, and the transient of that state read -12.97 dBm, where the interim rule would have stepped
+another state. The CB emitter swung 60 percent of its bias at compression, so in this state the VGA at four of
+its seven units compresses first. The staircase was stepped in 1 ns steps in that run. The model's own stepped
+states settle within 0.1 ns of a step, and a run of state 0x0d with 0.4 ns steps read within 0.1 dB of its 1 ns
+run, so p1db now steps 0.5 ns, which halves its transient.
