@@ -1035,3 +1035,16 @@ another state. The CB emitter swung 60 percent of its bias at compression, so in
 its seven units compresses first. The staircase was stepped in 1 ns steps in that run. The model's own stepped
 states settle within 0.1 ns of a step, and a run of state 0x0d with 0.4 ns steps read within 0.1 dB of its 1 ns
 run, so p1db now steps 0.5 ns, which halves its transient.
+
+Mean gain lost to the model's table selection
+---------------------------------------------
+
+The selection of least worst-case RMS phase error on the model's states gave the 37 to 43.5 GHz table a mean
+gain of -4.00 dB at tt, 0.32 dB under the table picked from the transistor sweep, and the model fitted at
+slow_hot read -8.05 dB for it, under the specification's -8 dB, where the sweep's table read -7.70 (``make
+records`` on commit 743294c, extracted core). The least-phase tables tend to a lower ring of codes when two rings
+are nearly as good. The selection now finds the least-phase table first and then raises a floor on the table's
+mean gain at its lowest frequency in steps of 0.1 dB, for as long as the worst RMS phase error stays within
+0.2 degrees of the least. At tt the three tables gained 0.42, 0.51 and 1.21 dB of mean gain for 0.18, 0.13 and
+0.16 degrees of phase error. On the same five model fits the lowest mean gain is -7.18 dB at slow_hot and the
+worst RMS phase error 3.51 degrees at fast_cold.

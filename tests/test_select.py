@@ -5,7 +5,7 @@ import pytest
 
 from crispvector.codes import SWEEP_HZ, band_mask
 from crispvector.phase import band_figures
-from crispvector.select import GAIN_LIMIT_DB, select_band
+from crispvector.select import GAIN_LIMIT_DB, PHASE_ALLOWANCE_DEG, select_band
 
 # optima from tests/cases/select_optimum.py, an integer search over offset and target gain
 KNOWN = [
@@ -19,7 +19,7 @@ KNOWN = [
 def test_reaches_the_known_optimum(synth, imbalance, optimum):
     mask = band_mask(SWEEP_HZ, 2)
     s21 = synth.vector_modulator(SWEEP_HZ[mask], *imbalance)
-    selection = select_band(s21, SWEEP_HZ[mask])
+    selection = select_band(s21, SWEEP_HZ[mask], phase_allowance=0.0)
     assert selection.rms_phase_deg == pytest.approx(optimum, abs=1e-6)
     assert selection.rms_gain_db < GAIN_LIMIT_DB
     assert selection.feasible
@@ -27,6 +27,21 @@ def test_reaches_the_known_optimum(synth, imbalance, optimum):
     figures = band_figures(SWEEP_HZ[mask], s21[list(selection.states)])
     assert figures.summary()["rms_phase_deg"] == pytest.approx(selection.rms_phase_deg)
     assert figures.rms_gain_db.max() == pytest.approx(selection.rms_gain_db)
+
+
+@pytest.mark.parametrize("imbalance, optimum", KNOWN)
+def test_raises_the_mean_gain_within_the_allowance(synth, imbalance, optimum):
+    mask = band_mask(SWEEP_HZ, 2)
+    s21 = synth.vector_modulator(SWEEP_HZ[mask], *imbalance)
+    least = select_band(s21, SWEEP_HZ[mask], phase_allowance=0.0)
+    raised = select_band(s21, SWEEP_HZ[mask])
+    assert optimum - 1e-6 <= raised.rms_phase_deg <= optimum + PHASE_ALLOWANCE_DEG + 1e-6
+    assert raised.mean_gain_db >= least.mean_gain_db
+    assert raised.feasible
+
+    # the first floor step above the least-phase table is 0.1 db, so a rise is at least that
+    if raised.states != least.states:
+        assert raised.mean_gain_db >= least.mean_gain_db + 0.1 - 1e-9
 
 
 def test_deterministic_and_quick_on_a_full_sweep(synth):
