@@ -11,7 +11,7 @@ CROSSED := signoff/crossed.toml
 CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 
-.PHONY: check test layout picture signoff bench review-bench tables review-runs corners compression crossed clean
+.PHONY: check test layout picture signoff bench review-bench tables review-runs corners compression crossed flow logic-picture clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -102,6 +102,14 @@ crossed-%:
 		grep "^row" $$log | grep -v ", met" | sed "s/^/$* /" >> build/crossed/failures.txt; \
 		[ $$status -eq 0 ] || echo "$* exited $$status at $$corner, see $$log" >> build/crossed/failures.txt; \
 	done
+
+# the control logic through the stock openroad flow to a routed block, timed at the slow and fast corners
+flow:
+	NUM_CORES=2 flow/run.sh build/flow
+
+# the committed picture of the routed control logic, doc/logic_layout.png, from the flow's routing view
+logic-picture: flow
+	python3 flow/picture.py build/flow/reports/ihp-sg13g2/crispvector_ctrl/base/final_routing.webp.png doc/logic_layout.png
 
 clean:
 	rm -rf build

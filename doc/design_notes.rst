@@ -969,3 +969,36 @@ alike would restore the balance, but at about 0.47 mA a device it would cut the 
 half. The capacitive tap of attempt 2 above, which passes the signal at its ratio but the VGA input capacitance and its
 errors at the ratio squared, brought the schematic's spread back to 2.51 degrees with the resistors in place. It is
 the lever left for this row, and it has run only on the schematic.
+
+Control logic flow
+------------------
+
+``flow/run.sh`` takes ``crispvector_ctrl`` through OpenROAD-flow-scripts on ihp-sg13g2 (``flow/config.mk``, read
+with slang) to a routed block of 140 by 140 um, then times the final database in two OpenROAD sessions, one with the
+slow library (1.08 V, 125 C) and one with the fast library (1.32 V, -40 C). Each session extracts the routing with
+the platform's OpenRCX rules and applies a derate of 0.95 early and 1.05 late. The violations come from the detailed
+router's metrics and must equal the entries of its DRC report. ``make flow`` runs it into ``build/flow`` with two
+cores, and the flow gave the same figures with one core.
+
+The first runs missed setup at the slow corner, with port delays of 20 percent of the period on every input and
+output, a ``sg13g2_buf_4`` driving each input and 10 fF on each output. The worst paths run from phase and band
+through the rom's decode into the state registers. At the slow corner that decode takes about 1.5 ns before
+placement, and the fanout limit of 8 adds two or three buffer stages on each phase input.
+
+================================================ ============= ============ ============
+Period and port delays                           Setup, slow   Setup, fast  Hold, fast
+================================================ ============= ============ ============
+1 ns, 0.2 ns                                     -0.900 ns     0.104 ns     0.254 ns
+2 ns, 0.4 ns                                     -0.068 ns     0.910 ns     0.197 ns
+2 ns, 0.4 ns, synthesis on the slow library      -0.136 ns     0.882 ns     0.199 ns
+2 ns, 0.2 ns                                     0.045 ns      1.065 ns     0.213 ns
+2.5 ns, 0.5 ns                                   0.208 ns      1.268 ns     0.201 ns
+================================================ ============= ============ ============
+
+At 2 ns, a 1 ns target for ABC and a setup margin of 0.2 ns in the flow's repair left the slow corner's slack
+unchanged, and a placement density of 0.85 made it -0.335 ns. The clock is therefore 2.5 ns (400 MHz) with port
+delays of 20 percent of the period, and the 2.5 ns run is the one ``make flow`` makes from this commit. A 2 ns clock
+would close only with port delays of 0.2 ns, less than the 0.33 ns from clock to output of the block's own
+registers at the slow corner, and it was not kept. Every run routed with no violation. The picture ``doc/logic_layout.png`` is the
+flow's routing view from the 2.5 ns run of ``make logic-picture``. The exploratory runs at other settings are not
+kept in the project.

@@ -1,0 +1,16 @@
+current_design crispvector_ctrl
+
+# the rom's decode misses 1 ns and 2 ns at the slow corner with these port delays, so the block runs at 400 MHz
+set clk_period 2.5
+set io_delay [expr {0.2 * $clk_period}]
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set data_inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $data_inputs
+set_input_delay $io_delay -clock clk $data_inputs
+set_output_delay $io_delay -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -60,7 +60,7 @@ one, 0x0d at tt, where the CB emitter current swings 77 percent of its bias at c
 (`make compression`, review deck vga_p1db in state 0x3d, schematic of an earlier circuit) compressed at -8.51 dBm at
 tt and -9.23 dBm at slow_cold. The mismatch row and P1dB are listed as unmet after three recorded attempts each, see
 the design notes. Rows that are not met stand in `signoff/pending` with their figures, as do the parts not built
-yet: the model and its agreement row, the control logic and its flow and the datasheet.
+yet: the model and its agreement row, the control logic's benches and the datasheet.
 
 The project's own rows from the design reviews are in `signoff/review.toml`. Its decks of the whole core
 (cbbuf_ac, cbbuf_flip) simulate the extraction, the DAC's decks simulate the drawn DAC, and the decks of one other
@@ -185,12 +185,37 @@ and two runs at once, on the layout of commit 7386e9e, before the VGA devices we
 The slow and hot corners cost two to seven times tt where operating points dominate (vm 90 s, zin 345 s and stab
 568 s at slow_hot, vm 150 s and vce 630 s at fast_hot).
 
+## Control logic
+
+The control logic `crispvector_ctrl` (`logic/`) registers the table entry of a band and phase, or a raw state, onto
+the eight control bits on the clock after load. `make flow` takes it through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2) with `flow/run.sh`, and the command bench `flow` of
+`signoff/crispvector.toml` runs the same script in its run folder. The script times the routed block once at the
+slow and once at the fast standard-cell corner, each with a derate of 0.95 early and 1.05 late, and prints the worst
+of the two. The clock is 2.5 ns (400 MHz), with input and output delays of 0.5 ns, a `sg13g2_buf_4` driving each
+input and 10 fF on each output. 1 ns and 2 ns missed setup at the slow corner, see the design notes.
+
+| Figure | Value |
+|---|---|
+| Clock period | 2.5 ns |
+| Setup slack, worst of slow and fast | 0.208 ns, at slow |
+| Hold slack, worst of slow and fast | 0.201 ns, at fast |
+| Detailed routing violations | 0 |
+| Standard cells | 425, 4425 um2, 8 registers |
+| Die | 140 by 140 um, core 100 by 100 um inside the power ring |
+
+![The routed control logic](doc/logic_layout.png)
+
+The figures and the picture come from `make logic-picture`, which runs `make flow`, on the commit that added the
+flow. The flow's `make lvs` fails as installed and is not run.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, and it is the project's sign-off. Only
 a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 It also needs ngspice 45, KLayout 0.30, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 or later
-with numpy, scikit-rf, matplotlib and pytest.
+with numpy, scikit-rf, matplotlib and pytest. The control logic's flow needs OpenROAD-flow-scripts in `$FLOW_HOME`
+with its OpenROAD, Yosys (with slang) and KLayout.
 
 Debian's python3 refuses `pip install` outside a virtual environment, so the packages go into `build/venv`
 (Debian's python3-venv package provides the venv module). On a fresh machine, from the project's root:
@@ -219,6 +244,8 @@ make check
 | `make corners` | every bench at every corner, logs and failures under `build/corners` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `signoff/crossed.toml`, logs and failures under `build/crossed` |
 | `make compression` | the VGAs and adder alone stepped through compression at every corner, logs under `build/compression` |
+| `make flow` | the control logic through the stock OpenROAD flow and timed at slow and fast, under `build/flow` |
+| `make logic-picture` | `make flow`, then `doc/logic_layout.png` from the flow's routing view by `flow/picture.py` |
 
 ## Layout
 
@@ -228,6 +255,8 @@ make check
 | `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks |
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
+| `logic` | the control logic in SystemVerilog and its generated rom |
+| `flow` | the flow's configuration, constraints, track and routing settings, the flow script and its timing script |
 | `layout` | the KLayout script that draws the blocks and the core, and the one that draws its picture |
 | `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows), `core` (the drawn core) and `crossed` (crossed corners, run only by `make crossed`), and `pending` |
 | `tests` | pytest tests, inputs written here in `tests/cases`, planted faults in `tests/faults` |
