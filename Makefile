@@ -14,7 +14,7 @@ DATASHEET := build/datasheet
 # p1db is the longest run by far, so it is listed first and starts at once under make -j
 DATASHEET_RUNS := p1db.tt idd.tt $(foreach corner,$(CORNERS),model.$(corner) vm.$(corner) noise.$(corner)) agree.tt
 
-.PHONY: check test layout picture signoff bench review-bench tables sweep records review-runs corners compression crossed datasheet clean
+.PHONY: check test layout picture signoff bench review-bench tables sweep records review-runs corners compression crossed datasheet flow logic-picture clean
 
 # the test command of the project: measurement tests, then every configuration whole
 check: test signoff
@@ -150,6 +150,14 @@ $(DATASHEET)/%.log: layout
 	echo "seconds: $$(( $$(date +%s) - start ))" >> $@; \
 	echo "status: $$status" >> $@; \
 	[ $$status -le 1 ] || { tail -n 20 $@; echo "$* failed, see $@" >&2; exit 1; }
+
+# the control logic through the stock openroad flow to a routed block, timed at the slow and fast corners
+flow:
+	NUM_CORES=2 flow/run.sh build/flow
+
+# the committed picture of the routed control logic, doc/logic_layout.png, from the flow's routing view
+logic-picture: flow
+	python3 flow/picture.py build/flow/reports/ihp-sg13g2/crispvector_ctrl/base/final_routing.webp.png doc/logic_layout.png
 
 clean:
 	rm -rf build
