@@ -9,15 +9,17 @@ vin drive 0 dc 0 sin(0 28.3m 38g)
 xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0
 + ib_cb ib_i ib_q vcc vddl 0 crispvector
 
-* 1 ghz clock, reset held through the operating point and released before the first edge
-vclk clk 0 pulse(0 {vddl} 0 10p 10p 490p 1n)
+* one clock a state, 3 ns, slower than the 2.5 ns that the flow closes; reset is held through the operating point
+* and released before the first edge
+vclk clk 0 pulse(0 {vddl} 0 10p 10p 1.49n 3n)
 vrst_n rst_n 0 pwl(0 0 1p {vddl})
 
-* band 2, phase index 4 * entry, loaded on the first edge of each 3 ns hold
+* band 2, phase index 4 * entry, each loaded on the edge that starts its 3 ns hold, the inputs moving half a
+* period away from the edges
 vload load 0 pulse({vddl} 0 0.5n 10p 10p 2n 3n)
-vphase4 phase4 0 pulse(0 {vddl} 11.5n 10p 10p 12n 24n)
-vphase3 phase3 0 pulse(0 {vddl} 5.5n 10p 10p 6n 12n)
-vphase2 phase2 0 pulse(0 {vddl} 2.5n 10p 10p 3n 6n)
+vphase4 phase4 0 pulse(0 {vddl} 10.5n 10p 10p 12n 24n)
+vphase3 phase3 0 pulse(0 {vddl} 4.5n 10p 10p 6n 12n)
+vphase2 phase2 0 pulse(0 {vddl} 1.5n 10p 10p 3n 6n)
 
 * clk rst_n load raw_mode raw_state[7:0] band[1:0] phase[4:0]
 ain [clk rst_n load 0 0 0 0 0 0 0 0 0 vddl 0 phase4 phase3 phase2 0 0]

@@ -5,7 +5,8 @@ import pytest
 
 from crispvector.schedule import FUNC_BAND, FUNC_EDGE_S, FUNC_HOLD_S, FUNC_INDICES, func_length
 
-DECK = Path(__file__).resolve().parents[1] / "benches" / "func.sp"
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "func.sp"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # the logic's inputs in the order of the cosim wrapper's vector
@@ -113,10 +114,17 @@ def test_loads_follow_the_schedule(stimulus):
         assert 0 < time - entry * FUNC_HOLD_S < FUNC_EDGE_S / 2
 
 
+def closed_period():
+    """The clock period that the flow's constraints close, in seconds."""
+    text = (ROOT / "flow" / "constraint.sdc").read_text()
+    return float(re.search(r"^set clk_period (\S+)$", text, re.M).group(1)) * 1e-9
+
+
 def test_clock_period_and_reset(stimulus):
     inputs, stop, _ = stimulus
     edges = rising_crossings(inputs["clk"], stop)
-    assert edges[1] - edges[0] == pytest.approx(1e-9)
+    assert edges[1] - edges[0] == pytest.approx(FUNC_HOLD_S, abs=1e-12)
+    assert edges[1] - edges[0] >= closed_period()
     assert inputs["rst_n"](0.0) == 0.0
     assert inputs["rst_n"](edges[0] * 0.9) > 0.5
 
