@@ -23,12 +23,16 @@ test:
 	python3 -m pytest -q tests
 
 # the drawn blocks, one gds a cell under build/gds, which every simulation of the whole core extracts
+# the kit's pcell library writes its preprocessed modules into the temporary folder under fixed names and deletes
+# them, so two layouts built at once (the planted faults) each get a folder of their own
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r layout/core.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # the committed picture of the core, doc/core_layout.png, from the gds of make layout
 picture: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r layout/picture.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # the pending list is printed first, so every unmet row and unbuilt part shows in the log
 signoff: layout

@@ -9,7 +9,7 @@ vin drive 0 dc 0 sin(0 28.3m 38g)
 xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0
 + ib_cb ib_i ib_q vcc vddl 0 crispvector
 
-* one clock a state, 3 ns, slower than the 2.5 ns that the flow closes; reset is held through the operating point
+* one clock a state, 3 ns, the period that the flow closes; reset is held through the operating point
 * and released before the first edge
 vclk clk 0 pulse(0 {vddl} 0 10p 10p 1.49n 3n)
 vrst_n rst_n 0 pwl(0 0 1p {vddl})

@@ -601,7 +601,7 @@ PORTS = {
 }
 
 CONTROL_PORTS = {
-    "clk": "clock, period 2.5 ns or longer",
+    "clk": "clock, period 3 ns or longer",
     "rst_n": "asynchronous reset, active low, clears the state to 0x00",
     "load": "registers a new state on the rising clock edge while high",
     "raw_mode": "takes raw_state when high, the code table entry at band and phase when low",
@@ -777,9 +777,9 @@ def control_section(context):
         "The state is registered on the rising edge of clk while load is asserted. In table mode the new state is "
         "the table entry at band and phase, and a load with band 3 is ignored, so the last state stays applied. "
         "In raw mode the new state is raw_state. rst_n clears the state to 0x00 at once, whatever the clock. The "
-        "kit's stock flow closes the routed logic at a 2.5 ns clock (400 MHz) at its slow and fast corners with a "
+        "kit's stock flow closes the routed logic at a 3 ns clock (333 MHz) at its slow and fast corners with a "
         "5 percent derate, with input and output delays of 20 percent of the period. The function bench clocks "
-        "it at 3 ns, one period a state.",
+        "it at that period, one period a state.",
         "",
         "A state change that flips a sign bit moves the CB base lines, and the analog path must settle within "
         "2 ns of it. The review configuration holds this row, and this target does not run it.",

@@ -1,7 +1,8 @@
 current_design crispvector_ctrl
 
-# the rom's decode misses 1 ns and 2 ns at the slow corner with these port delays, so the block runs at 400 MHz
-set clk_period 2.5
+# the rom's decode misses 1 ns and 2 ns at the slow corner with these port delays, and 2.5 ns by a few ps with
+# some tables, so the block runs at 333 MHz, one period a state of the function bench
+set clk_period 3.0
 set io_delay [expr {0.2 * $clk_period}]
 
 create_clock -name clk -period $clk_period [get_ports clk]

@@ -126,7 +126,7 @@ failures.
 The func bench drives the control pins from this logic. Its deck compiles the RTL with
 `benches/logic/crispvector_ctrl_cosim.sv`, a wrapper of one input and one output vector, in its run folder and
 runs it in Icarus through ngspice's d_cosim. PULSE sources through ADC bridges make a clock of one 3 ns period a
-state, slower than the 2.5 ns that the flow closes, the reset, the load strobe and band 2 at phase indices 0, 4 to
+state, the period that the flow closes, the reset, the load strobe and band 2 at phase indices 0, 4 to
 28, each loaded on the edge that starts its 3 ns hold. DAC bridges with 50 ps edges drive the 1 kohm resistors into
 the pins. Reset is held through the operating point and released before the first edge, so each state's edge runs
 from 7 to 57 ps after its 3 ns boundary. With a 1 GHz clock and the earlier tables, the extracted core at tt read a
