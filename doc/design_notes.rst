@@ -1081,3 +1081,17 @@ would close only with port delays of 0.2 ns, less than the 0.33 ns from clock to
 registers at the slow corner, and it was not kept. Every run routed with no violation. The picture ``doc/logic_layout.png`` is the
 flow's routing view from the 2.5 ns run of ``make logic-picture``. The exploratory runs at other settings are not
 kept in the project.
+
+The first whole CI run with the model's tables (commit 8010e68) read a setup slack of -0.003 ns at the slow
+corner, because the ROM had changed with the tables since the flow's 2.5 ns run. The clock is now 3 ns (333 MHz),
+one period a state of the function bench, where ``make flow`` on commit 61b4d90 read 0.252 ns of setup slack at
+the slow corner and 0.187 ns of hold slack at the fast corner, with no routing violation.
+
+Two layouts built at once
+-------------------------
+
+The same CI run built the layout twice at once, once for each planted fault that patches ``layout/core.py``, and
+one build stopped in the kit's PCell library with ``FileNotFoundError: /tmp/rfcmim_code_pre.py``. The library writes
+each preprocessed PCell module into the temporary folder under a fixed name and deletes it after loading, so two
+KLayout processes that start together delete each other's files. ``make layout`` and ``make picture`` now give each
+run a temporary folder of its own through TMPDIR. Two builds started together then both finished.
