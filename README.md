@@ -265,29 +265,28 @@ and two runs at once, on the layout of commit 7386e9e, before the VGA devices we
 The slow and hot corners cost two to seven times tt where operating points dominate (vm 90 s, zin 345 s and stab
 568 s at slow_hot, vm 150 s and vce 630 s at fast_hot).
 
-## Control logic
+## Control logic flow
 
-The control logic `crispvector_ctrl` (`logic/`) registers the table entry of a band and phase, or a raw state, onto
-the eight control bits on the clock after load. `make flow` takes it through the kit's stock OpenROAD flow
-(OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2) with `flow/run.sh`, and the command bench `flow` of
-`signoff/crispvector.toml` runs the same script in its run folder. The script times the routed block once at the
-slow and once at the fast standard-cell corner, each with a derate of 0.95 early and 1.05 late, and prints the worst
-of the two. The clock is 2.5 ns (400 MHz), with input and output delays of 0.5 ns, a `sg13g2_buf_4` driving each
-input and 10 fF on each output. 1 ns and 2 ns missed setup at the slow corner, see the design notes.
+`make flow` takes the control logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`,
+platform ihp-sg13g2) with `flow/run.sh`, and the command bench `flow` of `signoff/crispvector.toml` runs the same
+script in its run folder. The script times the routed block once at the slow and once at the fast standard-cell
+corner, each with a derate of 0.95 early and 1.05 late, and prints the worst of the two. The clock is 3 ns
+(333 MHz), with input and output delays of 20 percent of the period, a `sg13g2_buf_4` driving each input and 10 fF
+on each output. 1 ns and 2 ns missed setup at the slow corner, and 2.5 ns missed by 3 ps with the model's tables,
+see the design notes.
 
 | Figure | Value |
 |---|---|
-| Clock period | 2.5 ns |
-| Setup slack, worst of slow and fast | 0.208 ns, at slow |
-| Hold slack, worst of slow and fast | 0.201 ns, at fast |
+| Clock period | 3 ns |
+| Setup slack, worst of slow and fast | 0.252 ns, at slow |
+| Hold slack, worst of slow and fast | 0.187 ns, at fast |
 | Detailed routing violations | 0 |
-| Standard cells | 425, 4425 um2, 8 registers |
 | Die | 140 by 140 um, core 100 by 100 um inside the power ring |
 
 ![The routed control logic](doc/logic_layout.png)
 
-The figures and the picture come from `make logic-picture`, which runs `make flow`, on the commit that added the
-flow. The flow's `make lvs` fails as installed and is not run.
+The figures come from `make flow` on commit 61b4d90, and the picture from `make logic-picture`, which runs the flow
+again, on the same commit. The flow's `make lvs` fails as installed and is not run.
 
 ## Tools
 
