@@ -28,51 +28,51 @@ benches simulate its extraction. The hybrids, the resonators and the peaking ind
 
 ## Results
 
-Simulations of the whole circuit on the extracted core, from the `signoff run signoff/crispvector.toml` of one
-`.ci/run` in a clean clone of commit 3186795 (every bench at the five corners and ten fixed-seed mismatch samples of
-vm at tt). Every device and wire of the core comes from its extraction, and the hybrids, the resonators and the
-peaking inductors are lumped, as the specification places them outside the drawn core. signoff prints these rows as
-"on the schematic" because it names the three lumped cells, which have no layout. The tt column is the nominal
-sample at 2.5 V and 27 C. One bench at one corner is `make bench BENCH=NAME CORNER=tt`.
+Every row below comes from the `signoff run signoff/crispvector.toml` of one `.ci/run` in a clean clone of commit
+61b4d90, which ran every bench at the five corners and ten fixed-seed mismatch samples of vm at tt. In the source
+column, extracted means the whole circuit with the core taken from its extraction and the hybrids, resonators and
+peaking inductors lumped on its pins, as the specification places them outside the drawn core. signoff prints such
+rows as "on the schematic" because it names the three lumped cells, which have no layout. Model means the Python
+model fitted at that corner from block runs of the same extracted core. The tt column is the nominal sample at
+2.5 V and 27 C, and rows with one figure are judged at tt alone. One bench at one corner is `make bench BENCH=NAME
+CORNER=tt`.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4.0 deg | 2.56 | 3.23 | 2.65 | 2.86 | 3.01 | vm |
-| RMS phase error, ten mismatch samples at tt | at most 4.0 deg | 3.70 to 6.21, nine above 4.0 | | | | | vm |
-| RMS gain error | at most 0.8 dB | 0.50 | 0.55 | 0.56 | 0.53 | 0.60 | vm |
-| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -5.06 | -5.82 | -7.77 | -2.46 | -4.51 | vm |
-| Maximum phase error (stretch) | below 5.625 deg | 5.69 | 5.91 | 5.32 | 7.12 | 6.36 | vm |
-| Input impedance spread over 256 states, 38 GHz, magnitude | within 10 % | 1.96 | 1.68 | 1.51 | 1.88 | 2.00 | zin |
-| Input impedance spread over 256 states, 38 GHz, phase | within 5 deg | 0.85 | 0.84 | 0.90 | 0.61 | 0.66 | zin |
-| Output P1dB, 38 GHz, stepped-power transient, weakest table state | at least -8 dBm | -11.39 | -12.20 | -12.53 | -9.62 | -10.43 | p1db |
-| Stability factor mu, 1 to 110 GHz, every state, both passes | above 1 | 1.051 | 1.060 | 1.075 | 1.046 | 1.045 | stab |
-| Supply current, highest state | at most 30 mA | 29.73 | | | | | idd |
-| HBT collector-emitter, every state | at most 1.6 V | 1.20 | 1.10 | 1.03 | 1.39 | 1.42 | vce |
-| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.96 | 15.09 | 17.31 | 12.68 | 14.72 | noise |
-| Function, eight table states switched at 38 GHz | at most 11.25 deg | 3.80 | 2.28 | 3.51 | 3.81 | 4.88 | func |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source | Run (bench of the CI run) |
+|---|---|---|---|---|---|---|---|---|
+| RMS phase error, worst sub-band and frequency | at most 4 deg | 2.83 | 3.30 | 3.00 | 3.10 | 3.52 | extracted | vm |
+| RMS phase error, ten fixed-seed mismatch samples at tt | at most 4 deg | 3.89 to 5.28, 9 of 10 above 4 |  |  |  |  | extracted | vm |
+| RMS gain error, worst sub-band and frequency | at most 0.8 dB | 0.49 | 0.51 | 0.56 | 0.51 | 0.52 | extracted | vm |
+| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -4.64 | -5.49 | -7.32 | -2.07 | -4.01 | extracted | vm |
+| Maximum phase error (stretch) | at most 5.625 deg | 5.91 | 8.77 | 5.78 | 7.23 | 7.00 | extracted | vm |
+| Input impedance spread over 256 states, 38 GHz, magnitude | at most 10 % | 1.96 | 1.68 | 1.51 | 1.88 | 2.00 | extracted | zin |
+| Input impedance spread over 256 states, 38 GHz, phase | at most 5 deg | 0.85 | 0.84 | 0.90 | 0.61 | 0.66 | extracted | zin |
+| Output P1dB at 38 GHz, lowest of the 37 to 43.5 GHz table, model | at least -8 dBm | -10.93 | -12.70 | -11.57 | -10.62 | -10.39 | model | model |
+| Output P1dB at 38 GHz, the model's weakest state, stepped-power transient | at least -8 dBm | -11.21 | -13.19 | -11.25 | -10.68 | -10.68 | extracted | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | at least 1 | 1.051 | 1.060 | 1.075 | 1.046 | 1.045 | extracted | stab |
+| Supply current, highest state | at most 30 mA | 29.73 |  |  |  |  | extracted | idd |
+| HBT collector-emitter, every state | at most 1.6 V | 1.20 | 1.10 | 1.03 | 1.39 | 1.42 | extracted | vce |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.71 | 14.81 | 16.92 | 12.56 | 14.49 | extracted | noise |
+| Function at tt, eight table states switched by the logic at 38 GHz | at most 11.25 deg | 3.40 |  |  |  |  | extracted | func |
+| Function, eight table states switched by the logic at 38 GHz | at most 11.25 deg | 3.40 | 1.87 | 3.34 | 3.78 | 4.08 | extracted | func |
+| RMS phase error of the model against the whole circuit, each sub-band | at most 0.7 deg | 0.28 |  |  |  |  | model against extracted | agree |
+| Control logic, testbench failures | at most 0 | 0 |  |  |  |  | RTL in Icarus | logic |
+| Control logic, unknown outputs in the reset test | at most 0 | 0 |  |  |  |  | RTL in Icarus | logic |
+| Control logic, setup slack, slow and fast with 5 % derate | at least 0 ns | 0.25 |  |  |  |  | routed logic | flow |
+| Control logic, hold slack, slow and fast with 5 % derate | at least 0 ns | 0.19 |  |  |  |  | routed logic | flow |
+| Control logic, routing violations | at most 0 | 0 |  |  |  |  | routed logic | flow |
+| RMS phase error of the tables as the model predicts them (the project's own row) | at most 4 deg | 2.78 |  |  |  |  | model | agree |
 
-vm simulates the distinct states of the three tables. The sweep of all 256 states is the bench sweep, which no row
-reads, so `signoff run` leaves it out and `make tables` runs it on the extracted core at tt. The stab bench judges
-the differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the
-lower of the two, the common-mode pass's at every corner. The noise figure takes the source at 290 K at every
-corner. p1db finds the state of the 37 to 43.5 GHz table with the lowest small-signal gain at 38 GHz and steps that
-one, 0x0d at tt, where the CB emitter current swings 77 percent of its bias at compression. The VGAs and adder alone
-(`make compression`, review deck vga_p1db in state 0x3d, schematic of an earlier circuit) compressed at -8.51 dBm at
-tt and -9.23 dBm at slow_cold. The mismatch row and P1dB are listed as unmet after three recorded attempts each, see
-the design notes. Rows that are not met stand in `signoff/pending` with their figures, as do the parts not built
-yet: the control logic's flow.
+Three binding rows are missed and stand in `signoff/pending` with their figures: the mismatch run of the RMS phase
+error, and output P1dB on the model and in the transient, each after three recorded attempts (see the design
+notes). The two stretch rows, maximum phase error and noise figure, are printed and gate nothing. vm simulates the
+distinct states of the three tables, which the model picked at tt. p1db steps the model's weakest state of the 37
+to 43.5 GHz table at each corner, 0x59 at every corner but slow_cold, where it is 0x26, and the model's own
+figure for that state lies within 0.5 dB of the transient's at every corner. The stab bench judges the
+differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the
+lower of the two. The noise figure takes the source at 290 K at every corner.
 
-The project's own rows from the design reviews are in `signoff/review.toml`. Its decks of the whole core
-(cbbuf_ac, cbbuf_flip) simulate the extraction, the DAC's decks simulate the drawn DAC, and the decks of one other
-block simulate that block's schematic. Its `signoff run` in the same CI run met every row but two. The I branch's
-phase at 38 GHz moves 3.49 to 6.76 degrees across codes over the corners (3 degree row, worst at fast_cold, 3.98 at
-tt), and the unchanged branch settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the
-other corners). The DAC's law error on the drawn DAC is 0.28 to 0.37 percent. `make crossed` runs the blocks' shortest benches at crossed
-corners outside CI, see the design notes.
-
-The whole `.ci/run` took 55.8 minutes on 8 cores, of which the crispvector configuration took most. This is above the
-30 minutes that CI aims at. The run shared the machine with `make crossed` and two p1db runs for part of its time,
-so its wall time overstates an unshared run. CPU time of the benches on the extracted core is in the design notes.
+The project's own rows from the design reviews are in `signoff/review.toml`, and the drawn core's are in
+`signoff/core.toml`; their results are in the Drawn blocks section and the design notes.
 
 ## Ports
 
