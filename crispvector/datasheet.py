@@ -663,6 +663,7 @@ class Context:
     commit: str
     dirty: bool
     curves: dict = field(default_factory=dict)
+    report_run: str = ""
 
     def bench_runs(self, bench):
         return [self.runs[bench, corner] for corner in CORNERS if (bench, corner) in self.runs]
@@ -1264,6 +1265,8 @@ def results_section(context):
             f"The other rows are quoted from the report of a whole signoff run, ``{context.report.path}``, "
             f"whose verdict is {context.report.verdict}."
         )
+        if context.report_run:
+            lines[-1] += f" That report was written by {context.report_run}."
         if context.report.changed:
             lines[-1] += (
                 f" Note that {len(context.report.changed)} of that run's input files differ from this tree "
@@ -1328,7 +1331,7 @@ SECTIONS = [
 ]
 
 
-def build(runs_folder, document, sections=SECTIONS):
+def build(runs_folder, document, sections=SECTIONS, report_run=""):
     document = Path(document)
     try:
         runs = read_runs(runs_folder)
@@ -1345,6 +1348,7 @@ def build(runs_folder, document, sections=SECTIONS):
         limits=limits,
         pending=read_pending(),
         report=read_report(),
+        report_run=report_run,
         plots=document.parent / document.stem,
         commit=commit,
         dirty=dirty,
@@ -1361,6 +1365,7 @@ def main(argv=None):
     parser.add_argument("runs", help="folder of the run logs of make datasheet, or 'stamp' and a command")
     parser.add_argument("command", nargs="?", help="with stamp, the command that the run log records")
     parser.add_argument("--out", default="doc/datasheet.rst", help="the document, whose plots go beside it")
+    parser.add_argument("--report-run", default="", help="the run that wrote the signoff report, in words")
     args = parser.parse_args(argv)
     try:
         if args.runs == "stamp":
@@ -1368,7 +1373,7 @@ def main(argv=None):
                 parser.error("stamp needs the command of the run")
             print("\n".join(stamp_lines(args.command)))
             return
-        build(args.runs, args.out)
+        build(args.runs, args.out, report_run=args.report_run)
     except DatasheetError as error:
         sys.exit(f"crispvector.datasheet: {error}")
     print(f"wrote {args.out}")
