@@ -333,8 +333,10 @@ the same circuit.
    * - W9
      - ``vm`` swept all 256 states at every corner and sample.
      - moderate
-     - ``vm`` sweeps the 79 states of the tables, and the 256-state sweep is the bench ``sweep`` of ``make
-       tables``.
-     - The clean-clone CI run of commit 3186795 took 55.8 minutes on a shared machine, above the 30 minutes aimed at.
+     - ``vm`` sweeps the distinct states of the tables, and the 256-state sweep is the bench ``sweep`` of ``make
+       sweep``, outside CI.
+     - The clean-clone CI run of commit 61b4d90 took 68.8 minutes, above the 30 minutes aimed at, on a machine
+       shared with two datasheet runs at a time for its first 40 minutes. The model, its agreement, p1db through
+       the model and func through the logic added to the 55.8 minutes of commit 3186795.
        The whole circuit simulates the extracted core, and the CPU time of each bench on it is given in the
        design notes ('Simulation time on the extracted core').

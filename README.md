@@ -71,8 +71,16 @@ figure for that state lies within 0.5 dB of the transient's at every corner. The
 differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the
 lower of the two. The noise figure takes the source at 290 K at every corner.
 
-The project's own rows from the design reviews are in `signoff/review.toml`, and the drawn core's are in
-`signoff/core.toml`; their results are in the Drawn blocks section and the design notes.
+The project's own rows from the design reviews are in `signoff/review.toml`. In the same CI run it met every row
+but two, which stand in the pending list after three recorded attempts each. The I branch's phase at 38 GHz moves
+3.49 to 6.76 degrees across codes over the corners (3 degree row, worst at fast_cold), and the unchanged branch
+settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the other corners). The drawn core's
+configuration, `signoff/core.toml`, passed whole (see Drawn blocks). `make crossed` runs the blocks' shortest
+benches at crossed corners outside CI, see the design notes.
+
+The whole `.ci/run` took 68.8 minutes on 8 cores, above the 30 minutes that CI aims at. It shared the machine with
+`make -j2 datasheet` for its first 40 minutes. The crispvector configuration's rows took 3273 s, most of it in
+p1db, whose model runs two transients before its own staircase, and func, and its three planted faults 586 s.
 
 ## Ports
 
