@@ -32,6 +32,8 @@ foreach band 0 1 2
     let raw = b{$band}_s{$index}
     source $ROOT/benches/tb/setstate.ngs
     noise v(rfout_p, rfout_n) vin lin 40 24g 43.5g
+    * a noise sweep of many points leaves the integrated plot current, and the densities lie in noise1
+    setplot noise1
     wrdata band/b{$band}_s{$index}.txt inoise_spectrum
     setplot const
     destroy all

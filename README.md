@@ -177,8 +177,9 @@ tables across their sub-bands, with failures listed in `build/records/failures.t
 
 A planted fault, `tests/faults/unit_degeneration.patch`, draws the degeneration resistor of the I and Q DACs' bit 0
 signal unit 2 um wide instead of 6 um, so every odd code falls short. The project's own row model_phase_error
-holds the model's RMS phase error of the tables to the specification's 4.0 degrees at tt, and must fail. In a run of
-the agree bench on a copy with the patch and the earlier tables, the model read 4.53 degrees (the whole circuit 4.59).
+holds the model's RMS phase error of the tables to the specification's 4.0 degrees at tt, and must fail. In a run
+of the agree bench on a copy with the patch and the present tables, the model read 4.86 degrees (the whole circuit
+4.89), and the CI run of commit 61b4d90 caught all three planted faults of `signoff/crispvector.toml`.
 
 ## Drawn blocks
 
