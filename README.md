@@ -173,7 +173,11 @@ state to find its output P1dB.
 (`python3 -m crispvector.tables --model`), which also writes the ROM, `tables/band_states.spice` and the code table.
 `make sweep` sweeps the 256 states of the whole circuit at tt and writes the tables the transistors alone would pick
 under `build/sweep`, for comparison. `make records` runs the model at the five corners and the noise of the three
-tables across their sub-bands, with failures listed in `build/records/failures.txt`.
+tables across their sub-bands, with failures listed in `build/records/failures.txt`. On commit f9018cd it failed
+as recorded there, on op1db_model at every corner (-10.39 to -12.70 dBm, the figures of the CI run). The model's
+figures of the tables at the five corners are those of the datasheet's model table. Across the band at tt the
+noise figure of the three tables reached 19.32 dB in the 24 to 30 GHz table, where the gain is lowest, and 15.78 and
+15.93 dB in the upper two (the stretch row is judged at 38 GHz only).
 
 A planted fault, `tests/faults/unit_degeneration.patch`, draws the degeneration resistor of the I and Q DACs' bit 0
 signal unit 2 um wide instead of 6 um, so every odd code falls short. The project's own row model_phase_error
