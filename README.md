@@ -233,11 +233,13 @@ merge happens when signoff writes the netlist and follows the buffer's rail diod
 four emitters (see the design notes), so an extracted simulation still draws one mismatch a dump group. This is
 pending.
 
-Two faults are planted, each a patch under `tests/faults` that signoff applies to a copy of the project. In
+Four faults are planted, each a patch under `tests/faults` that signoff applies to a copy of the project. In
 `signoff/core.toml` a missing via in the DAC's reference leg must fail LVS of the DAC. In
 `signoff/crispvector.toml` the gates of the push-pull of base line b are drawn onto the sign line sia instead of
 sib, so both base lines of a branch move together and the port load changes with the sign. The layout is drawn
 again and the whole circuit simulated on its extraction, where the input impedance spread must fail its phase row.
+The two other faults of that configuration, one DAC unit's degeneration drawn at the wrong size and the control
+logic's raw mode losing its priority, are described under Model and Control logic.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
 the benches below on their extracted netlists at the five corners. One run of the layout at commit 637cc69 passed
