@@ -12,8 +12,10 @@ import tomllib
 import numpy as np
 
 from .codes import BANDS, SWEEP_HZ, band_mask
+from .blockruns import read_ac
 from .compression import compression_point, dbm_from_peak
 from .errors import InputError, MeasureError
+from .model import agreement, circuit_s21, read_transfer
 from .noise import noise_figure_db
 from .phase import band_figures
 from .post import read_band_values, read_steps, read_stepped_state
@@ -336,21 +338,10 @@ def model_curve(run, state):
 
 def agreement_curves(run, table):
     """RMS phase error of each sub-band against frequency, the model's and the whole circuit's, from an agree run."""
-    from .blockruns import read_ac
-    from .model import read_transfer
-
     try:
-        transfer = read_transfer(run.folder)
-        curves = []
-        for band in range(len(BANDS)):
-            mask = band_mask(SWEEP_HZ, band)
-            circuit = []
-            for state in table[band]:
-                drive, output = read_ac(run.folder / f"circuit_{state:02x}.txt", 2)
-                circuit.append(2.0 * output / drive)
-            predicted = band_figures(SWEEP_HZ[mask], np.array([transfer.s21(state) for state in table[band]])[:, mask])
-            measured = band_figures(SWEEP_HZ[mask], np.array(circuit)[:, mask])
-            curves.append((predicted, measured))
+        states = sorted({state for band_states in table.values() for state in band_states})
+        runs = {state: read_ac(run.folder / f"circuit_{state:02x}.txt", 2) for state in states}
+        curves = agreement(read_transfer(run.folder), circuit_s21(runs), table)
     except (InputError, MeasureError) as error:
         raise DatasheetError(f"run {run.name}: {error}") from None
     difference = max(float(np.abs(model.rms_phase_deg - circuit.rms_phase_deg).max()) for model, circuit in curves)

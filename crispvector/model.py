@@ -20,17 +20,18 @@ from .blockruns import (
     Bench,
     amplitude,
     branch_state,
+    read_ac,
     step_phasors,
+    transfer_states,
 )
 from .codes import BANDS, STATE_COUNT, SWEEP_HZ, band_mask
 from .compression import compression_point, dbm_from_peak
 from .errors import InputError, MeasureError
 from .noise import noise_figure_db
 from .phase import band_figures
+from .post import CODE_TABLE, _figure, post_p1db
 from .schedule import NOISE_BAND, P1DB_BAND
 from .tables import read_code_table
-
-CODE_TABLE = Path("tables/code_tables.csv")
 TONE_INDEX = int(np.argmin(np.abs(SWEEP_HZ - TONE_HZ)))
 
 # input grid of the predicted compression curves
@@ -266,8 +267,6 @@ class Model:
 
 def read_transfer(folder):
     """The small-signal part fitted again from the AC block runs that a model, agree or p1db run left."""
-    from .blockruns import read_ac, transfer_states
-
     folder = Path(folder)
     runs = {state: read_ac(folder / f"blocks_{state:02x}.txt", 4) for state in transfer_states()}
     runs["summing"] = read_ac(folder / "summing.txt", 4)
@@ -285,12 +284,6 @@ def fit(bench, compression=True, noise=True):
         stepped = bench.staircase("compression", states, COMPRESSION_DBM, COMPRESSION_STEP_S)
         model.compression = Compression.fit(stepped, model.transfer, len(COMPRESSION_DBM), COMPRESSION_STEP_S)
     return model
-
-
-def _figure(name, value):
-    if isinstance(value, (int, np.integer)):
-        return f"{name} = {value}"
-    return f"{name} = {value:.6g}"
 
 
 def _bias_lines(bias):
@@ -342,21 +335,31 @@ def run_model(bench):
     return lines + _bias_lines(model.bias)
 
 
+def agreement(transfer, circuit, table):
+    """Band figures of each table, the model's and the whole circuit's, from circuit S21 by state."""
+    bands = []
+    for band in range(len(BANDS)):
+        mask = band_mask(SWEEP_HZ, band)
+        predicted = band_figures(SWEEP_HZ[mask], np.array([transfer.s21(state) for state in table[band]])[:, mask])
+        measured = band_figures(SWEEP_HZ[mask], np.array([circuit[state] for state in table[band]])[:, mask])
+        bands.append((predicted, measured))
+    return bands
+
+
+def circuit_s21(runs):
+    return {state: 2.0 * vectors[1] / vectors[0] for state, vectors in runs.items()}
+
+
 def run_agree(bench):
     """RMS phase error of the model and of the whole circuit, each table at each frequency."""
     table = read_code_table(CODE_TABLE)
     model = fit(bench, compression=False, noise=False)
     states = sorted({state for states in table.values() for state in states})
     runs, _ = bench.transfers("circuit", states)
-    circuit = {state: 2.0 * vectors[1] / vectors[0] for state, vectors in runs.items()}
 
     lines = []
     differences, predicted_worst, measured_worst = [], [], []
-    s21 = model.transfer.all_states()
-    for band in range(len(BANDS)):
-        mask = band_mask(SWEEP_HZ, band)
-        predicted = band_figures(SWEEP_HZ[mask], s21[list(table[band])][:, mask])
-        measured = band_figures(SWEEP_HZ[mask], np.array([circuit[state] for state in table[band]])[:, mask])
+    for band, (predicted, measured) in enumerate(agreement(model.transfer, circuit_s21(runs), table)):
         differences.append(float(np.abs(predicted.rms_phase_deg - measured.rms_phase_deg).max()))
         predicted_worst.append(predicted.summary()["rms_phase_deg"])
         measured_worst.append(measured.summary()["rms_phase_deg"])
@@ -375,8 +378,6 @@ def run_agree(bench):
 
 def run_p1db(bench):
     """The model's weakest state of the top table, stepped through compression on the whole circuit's blocks."""
-    from .post import post_p1db
-
     table = read_code_table(CODE_TABLE)
     model = fit(bench, noise=False)
     weakest, points = model.weakest(table[P1DB_BAND])
