@@ -13,13 +13,13 @@ OFFSETS_DEG = np.arange(0.0, STEP_DEG, 0.25)
 TARGET_GAINS_DB = np.arange(-12.0, 4.01, 0.5)
 GAIN_WEIGHTS = (4.0, 16.0, 64.0)
 SEEDS = 4
+MAX_PASSES = 50
+TOLERANCE = 1e-12
 
 # the mean gain's floor rises in these steps while the phase error stays within the allowance of the least
 PHASE_ALLOWANCE_DEG = 0.2
 FLOOR_STEP_DB = 0.1
 FLOOR_STEPS = 15
-MAX_PASSES = 50
-TOLERANCE = 1e-12
 
 
 @dataclass

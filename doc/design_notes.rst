@@ -1095,3 +1095,20 @@ one build stopped in the kit's PCell library with ``FileNotFoundError: /tmp/rfcm
 each preprocessed PCell module into the temporary folder under a fixed name and deletes it after loading, so two
 KLayout processes that start together delete each other's files. ``make layout`` and ``make picture`` now give each
 run a temporary folder of its own through TMPDIR. Two builds started together then both finished.
+
+Noise across the band read from the wrong plot
+----------------------------------------------
+
+The first ``make records`` (commit 743294c) failed in ``noise_band`` with ``no such vector inoise_spectrum``. A
+``.noise`` run of one frequency, as in the noise bench, leaves its densities in the current plot, but a sweep of
+40 points leaves the integrated totals (noise2) current and the densities in noise1. The deck now selects noise1
+before it writes the densities. The same ``make records`` listed every row the model missed as a failed run,
+because ``signoff sim`` exits non-zero on a missed row, and the target now lists such rows as printed.
+
+Datasheet on the project's own row
+----------------------------------
+
+The first ``make datasheet`` after the model (clean clone of commit 61b4d90) ran all of its simulations and then
+stopped in the generator, because the agree run judged model_phase_error, a row of ``signoff/crispvector.toml``
+and not of the specification's limits. The generator now reads the project's own rows beside the specification's,
+and it was run again on the same runs.
