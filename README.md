@@ -125,7 +125,8 @@ each rising edge. Reset is asserted with the clock and every input unknown, and 
 load. From the first assertion of reset on, the unknown output bits are counted every 100 ps and at every change of
 the state into reset_unknown, and a change of the state away from a rising edge while reset is released is a
 failure. No corner bears on the bench, so its rows are judged at tt, where `signoff sim signoff/crispvector.toml
-logic --corner tt` printed 0 failures and 0 unknown bits over 841 checks.
+logic --corner tt` printed 0 failures and 0 unknown bits over 841 checks on commit 34dbcdd, and the CI run of
+commit 61b4d90 gave 0 and 0 (see Results).
 
 The planted fault `tests/faults/raw_priority.patch` makes the logic try the table before raw mode, so logic_bench
 must fail. `signoff run --only faults` on a copy of the configuration without the layout fault caught it with 399
@@ -137,9 +138,8 @@ runs it in Icarus through ngspice's d_cosim. PULSE sources through ADC bridges m
 state, the period that the flow closes, the reset, the load strobe and band 2 at phase indices 0, 4 to
 28, each loaded on the edge that starts its 3 ns hold. DAC bridges with 50 ps edges drive the 1 kohm resistors into
 the pins. Reset is held through the operating point and released before the first edge, so each state's edge runs
-from 7 to 57 ps after its 3 ns boundary. With a 1 GHz clock and the earlier tables, the extracted core at tt read a
-worst phase error of 3.66 degrees (row function_typical, at most 11.25), against 3.80 with the PWL sources of an
-earlier CI run. That run took 15 minutes of CPU on a shared machine.
+from 7 to 57 ps after its 3 ns boundary. The CI run of commit 61b4d90 read a worst phase error of 1.87 to 4.08
+degrees over the corners on the extracted core (3.40 at tt), against 11.25, see Results.
 
 ## Model
 
