@@ -11,15 +11,31 @@ CROSSED := signoff/crossed.toml
 CROSSED_BENCHES := vce cbbuf_flip cbbuf_ac dac_law cbbuf_op front_sp
 CROSSED_CORNERS := ss_bcs_cold ff_wcs_hot ff_hot_low ss_cold_high tt_wcs tt_bcs
 DATASHEET := build/datasheet
+JOBS ?= $(shell nproc)
 # p1db is the longest run by far, so it is listed first and starts at once under make -j
 DATASHEET_RUNS := p1db.tt idd.tt $(foreach corner,$(CORNERS),model.$(corner) vm.$(corner) noise.$(corner)) agree.tt
 
-.PHONY: check test layout picture signoff bench review-bench tables sweep records review-runs corners compression crossed datasheet flow logic-picture clean
+# the python packages live in a virtual environment under build, made by the first target that needs them
+# debian's python refuses pip outside one, and its venv module needs python3-venv for ensurepip
+VENV := build/venv
+PYTHON_PACKAGES := scikit-rf numpy matplotlib pytest
+export VIRTUAL_ENV := $(abspath $(VENV))
+export PATH := $(VIRTUAL_ENV)/bin:$(PATH)
 
-# the test command of the project: measurement tests, then every configuration whole
+.PHONY: check test venv layout picture signoff bench review-bench tables sweep records review-runs corners compression crossed datasheet datasheet-runs flow logic-picture clean
+
+# the test command of the project: measurement tests, then the three configurations of ci whole
 check: test signoff
 
-test:
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv --clear $(VENV) || { apt-get update && apt-get install -y python3-venv && python3 -m venv --clear $(VENV); }
+	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
+
+# pytest exits 5 when it collects nothing, which fails the target like any other error
+test: venv
 	python3 -m pytest -q tests
 
 # the drawn blocks, one gds a cell under build/gds, which every simulation of the whole core extracts
@@ -35,27 +51,27 @@ picture: layout
 		klayout -zz -r layout/picture.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # the pending list is printed first, so every unmet row and unbuilt part shows in the log
-signoff: layout
+signoff: venv layout
 	cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run $(REVIEW)
 	signoff run $(DRAWN)
 
 # one bench at one corner while designing, nominal sample only
-bench: layout
+bench: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-review-bench: layout
+review-bench: venv layout
 	signoff sim $(REVIEW) $(BENCH) --corner $(CORNER)
 
 # code tables picked by the model at typical, with the rom and the testbench files written from them
-tables: layout
+tables: venv layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/tables
 	python3 -m crispvector.tables --model build/tables/spec/model/tt/model.json
 
 # all 256 states of the whole circuit swept at typical, and the tables the transistors alone would pick,
 # under build/sweep for comparison with the model's
-sweep: layout
+sweep: venv layout
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	rm -rf $(SWEEP) && mkdir -p $(dir $(SWEEP))
 	cp -r build/signoff/crispvector.sim.sweep/spec/sweep/tt/sp $(SWEEP)
@@ -63,7 +79,7 @@ sweep: layout
 
 # records too long for ci: the model at every corner (the tables' figures and the compression curves of the top
 # table in each model.json) and the noise of the three tables across their sub-bands at tt, failures recorded
-records: layout
+records: venv layout
 	rm -rf build/records && mkdir -p build/records
 	touch build/records/failures.txt
 	$(MAKE) -j2 $(addprefix record-model-,$(CORNERS)) record-noise
@@ -82,7 +98,7 @@ record-noise:
 		|| echo "noise_band exited with an error at tt, see build/records/noise_band.log" >> build/records/failures.txt
 
 # the review decks at typical, each log kept under build/review
-review-runs: layout
+review-runs: venv layout
 	mkdir -p build/review
 	for bench in $(REVIEW_BENCHES); do \
 		signoff sim $(REVIEW) $$bench --corner tt > build/review/$$bench.tt.log 2>&1 \
@@ -91,7 +107,7 @@ review-runs: layout
 	cat build/review/*.tt.log
 
 # every bench of the main configuration at every corner, failures recorded under build/corners
-corners: layout
+corners: venv layout
 	mkdir -p build/corners
 	rm -f build/corners/failures.txt
 	for corner in $(CORNERS); do \
@@ -104,7 +120,7 @@ corners: layout
 	cat build/corners/rows.txt
 
 # compression of the vgas and adder alone at every corner, beside p1db's whole-circuit figure
-compression: layout
+compression: venv layout
 	mkdir -p build/compression
 	rm -f build/compression/failures.txt
 	for corner in $(CORNERS); do \
@@ -116,7 +132,7 @@ compression: layout
 # the shortest bench of each block at the crossed corners, outside make check
 # two benches run at once, each walking the corners in turn, because a second run of the same bench would empty
 # the first one's folder under build/signoff
-crossed: layout
+crossed: venv layout
 	rm -rf build/crossed && mkdir -p build/crossed
 	touch build/crossed/failures.txt
 	$(MAKE) -j2 $(addprefix crossed-,$(CROSSED_BENCHES))
@@ -136,14 +152,17 @@ crossed-%:
 		[ $$status -eq 0 ] || echo "$* exited $$status at $$corner, see $$log" >> build/crossed/failures.txt; \
 	done
 
-# doc/datasheet.rst and its plots from the runs below, which make datasheet repeats every time
-datasheet: $(addprefix $(DATASHEET)/,$(addsuffix .log,$(DATASHEET_RUNS)))
+# doc/datasheet.rst and its plots from the runs below, which make datasheet repeats every time, one run a core
+datasheet: venv layout
+	$(MAKE) -j$(JOBS) datasheet-runs
 	python3 -m crispvector.datasheet $(DATASHEET)
+
+datasheet-runs: $(addprefix $(DATASHEET)/,$(addsuffix .log,$(DATASHEET_RUNS)))
 
 # one run a bench and corner, each in its own folder, so that parallel runs never share one
 # the log starts with the command and commit and ends with the run time and exit status, which the generator reads
 # signoff sim exits 1 where a binding row is missed, so the generator, not make, judges a run that exits 1
-$(DATASHEET)/%.log: layout
+$(DATASHEET)/%.log: venv layout
 	mkdir -p $(DATASHEET)
 	@command="signoff sim $(CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 --out $(DATASHEET)/$*"; \
 	echo "$$command"; \

@@ -740,8 +740,9 @@ def design_section(context):
         "",
         "The core (CB buffer, VGAs, DACs and adder loads) is drawn. The hybrids, the CB collector resonators and "
         "the peaking inductors are lumped cells on its pins. Every simulated figure below comes from the whole "
-        f"circuit with the core taken from its extraction and is labelled \"{LABEL.lower()}\". signoff names "
-        "these runs schematic because lumped cells without layout are in the netlist.",
+        f"circuit with the core taken from its extraction and is labelled \"{LABEL.lower()}\" in the plots and "
+        f"\"{EXTRACTED}\" in the tables. signoff names these runs schematic because lumped cells without layout "
+        "are in the netlist. Figures of the Python model are labelled \"model\".",
         "",
     ]
 
@@ -1168,10 +1169,22 @@ def model_section(context):
     return lines + [provenance(runs), ""]
 
 
+# one source label for each kind of figure, as the specification names them
 SOURCES = {
-    "model": "model, fitted from block runs of the extracted core",
-    "agree": "model against the extracted core with lumped passives",
+    "model": "model",
+    "agree": "model against extracted",
+    "logic": "RTL",
+    "flow": "routed logic",
 }
+EXTRACTED = "extracted"
+
+
+def source_label(row):
+    bench, _, figure_name = row["figure"].partition(".")
+    if bench == "agree" and figure_name.startswith("model_"):
+        return SOURCES["model"]
+    return SOURCES.get(bench, EXTRACTED)
+
 
 ROW_BENCHES = ("vm", "noise", "p1db", "idd", "model", "agree")
 
@@ -1224,22 +1237,23 @@ def result_row(row, context):
             corner += f" (only {join_words([entry.corner for entry in runs])} run)"
         elif len(runs) > 1:
             corner += f" (worst of {len(runs)})"
-        return [label, limit, _value_text(row, value), _status(row, met, pending), corner, SOURCES.get(bench, LABEL.lower()), run.name]
+        return [label, limit, _value_text(row, value), _status(row, met, pending), corner, source_label(row), run.name]
 
     report = context.report
     if report and name in report.items:
         item = report.items[name]
         value = report.figures.get(name)
-        figure_text = _value_text(row, value) if isinstance(value, (int, float)) else item.get("text", "")
+        if not isinstance(value, (int, float)):
+            raise DatasheetError(f"{report.path}: row {name} has no figure")
         at = re.search(r" at (\w+)", item.get("text", ""))
         return [
             label,
             limit,
-            figure_text,
-            item.get("status", ""),
+            _value_text(row, value),
+            _status(row, _met(row, value), pending),
             at.group(1) if at else "",
-            "whole signoff run",
-            f"``{report.path}``",
+            source_label(row),
+            f"{bench}, ``{report.path}``",
         ]
     return [label, limit, "not run by this target", "", "", "", ""]
 

@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from crispvector.datasheet import (
+    Context,
+    Report,
     DatasheetError,
     check_status,
     couplings,
@@ -16,6 +18,7 @@ from crispvector.datasheet import (
     read_report,
     read_run,
     read_supply_currents,
+    result_row,
     series_resistor,
     spice_value,
 )
@@ -250,3 +253,35 @@ def test_missing_runs_fail_with_the_log_named(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as error:
         main([str(tmp_path / "runs")])
     assert "vm.tt.log: no such run log" in str(error.value.code)
+
+
+def _report_context(figures, pending=()):
+    items = {name: {"name": name, "status": "fail", "text": f"{value} at slow_cold"} for name, value in figures.items()}
+    report = Report("report.json", "OPEN", dict(figures), items, [])
+    return Context({}, {}, {}, set(pending), report, None, "", False)
+
+
+@pytest.mark.parametrize(
+    "row, value, pending, status, source",
+    [
+        ({"name": "mismatch", "figure": "vm.rms_phase_deg", "max": 4.0, "samples": 10}, 5.28, True, "missed, pending", "extracted"),
+        ({"name": "mismatch", "figure": "vm.rms_phase_deg", "max": 4.0, "samples": 10}, 3.99, False, "met", "extracted"),
+        ({"name": "own", "figure": "agree.model_rms_phase_deg", "max": 4.0}, 2.78, False, "met", "model"),
+        ({"name": "agreement", "figure": "agree.rms_phase_diff_deg", "max": 0.7}, 0.28, False, "met", "model against extracted"),
+        ({"name": "slack", "figure": "flow.setup_slack_ns", "min": 0.0}, -0.003, False, "missed", "routed logic"),
+    ],
+)
+def test_report_rows_take_one_status_word_and_source(row, value, pending, status, source):
+    keys = [f"crispvector:spec:{row['name']}"] if pending else []
+    cells = result_row(row, _report_context({row["name"]: value}, keys))
+    assert cells[3] == status
+    assert cells[4] == "slow_cold"
+    assert cells[5] == source
+
+
+def test_report_row_without_a_figure_fails():
+    row = {"name": "stability", "figure": "stab.mu_min", "min": 1.0}
+    context = _report_context({})
+    context.report.items["stability"] = {"name": "stability", "status": "fail", "text": "crashed"}
+    with pytest.raises(DatasheetError, match="no figure"):
+        result_row(row, context)
