@@ -33,8 +33,17 @@ xqqnb cq_n bqa eqn gnd npn13G2 nx=2
 
 * collector rails one vbe below vcc, which falls as the ptat emitter level falls and holds the
 * collector-emitter under 1.6 v at fast_cold with the collector-base above 0 v at slow_hot
-xqdi vcc vcc raili gnd npn13G2 nx=4
-xqdq vcc vcc railq gnd npn13G2 nx=4
+* each rail diode is written as four one-emitter devices, which lvs matches to the drawn four-emitter device.
+* written as one device of four emitters, it led the netlist that signoff writes from the extraction to merge
+* each group of four vga dump devices into one, with one mismatch draw a group
+xqdia vcc vcc raili gnd npn13G2 nx=1
+xqdib vcc vcc raili gnd npn13G2 nx=1
+xqdic vcc vcc raili gnd npn13G2 nx=1
+xqdid vcc vcc raili gnd npn13G2 nx=1
+xqdqa vcc vcc railq gnd npn13G2 nx=1
+xqdqb vcc vcc railq gnd npn13G2 nx=1
+xqdqc vcc vcc railq gnd npn13G2 nx=1
+xqdqd vcc vcc railq gnd npn13G2 nx=1
 xcri raili gnd cap_cmim w=36u l=36u
 xcrq railq gnd cap_cmim w=36u l=36u
 

@@ -78,10 +78,6 @@ settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the
 configuration, `signoff/core.toml`, passed whole (see Drawn blocks). `make crossed` runs the blocks' shortest
 benches at crossed corners outside CI, see the design notes.
 
-The whole `.ci/run` took 68.8 minutes on 8 cores, above the 30 minutes that CI aims at. It shared the machine with
-`make -j2 datasheet` for its first 40 minutes. The crispvector configuration's rows took 3273 s, most of it in
-p1db, whose model runs two transients before its own staircase, and func, and its three planted faults 586 s.
-
 ## Ports
 
 | Port | Direction | Description |
@@ -185,6 +181,13 @@ holds the model's RMS phase error of the tables to the specification's 4.0 degre
 of the agree bench on a copy with the patch and the present tables, the model read 4.86 degrees (the whole circuit
 4.89), and the CI run of commit 61b4d90 caught all three planted faults of `signoff/crispvector.toml`.
 
+A second planted fault of the model, `tests/faults/hybrid_ports.patch`, is a slip in a lumped cell outside the
+core. The quadrature hybrid's subcircuit line swaps its through and coupled ports, so each hybrid feeds the I half of
+the buffer from its -90 degree output and the Q half from its 0 degree output, and every state's phase turns the
+wrong way. The row model_phase_error must fail. In a run of the agree bench at tt on a copy with the patch, the model
+read 104.4 degrees (the whole circuit 104.5) in 34 s of CPU. The sign of the collector resonator's coupling,
+also tried as a slip, moved the model's figure only from 2.78 to 3.33 degrees, which no row catches.
+
 ## Drawn blocks
 
 `make layout` runs `layout/core.py`, a KLayout script that places the kit's PCells and draws the wires, and writes
@@ -227,19 +230,19 @@ unit), with the units of every bit mirrored about the middle of the array and a 
 loads are two rsil bars about a substrate tie strip. Inner nets that benches probe (the buffer's emitter, base and
 on-level nets, the DAC units' emitter and source nets, the tails and the VGA inputs) are labelled in the top cell.
 
-The extracted netlist holds every VGA signal device as its own one-emitter instance. Each group of four dump devices
-on the same four nets comes out as one npn13G2 of four emitters, though Magic extracts all 64 VGA devices apart. The
-merge happens when signoff writes the netlist and follows the buffer's rail diodes, which are drawn as npn13G2 of
-four emitters (see the design notes), so an extracted simulation still draws one mismatch a dump group. This is
-pending.
+The extracted netlist holds every VGA device as its own one-emitter instance, so an extracted simulation draws one
+mismatch a device. This holds because the schematic writes each of the buffer's rail diodes as four one-emitter
+devices, which LVS matches to the drawn four-emitter device. Written as one four-emitter device, it led the netlist
+that signoff writes to merge each group of four dump devices into one (see the design notes).
 
-Four faults are planted, each a patch under `tests/faults` that signoff applies to a copy of the project. In
+Five faults are planted, each a patch under `tests/faults` that signoff applies to a copy of the project. In
 `signoff/core.toml` a missing via in the DAC's reference leg must fail LVS of the DAC. In
 `signoff/crispvector.toml` the gates of the push-pull of base line b are drawn onto the sign line sia instead of
 sib, so both base lines of a branch move together and the port load changes with the sign. The layout is drawn
 again and the whole circuit simulated on its extraction, where the input impedance spread must fail its phase row.
-The two other faults of that configuration, one DAC unit's degeneration drawn at the wrong size and the control
-logic's raw mode losing its priority, are described under Model and Control logic.
+The three other faults of that configuration, one DAC unit's degeneration drawn at the wrong size, the lumped
+hybrid's through and coupled ports swapped in its subcircuit line, and the control logic's raw mode losing its
+priority, are described under Model and Control logic.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
 the benches below on their extracted netlists at the five corners. One run of the layout at commit 637cc69 passed
@@ -260,25 +263,9 @@ An extracted core is one flat subcircuit, so a buffer device that the schematic 
 run `benches/tb/cbpath.sh`, which looks for the flat name in the run's netlist and leaves the path in the variable
 `cb`, and the vce post script accepts both forms.
 
-The extracted core holds 178 lv NMOS and 33 hv PMOS fingers, each its own device, and 95 npn13G2 (45 of one
-emitter). Every operating point of it needs gmin stepping, so `signoff/crispvector.toml` passes ngspice's
-`noopiter`, which skips the plain Newton attempt that always fails. CPU time of each bench at tt, one thread a run
-and two runs at once, on the layout of commit 7386e9e, before the VGA devices were drawn apart:
-
-| Bench | Extracted core | Schematic, commit 7386e9e |
-|---|---|---|
-| vm | 37 s | 32 s |
-| sweep (`make tables`) | 124 s | |
-| zin | 98 s | 103 s |
-| stab | 211 s | 227 s |
-| p1db | 1263 s with 31 steps, about 60 percent of that with 21 | 668 s |
-| func | 445 s | 203 s |
-| vce | 86 s | 99 s |
-| idd | 394 s with 20 ps steps, 205 s with 50 ps | 159 s |
-| noise | 16 s | 14 s |
-
-The slow and hot corners cost two to seven times tt where operating points dominate (vm 90 s, zin 345 s and stab
-568 s at slow_hot, vm 150 s and vce 630 s at fast_hot).
+The extracted core holds 178 lv NMOS and 33 hv PMOS fingers, each its own device, and its operating points converge
+only by gmin stepping, so `signoff/crispvector.toml` passes ngspice's `noopiter`, which skips the plain Newton
+attempt that always fails. The CPU time of every bench is given in the design notes.
 
 ## Control logic flow
 
@@ -303,37 +290,19 @@ see the design notes.
 The figures come from `make flow` on commit 61b4d90, and the picture from `make logic-picture`, which runs the flow
 again, on the same commit. The flow's `make lvs` fails as installed and is not run.
 
-## Tools
+## Targets
 
-The project needs `signoff`, the sign-off command installed on the machine, and it is the project's sign-off. Only
-a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
-It also needs ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13 built with libvvp, KLayout
-0.30, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 or later with numpy, scikit-rf, matplotlib and
-pytest. The control logic's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` with its OpenROAD, Yosys (with slang)
-and KLayout.
-
-Debian's python3 refuses `pip install` outside a virtual environment, so the packages go into `build/venv`
-(Debian's python3-venv package provides the venv module). On a fresh machine, from the project's root:
-
-```
-python3 -m venv build/venv
-build/venv/bin/python3 -m pip install scikit-rf numpy matplotlib pytest
-export PATH=$PWD/build/venv/bin:$PATH
-make check
-```
-
-`.ci/run` does the same from a fresh clone, installing python3-venv with apt-get where the venv module is missing.
-
-`make check` is the test command. It runs the measurement tests and then `signoff run` on each configuration in
-`signoff/`.
+Every target that runs Python makes the virtual environment `build/venv` first, as `make check` does.
 
 | Target | Does |
 |---|---|
-| `make check` | pytest, then every configuration whole |
+| `make check` | `make test`, then `signoff run` on `signoff/crispvector.toml`, `review.toml` and `core.toml`, after printing `signoff/pending` |
+| `make test` | the measurement tests in pytest |
+| `make venv` | the virtual environment under `build/venv` with numpy, scikit-rf, matplotlib and pytest |
 | `make layout` | the drawn blocks and the core, one GDS a cell under `build/gds` |
 | `make picture` | `doc/core_layout.png`, the core's layout as drawn, generated by `layout/picture.py` |
-| `make bench BENCH=vm CORNER=tt` | one bench at one corner, nominal sample only |
-| `make review-bench BENCH=cbbuf_op CORNER=slow_hot` | one review deck at one corner |
+| `make bench BENCH=vm CORNER=tt` | one bench of `signoff/crispvector.toml` at one corner, nominal sample only |
+| `make review-bench BENCH=cbbuf_op CORNER=slow_hot` | one bench of `signoff/review.toml` at one corner |
 | `make tables` | the model at tt picks the code tables, and the ROM and testbench tables are written from them |
 | `make sweep` | sweeps all 256 states at tt (bench `sweep`) and writes the tables the transistors alone would pick under `build/sweep` |
 | `make records` | the model at every corner and the noise across the band, logs and failures under `build/records` |
@@ -341,20 +310,19 @@ make check
 | `make corners` | every bench at every corner, logs and failures under `build/corners` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `signoff/crossed.toml`, logs and failures under `build/crossed` |
 | `make compression` | the VGAs and adder alone stepped through compression at every corner, logs under `build/compression` |
-| `make -j2 datasheet` | the runs of the datasheet, logs under `build/datasheet`, then `doc/datasheet.rst` and its plots in `doc/datasheet`, generated by `python3 -m crispvector.datasheet`, in about 15 minutes from a clean clone, most of them the p1db run |
+| `make datasheet` | the runs of the datasheet, one a core (`JOBS=N` sets how many at once), logs under `build/datasheet`, then `doc/datasheet.rst` and its plots in `doc/datasheet`, generated by `python3 -m crispvector.datasheet` |
 | `make flow` | the control logic through the stock OpenROAD flow and timed at slow and fast, under `build/flow` |
 | `make logic-picture` | `make flow`, then `doc/logic_layout.png` from the flow's routing view by `flow/picture.py` |
 
-## Layout
+## Folders
 
 | Folder | Contents |
 |---|---|
 | `cells` | one subcircuit a file: qhybrid, cbbuf, cbtank, vga, dac, adder_load, peaking, and the levels front, core (the drawn part), crispvector |
 | `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks, `benches/logic` the control logic's testbench and its d_cosim wrapper |
-| `logic` | the control logic and its generated ROM |
+| `logic` | the control logic in SystemVerilog and its ROM, generated by `python3 -m crispvector.tables` |
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts, the model and its block runs, the control logic's bench, the datasheet generator |
 | `tables` | generated code tables, with `python3 -m crispvector.tables` as their generator |
-| `logic` | the control logic in SystemVerilog and its generated rom |
 | `flow` | the flow's configuration, constraints, track and routing settings, the flow script and its timing script |
 | `layout` | the KLayout script that draws the blocks and the core, and the one that draws its picture |
 | `signoff` | the configurations `crispvector` (the specification's rows, with a copy of the locked limits), `review` (the project's own rows), `core` (the drawn core) and `crossed` (crossed corners, run only by `make crossed`), and `pending` |
