@@ -1112,3 +1112,20 @@ The first ``make datasheet`` after the model (clean clone of commit 61b4d90) ran
 stopped in the generator, because the agree run judged model_phase_error, a row of ``signoff/crispvector.toml``
 and not of the specification's limits. The generator now reads the project's own rows beside the specification's,
 and it was run again on the same runs.
+
+Dump groups merged in the netlist of the extraction
+---------------------------------------------------
+
+Magic extracted every VGA device of the core apart, but the netlist that signoff writes from that extraction joined
+each group of four dump devices on the same four nets into one npn13G2 of four emitters, so an extracted mismatch
+run drew one area factor a dump group. On commit 47aef6f, after ``signoff sim signoff/crispvector.toml func
+--corner tt --samples 0 -j 1 --out build/base/func.tt``, the command ``grep -ci '^x.*npn13g2' FILE`` counted 119
+devices in ``build/base/func.tt/cells/core/flat.spice`` and 95 in ``build/base/func.tt/netlists/core.spice``,
+where 10 devices of four emitters stood for the two rail diodes and the eight dump groups.
+
+The merge followed the schematic's rail diodes, each written as one device of four emitters. With each rail diode
+written as four one-emitter devices and the layout unchanged, LVS of ``signoff/core.toml`` still matched, and the
+same count after a noise run at tt gave 119 in both files, every VGA device apart and only the two drawn rail
+diodes of four emitters. The noise figure at tt read 14.69 dB, against 14.71 dB in the CI run of commit 61b4d90.
+The schematic keeps the four one-emitter rail diodes, and the row that listed the merge as a fault of signoff is
+gone.

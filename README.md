@@ -78,6 +78,35 @@ settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the
 configuration, `signoff/core.toml`, passed whole (see Drawn blocks). `make crossed` runs the blocks' shortest
 benches at crossed corners outside CI, see the design notes.
 
+## Getting started
+
+On a machine with the tools below, two commands cover the project, each typed in the project's root:
+
+| Command | Does | 8 cores | 2 cores |
+|---|---|---|---|
+| `make check` | the tests: pytest, then `signoff run` on the configurations `crispvector`, `review` and `core` | TIME_CHECK_8 | TIME_CHECK_2 |
+| `make datasheet` | the datasheet's runs, one a core, then `doc/datasheet.rst` and its plots | TIME_SHEET_8 | TIME_SHEET_2 |
+
+Each command first makes its own virtual environment, `build/venv`, with numpy, scikit-rf, matplotlib and pytest
+from PyPI, because Debian's python3 refuses `pip install` outside one. Where the venv module is missing it installs
+Debian's python3-venv with apt-get, which needs root. `.ci/run` installs make where it is missing, checks that the
+tools are there and runs `make check`.
+
+The project needs:
+
+- `signoff`, the sign-off command installed on the machine, which is the project's sign-off. Only a last line of
+  `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+- ngspice 45 with its d_cosim library for Icarus (ivlng), and Icarus Verilog 13 built with libvvp.
+- KLayout 0.30 and the IHP SG13G2 kit under `$PDK_ROOT`.
+- OpenROAD-flow-scripts in `$FLOW_HOME`, with its OpenROAD and Yosys (with slang), for the control logic's flow.
+- GNU make and Python 3.11 or later.
+
+`make check` runs three of the four configurations in `signoff/`. The fourth, `signoff/crossed.toml`, runs the
+blocks' shortest benches at six crossed corners of process, supply and temperature that the specification does not
+name. It is a design study, run only by `make crossed`, because the locked corners are the five of the
+specification and the crossed runs would add about an hour of CPU time to CI (two runs at a time took about 30
+minutes at commit 4efdcce, see the design notes).
+
 ## Ports
 
 | Port | Direction | Description |
