@@ -1129,3 +1129,10 @@ same count after a noise run at tt gave 119 in both files, every VGA device apar
 diodes of four emitters. The noise figure at tt read 14.69 dB, against 14.71 dB in the CI run of commit 61b4d90.
 The schematic keeps the four one-emitter rail diodes, and the row that listed the merge as a fault of signoff is
 gone.
+
+With every dump device apart in the extracted netlist, the ten fixed-seed samples of ``vm`` at tt read 3.08 to
+3.99 degrees of RMS phase error (``signoff sim signoff/crispvector.toml vm --corner tt --samples 10 -j 2`` on the
+extracted core of commit 7cc0a1b, the post scripts rerun in each run folder), against 3.89 to 5.28 degrees with
+nine samples above 4.0 in the CI run of commit 47aef6f. Every sample now meets the specification's 4.0 degrees,
+the worst (sample 4, 3.985 degrees) by 0.015 degrees, so the mismatch row left the pending list. The nominal
+sample read 2.83 degrees as before. The plan's budget of 3.2 degrees is not met by six of the samples.
