@@ -25,7 +25,7 @@ xqf cf ib base gnd npn13G2 nx=1 selft=0          ; smallest device, about 80 uA
 xrpd base gnd gnd rppd w=1u l=75u        ; 50 uA floor so the follower never cuts off
 
 * follower collector clamp, on only without ib
-xmcf cf unbiased gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=15.3p ad=15.3p ps=91u pd=91u  ; pulls cf under 0.1 V from a gate near 0.9 V at slow_hot
+xmcf cf unbiased gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=15.3p ad=15.3p ps=91u pd=91u  ; pulls cf under 0.5 V from a gate of 0.86 V at slow_hot
 
 .ends dac_bias
 
@@ -103,7 +103,7 @@ xmp sp vddl gnd gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=
 
 * bias-loss sense on the replica collector
 * without ib, rep would float up to vcc and lift the tails past 1.6 V over the units. The pmos then holds
-* cp near 1.1 V, which keeps rep and the tails near their working levels. In operation cp sits at least 0.2 V below ib.
+* cp at 1.1 to 1.3 V, which keeps rep and the tails near their working levels. In operation cp sits at least 0.2 V below ib.
 xmpc unbiased ib cp cp sg13_hv_pmos w=80u l=0.45u ng=8 as=15.3p ad=15.3p ps=91u pd=91u  ; wide enough that cp follows the divider below
 xrun unbiased gnd gnd rppd w=1u l=6.5u  ; 1.7 kohm against the 2.3 kohm of the replica loads, cp near 1.1 V
 
