@@ -1131,8 +1131,91 @@ The schematic keeps the four one-emitter rail diodes, and the row that listed th
 gone.
 
 With every dump device apart in the extracted netlist, the ten fixed-seed samples of ``vm`` at tt read 3.08 to
-3.99 degrees of RMS phase error (``signoff sim signoff/crispvector.toml vm --corner tt --samples 10 -j 2`` on the
-extracted core of commit 7cc0a1b, the post scripts rerun in each run folder), against 3.89 to 5.28 degrees with
-nine samples above 4.0 in the CI run of commit 47aef6f. Every sample now meets the specification's 4.0 degrees,
-the worst (sample 4, 3.985 degrees) by 0.015 degrees, so the mismatch row left the pending list. The nominal
-sample read 2.83 degrees as before. The plan's budget of 3.2 degrees is not met by six of the samples.
+3.99 degrees of RMS phase error on the extracted core of commit 7cc0a1b (``signoff sim signoff/crispvector.toml vm
+--corner tt --samples 10``), against 3.89 to 5.28 degrees with nine samples above 4.0 in the CI run of commit
+47aef6f, where the dump groups were merged. The devices that hold the HBTs under 1.6 V without a bias current (see
+the next note) then changed the order in which the extracted devices take their draws, and the same run on commit
+652df80 read 2.67 to 4.17 degrees, two samples above 4.0 (4.02 and 4.17). The nominal sample read 2.83 degrees in
+both. The row stays pending, and the ten draws show that it now turns on the draw rather than on a leak that every
+sample shares.
+
+HBTs at the full supply without a bias current
+----------------------------------------------
+
+With all three bias currents missing and the supplies up, ``vce`` read 2.5 V across an HBT at tt on commit 47aef6f,
+against the specification's 1.6 V. A scratch copy of the ``vce`` deck, kept outside the repository, cut ib_cb, ib_i
+and ib_q one at a time and all together in states 0x00 and 0xff. Without ib_cb the sink mirror and the on-level
+die, the base lines and the CB emitters fall to about 0.05 V, and the collector rails, each a diode below vcc that
+now carries only leakage, sit 0.4 to 0.6 V below vcc, so the CB devices held 1.67 to 2.11 V. The rails cannot be
+pulled down, because the rail diode itself would then take the supply. Without ib_i (or ib_q) the DAC's reference
+and base line fall to ground, the follower's and the replica's collectors rise to vcc through their resistors, and
+the VGA's replica node rep lifts the tails to about vcc - 0.45 V, which put 2.0 to 2.3 V across the DAC units.
+
+The fix holds the emitters and tails near their working levels and clamps the two DAC collectors that have nothing
+else to hold them:
+
+- In the CB buffer an inverter on vddl senses ib_cb and, without it, turns on a fallback leg beside the on-level's
+  mirror leg, which feeds the on-level 0.5 to 1.6 times its usual current over the corners, so the emitters follow
+  it with the sinks off. In operation the inverter's output sits under 4 mV and the leg's source is above its gate.
+- In each DAC an hv PMOS from the replica's collector to a 1.7 kohm rppd, gated by ib, is off in operation (cp sits
+  at least 0.2 V below ib). Without ib it holds cp at 1.1 to 1.3 V, and its drain drives an hv NMOS clamp that pulls
+  the follower's collector under 0.5 V.
+
+PMOS and clamp 10 um wide left the follower at 2.29 V at tt, 40 um left 1.55 V, and a 1.56 kohm load lost the
+clamp's gate drive at slow_hot (2.03 V), so 80 um devices with 1.7 kohm were kept. The inverter's PMOS at 0.3/2 um
+broke Metal1 spacing at its gate strap (M1.b) and was redrawn at 0.75/5 um. The new devices sit inside the old
+outlines, and the core's area is unchanged.
+
+Highest HBT collector-emitter voltage with a bias current missing, scratch deck, before on the schematic of commit
+47aef6f and after on the extraction of commit b347fbf:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - ib_cb missing, before
+     - 1.94 V
+     - 1.67 V
+     - 1.91 V
+     - 1.94 V
+     - 2.11 V
+   * - ib_i or ib_q missing, and all three, before
+     - 2.50 V
+     - 2.38 V
+     - 2.38 V
+     - 2.63 V
+     - 2.63 V
+   * - ib_cb missing, after
+     - 1.20 V
+     - 1.10 V
+     - 1.30 V
+     - 1.39 V
+     - 1.42 V
+   * - ib_i or ib_q missing, after
+     - 1.32 V
+     - 1.22 V
+     - 1.28 V
+     - 1.39 V
+     - 1.47 V
+   * - all three missing, after
+     - 1.32 V
+     - 1.20 V
+     - 1.30 V
+     - 1.39 V
+     - 1.47 V
+
+Normal operation did not move beyond the tolerances set before the change, in ``signoff sim ... --samples 0 -j 1``
+runs of the extracted core at tt, slow_hot and fast_hot: vce_max 1.198 V at tt and 1.4153 V at fast_hot unchanged,
+the lowest CB collector-base within 0.01 mV, the power-up peak within 0.4 mV, zin within 0.002 percent and 0.004
+degrees, vm's RMS phase and gain errors unchanged and its mean gain 4 to 5 mdB higher, the supply current 29.733 mA
+at tt unchanged, mu 1.0512 to 1.0517 at tt and p1db -11.208 to -11.190 dBm at tt. With ib_cb missing at fast_cold
+the off CB devices sit about 1.06 V reverse-biased from base to emitter, which no row judges.
+
+At fast_hot the schematic of 47aef6f lost one operating point in ``vce`` (state 0x5c), and the rest of that sweep
+settled into another solution. The schematic with the fix solved every state there. The cause of the lost state
+was not isolated.
