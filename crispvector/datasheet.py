@@ -1031,7 +1031,8 @@ def compression_section(context):
     return heading("Compression") + [
         f"The p1db run fits the model at its corner, takes the state of the sub-band {P1DB_BAND} table with the "
         f"model's lowest output P1dB at {tone}, and steps the available input power from {powers[0]:g} to "
-        f"{powers[-1]:g} dBm in {step:g} dB steps through compression in one transient. The output tone of each "
+        f"{powers[-1]:g} dBm in one transient, in {step:g} dB steps from {powers[3]:g} dBm through compression "
+        "after the three small-signal steps. The output tone of each "
         "step is taken over the second half of the step. The run is long on the extracted core, so this target "
         "runs it at tt only. The grey line is the model's curve for the same state, from the model run at tt.",
         "",

@@ -37,10 +37,12 @@ TONE_INDEX = int(np.argmin(np.abs(SWEEP_HZ - TONE_HZ)))
 # input grid of the predicted compression curves
 CURVE_DBM = np.arange(COMPRESSION_DBM[0], COMPRESSION_DBM[-1] + 1e-9, 0.05)
 
-# the transient staircase of the weakest state, 1 db steps of 0.5 ns; the stepped states of the model settle
-# within 0.1 ns of a step
-P1DB_DBM = tuple(float(power) for power in range(-25, -4))
-P1DB_STEP_S = 0.5e-9
+# the transient staircase of the weakest state, 0.25 ns a step. The three lowest steps set the small-signal gain,
+# and the 1 dB steps from -14 dBm start 2.7 dB below the input that compresses the weakest state at any corner, so
+# the flat steps between them are left out.
+P1DB_SMALL_SIGNAL_DBM = (-25.0, -24.0, -23.0)
+P1DB_DBM = P1DB_SMALL_SIGNAL_DBM + tuple(float(power) for power in range(-14, -4))
+P1DB_STEP_S = 0.25e-9
 
 
 def fields(state):

@@ -183,12 +183,23 @@ def weakest_check(predicted, stepped, path):
         )
 
 
+# the staircase may leave out steps below compression, but never across it
+BRACKET_DB = 1.0
+
+
 def _stepped_compression(folder, time, vout):
     steps = read_steps(folder / "p1db_steps.txt")
     windows = [(start + (stop - start) / 2, stop) for start, stop, _ in steps]
     powers = np.array([power for _, _, power in steps])
     amplitudes = [abs(tone(time, vout, P1DB_TONE_HZ, *window)) for window in windows]
-    return compression_point(powers, amplitudes), powers, windows
+    point = compression_point(powers, amplitudes)
+    below, above = powers[powers <= point.input_dbm].max(), powers[powers >= point.input_dbm].min()
+    if above - below > BRACKET_DB + 1e-9:
+        raise MeasureError(
+            f"{folder / 'p1db_steps.txt'}: compression at {point.input_dbm:.2f} dBm falls between steps "
+            f"{below:g} and {above:g} dBm, more than {BRACKET_DB:g} dB apart"
+        )
+    return point, powers, windows
 
 
 def post_vga_p1db(folder):

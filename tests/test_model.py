@@ -6,7 +6,9 @@ import pytest
 from crispvector.blockruns import (
     COMPRESSION_CODES,
     COMPRESSION_DBM,
+    COMPRESSION_STEP_S,
     CODES,
+    EDGE_S,
     I,
     LEAK_STATES,
     Q,
@@ -15,12 +17,15 @@ from crispvector.blockruns import (
     noise_states,
     read_ac,
     read_noise,
+    step_windows,
     transfer_states,
 )
 from crispvector.codes import SWEEP_HZ
+from crispvector.compression import compression_point
 from crispvector.errors import InputError, MeasureError
-from crispvector.model import TONE_INDEX, Compression, Model, Noise, Transfer, fields
+from crispvector.model import P1DB_DBM, P1DB_STEP_S, TONE_INDEX, Compression, Model, Noise, Transfer, fields
 from crispvector.tables import read_predictions
+from crispvector.waveform import window_grid
 
 FREQ = SWEEP_HZ / 38e9
 
@@ -204,6 +209,32 @@ def test_noise_adds_over_branches(synthetic):
 
 def test_amplitude_of_available_power():
     assert amplitude(10 * np.log10(1 / 8 / 100 / 1e-3)) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("compressed_dbm", [-12.6, -10.5, -7.1, -6.2])
+def test_p1db_staircase_finds_the_point_of_the_dense_one(compressed_dbm):
+    dense = np.arange(-25.0, -4.0)
+    # a limiter with its small-signal gain at 2 and its input 1 dB compression point at compressed_dbm
+    knee = amplitude(compressed_dbm) / (10**0.2 - 1) ** 0.25
+
+    def peaks(powers):
+        drive = np.array([amplitude(power) for power in powers])
+        return 2.0 * drive / (1 + (drive / knee) ** 4) ** 0.25
+
+    expected = compression_point(dense, peaks(dense))
+    point = compression_point(P1DB_DBM, peaks(P1DB_DBM))
+    assert expected.input_dbm == pytest.approx(compressed_dbm, abs=0.1)
+    assert point.output_dbm == pytest.approx(expected.output_dbm, abs=1e-9)
+    assert point.gain_db == pytest.approx(expected.gain_db, abs=1e-9)
+    assert len(P1DB_DBM) < len(dense)
+
+
+def test_staircases_read_whole_cycles_after_settling():
+    for step, count in ((COMPRESSION_STEP_S, len(COMPRESSION_DBM)), (P1DB_STEP_S, len(P1DB_DBM))):
+        for index, (start, stop) in enumerate(step_windows(count, step)):
+            assert start - index * step >= 0.1e-9
+            assert stop <= (index + 1) * step - EDGE_S + 1e-18
+            assert len(window_grid(38e9, start, stop)) >= 2 * 128
 
 
 def write_ac(path, columns, frequencies=SWEEP_HZ):

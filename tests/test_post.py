@@ -347,13 +347,14 @@ def limited_peak(power_dbm):
 P1DB_STATES = list(range(0x60, 0x80))
 
 
-def stepped_tone(folder, phase):
-    """A limiting output stepped through P1DB_POWERS, 1 ns a step, with its steps file in folder."""
-    time = uneven_time(len(P1DB_POWERS) * 1e-9)
-    step = np.minimum((time // 1e-9).astype(int), len(P1DB_POWERS) - 1)
-    vout = limited_peak(P1DB_POWERS)[step] * np.cos(2 * np.pi * TONE_HZ * time + phase)
+def stepped_tone(folder, phase, powers=P1DB_POWERS):
+    """A limiting output stepped through powers, 1 ns a step, with its steps file in folder."""
+    powers = np.asarray(powers)
+    time = uneven_time(len(powers) * 1e-9)
+    step = np.minimum((time // 1e-9).astype(int), len(powers) - 1)
+    vout = limited_peak(powers)[step] * np.cos(2 * np.pi * TONE_HZ * time + phase)
     (folder / "p1db_steps.txt").write_text(
-        "\n".join(f"{step} {step + 0.9} {power:g}" for step, power in enumerate(P1DB_POWERS)) + "\n"
+        "\n".join(f"{step} {step + 0.9} {power:g}" for step, power in enumerate(powers)) + "\n"
     )
     return time, step, vout
 
@@ -390,6 +391,37 @@ def test_p1db_figures(post, p1db_case):
     assert result.figures["cb_swing_pct"] == pytest.approx(100 * (0.1 + 0.01 * nearest), rel=2e-3)
     assert result.figures["model_op1db_dbm"] == pytest.approx(-11.5)
     assert "stepped state: 0x6b, band 2 index 11\n" in result.out
+
+
+def sparse_staircase(folder, first):
+    """The three lowest steps, then 1 dB steps from first, written over the p1db case in folder."""
+    powers = np.concatenate([P1DB_POWERS[:3], np.arange(first, P1DB_POWERS[-1] + 0.5)])
+    time, step, vout = stepped_tone(folder, 0.3, powers)
+    current = 1e-3 * (1 + (0.1 + 0.01 * step) * np.cos(2 * np.pi * TONE_HZ * time))
+    write_wrdata(folder / "p1db.txt", ["time", "vout", "ie_cb"], [time, vout, current])
+    return powers
+
+
+def test_p1db_leaves_out_steps_below_compression(post, p1db_case):
+    dense = post("p1db", p1db_case)
+    direct = compression_point(P1DB_POWERS, limited_peak(P1DB_POWERS))
+    powers = sparse_staircase(p1db_case, np.floor(direct.input_dbm) - 3)
+    assert len(powers) < len(P1DB_POWERS) - 10
+    result = post("p1db", p1db_case)
+    assert result.code == 0, result.message
+    assert result.figures["op1db_dbm"] == pytest.approx(dense.figures["op1db_dbm"], abs=2e-3)
+    assert result.figures["gain_db"] == pytest.approx(dense.figures["gain_db"], abs=2e-3)
+    nearest = int(np.argmin(np.abs(powers - direct.input_dbm)))
+    assert result.figures["cb_swing_pct"] == pytest.approx(100 * (0.1 + 0.01 * nearest), rel=2e-3)
+
+
+def test_p1db_refuses_a_gap_across_compression(post, p1db_case):
+    direct = compression_point(P1DB_POWERS, limited_peak(P1DB_POWERS))
+    sparse_staircase(p1db_case, np.ceil(direct.input_dbm) + 1)
+    result = post("p1db", p1db_case)
+    assert result.code != 0
+    assert result.figures == {}
+    assert "more than 1 dB apart" in result.message
 
 
 @pytest.mark.parametrize("order", [1, -1])
