@@ -49,8 +49,9 @@ foreach bit 7 6 5 4 3 2 1 0
 end
 save vcc#branch vddl#branch
 
-* steps as long as the 50 ps edges halve the run on the extracted core and leave the highest state current unchanged
-tran 50p 512n 0 50p
+* the supply currents are flat once a state has settled, so the step may grow to a quarter of a state between
+* the edges, where the pwl breakpoints cut it again
+tran 50p 512n 0 500p
 shell rm -f idd.txt
 let idd_max = 0
 let idd_min = 1000
