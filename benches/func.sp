@@ -46,8 +46,38 @@ shell iverilog -g2012 -o func_logic.vvp $ROOT/logic/crispvector_rom.sv $ROOT/log
 
 * icarus starts once a process, so the cb bias current is read at the transient's operating point
 save v(drive) v(rfout_p) v(rfout_n) i(v.xbias.vscb)
-tran 0.5p 24n 0 1p
+
+* ngspice lowers trtol from 7 to 1 in a deck with xspice devices, and the phase of a state moves by up to 0.4
+* degrees with it, so the last 1.25 ns of each hold, the measurement window and its settling, run at trtol 1.
+* the switching before runs at trtol 50, and the transient stops at each change and resumes.
+let hold_time = 3e-9
+let fine_from = 1.75e-9
+let holds = 8
+set xtrtol=50
+stop when time > $&fine_from
+tran 0.5p 24n 0 3p
+
+* ngspice 45 crashes on the branch current once the transient has resumed at some corners, so it is read at the
+* first stop
 let ib_cb_ua = 1e6 * i(v.xbias.vscb)[0]
+let hold = 0
+while hold < holds
+  delete all
+  set xtrtol=1
+  if hold < holds - 1
+    let next = (hold + 1) * hold_time
+    stop when time > $&next
+  end
+  resume
+  if hold < holds - 1
+    delete all
+    set xtrtol=50
+    let next = (hold + 1) * hold_time + fine_from
+    stop when time > $&next
+    resume
+  end
+  let hold = hold + 1
+end
 echo "ib_cb_ua = $&ib_cb_ua"
 
 let vin = v(drive)

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from crispvector.schedule import FUNC_BAND, FUNC_EDGE_S, FUNC_HOLD_S, FUNC_INDICES, func_length
+from crispvector.schedule import FUNC_BAND, FUNC_EDGE_S, FUNC_HOLD_S, FUNC_INDICES, func_length, func_window
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "func.sp"
@@ -134,3 +134,23 @@ def test_bridges_set_their_own_edges(stimulus):
     assert f"t_rise={FUNC_EDGE_S * 1e12:g}p t_fall={FUNC_EDGE_S * 1e12:g}p" in models["logic_out"]
     assert "rise_delay=" in models["logic_in"] and "fall_delay=" in models["logic_in"]
     assert "delay=" in models["logic_ctrl"]
+
+
+def control_value(lines, name):
+    values = [line.split("=")[1].strip() for line in lines if re.fullmatch(rf"\s*let {name} = \S+", line)]
+    assert len(values) == 1, f"expected one let {name}"
+    return float(values[0])
+
+
+def test_windows_run_at_the_fine_time_step():
+    lines = deck_lines()
+    hold = control_value(lines, "hold_time")
+    fine_from = control_value(lines, "fine_from")
+    assert hold == pytest.approx(FUNC_HOLD_S)
+    assert control_value(lines, "holds") == len(FUNC_INDICES)
+    for entry in range(len(FUNC_INDICES)):
+        start, stop = func_window(entry)
+        assert start - (entry * hold + fine_from) >= 0.25e-9 - 1e-15
+        assert stop <= (entry + 1) * hold + 1e-15
+    settings = [line.strip() for line in lines if line.strip().startswith("set xtrtol=")]
+    assert settings == ["set xtrtol=50", "set xtrtol=1", "set xtrtol=50"]
