@@ -17,8 +17,9 @@ LEAK_STATES = (0x00, 0x80, 0x08, 0x88)
 # compression is stepped at the lowest and highest code of the i branch
 COMPRESSION_CODES = (1, 7)
 COMPRESSION_DBM = (-24.0, -18.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0)
-# the stepped states settle within 0.1 ns, so the second half of a step holds two whole cycles of the tone
-COMPRESSION_STEP_S = 0.25e-9
+# the fit reads the second half of each step, from 0.15 ns on. The stepped states settle slowest at fast_hot,
+# where the weakest state reads within 0.04 dB of its figure from 0.4 ns steps.
+COMPRESSION_STEP_S = 0.3e-9
 EDGE_S = 50e-12
 
 SOURCE_OHM = 100.0
