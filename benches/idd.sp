@@ -47,7 +47,7 @@ foreach bit 7 6 5 4 3 2 1 0
     alter @vmag_q0[pwl] = levels
   end
 end
-save vcc#branch vddl#branch
+save vcc#branch vddl#branch v.xbias.vscb#branch v.xbias.vsi#branch v.xbias.vsq#branch
 
 * the supply currents are flat once a state has settled, so the step may grow to a quarter of a state between
 * the edges, where the pwl breakpoints cut it again
@@ -56,6 +56,8 @@ shell rm -f idd.txt
 let idd_max = 0
 let idd_min = 1000
 let worst = 0
+let idd_bias_max = 0
+let worst_bias = 0
 let k = 0
 while k < 256
   let t_start = k * 2e-9 + 1e-9
@@ -64,6 +66,16 @@ while k < 256
   meas tran iddl_avg avg vddl#branch from=$&t_start to=$&t_stop
   let idd_k = -1e3 * (icc_avg + iddl_avg)
   echo "$&k $&idd_k" >> idd.txt
+
+  * the three bias currents come from the testbench into their pins, beside what vcc and vddl deliver
+  meas tran icb_avg avg v.xbias.vscb#branch from=$&t_start to=$&t_stop
+  meas tran ii_avg avg v.xbias.vsi#branch from=$&t_start to=$&t_stop
+  meas tran iq_avg avg v.xbias.vsq#branch from=$&t_start to=$&t_stop
+  let idd_bias_k = idd_k + 1e3 * (icb_avg + ii_avg + iq_avg)
+  if idd_bias_k > idd_bias_max
+    let idd_bias_max = idd_bias_k
+    let worst_bias = k
+  end
   if idd_k > idd_max
     let idd_max = idd_k
     let worst = k
@@ -76,5 +88,7 @@ end
 echo "idd_max_ma = $&idd_max"
 echo "idd_min_ma = $&idd_min"
 echo "idd_worst_state = $&worst"
+echo "idd_bias_max_ma = $&idd_bias_max"
+echo "idd_bias_worst_state = $&worst_bias"
 .endc
 .end
