@@ -1,6 +1,6 @@
 vce: terminal voltages of every hbt in every state, at power-up and with the bias missing
 .include $ROOT/benches/tb/supplies.spice
-.include $ROOT/benches/tb/state.spice
+.include $ROOT/benches/tb/index.spice
 .include $ROOT/benches/tb/rfports.spice
 
 xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0
@@ -11,28 +11,31 @@ xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag
 
 .control
 set num_threads=1
+
+* optran off, so an operating point that fails stops the run instead of becoming a transient one
+optran 0 1 1 0 1n 0
+
 shell mkdir -p vce
 listing e > vce/listing.txt
-op
-let ib_cb_ua = 1e6 * i(v.xbias.vscb)
+
+* every state in one sweep of the index, each point solved from the one before
+dc vindex 0 255 1
+write vce/states.raw
+let ib_cb_ua = 1e6 * i(v.xbias.vscb)[0]
 echo "ib_cb_ua = $&ib_cb_ua"
-
 setplot const
-let raw = 0
-foreach hi 0 1 2 3 4 5 6 7 8 9 a b c d e f
-  foreach lo 0 1 2 3 4 5 6 7 8 9 a b c d e f
-    source $ROOT/benches/tb/setstate.ngs
-    op
-    print all > vce/s{$hi}{$lo}.txt
-    setplot const
-    destroy all
-    let raw = raw + 1
-  end
-end
+destroy all
 
-* bias missing with the supplies up, from state 0
-let raw = 0
-source $ROOT/benches/tb/setstate.ngs
+* bias missing with the supplies up, in state 0, each current alone and then all three
+alter vindex dc = 0
+foreach source cb i q
+  alter f.xbias.f{$source} gain = 0
+  op
+  print all > vce/biasoff_{$source}.txt
+  setplot const
+  destroy all
+  alter f.xbias.f{$source} gain = 1
+end
 alter v.xbias.venable dc = 0
 op
 print all > vce/biasoff.txt

@@ -341,21 +341,67 @@ def _peak_over_time(devices, names, table, source):
     return peaks[worst], worst
 
 
+# the drv pins of benches/tb/index.spice, from the state's most significant bit down
+CONTROL_PINS = ("drv_sign_i", "drv_mag_i2", "drv_mag_i1", "drv_mag_i0", "drv_sign_q", "drv_mag_q2", "drv_mag_q1", "drv_mag_q0")
+
+# states whose worst collector-emitter voltages differ by less than this are tied, and the lowest is named
+TIE_V = 1e-6
+
+# a control pin must sit this close to ground or to the logic level, as a fraction of the level
+PIN_TOLERANCE = 1e-6
+
+
+def sweep_states(names, table, source):
+    """Values by name of every state of a dc sweep of the state index, each state read from its control pins."""
+    columns = {name: index for index, name in enumerate(names)}
+    if len(table) != STATE_COUNT:
+        raise InputError(f"{source}: {len(table)} sweep points, expected {STATE_COUNT}")
+    if not np.array_equal(table[:, 0], np.arange(STATE_COUNT)):
+        raise InputError(f"{source}: the sweep does not step the index from 0 to {STATE_COUNT - 1}")
+
+    pins = []
+    for pin in CONTROL_PINS:
+        key = next((key for key in (pin, f"v({pin})") if key in columns), None)
+        if key is None:
+            raise InputError(f"{source}: no voltage for control pin {pin}")
+        pins.append(table[:, columns[key]])
+    pins = np.column_stack(pins)
+    high = pins.max()
+    if high <= 0:
+        raise InputError(f"{source}: no control pin is ever high")
+    levels = pins / high
+    if not np.all((np.abs(levels) <= PIN_TOLERANCE) | (np.abs(levels - 1) <= PIN_TOLERANCE)):
+        raise InputError(f"{source}: a control pin sits between the logic levels")
+    states = (levels > 0.5).astype(int) @ (1 << np.arange(len(CONTROL_PINS) - 1, -1, -1))
+    if sorted(states) != list(range(STATE_COUNT)):
+        missing = sorted(set(range(STATE_COUNT)) - set(states))
+        raise InputError(f"{source}: the sweep misses {len(missing)} states, first {missing[0]}")
+    return {int(state): dict(zip(names, row)) for state, row in zip(states, table)}
+
+
+def _bias_off(devices, folder, name):
+    path = folder / "vce" / name
+    voltages = terminal_voltages(devices, parse_print_all(_read(path), source=str(path)), source=str(path))
+    worst = max(sorted(voltages), key=lambda device: voltages[device][0])
+    return voltages[worst][0], worst
+
+
 def post_vce(folder):
     """Terminal voltages of every HBT of the IP: per state, at power-up and with the bias missing."""
     listing = folder / "vce" / "listing.txt"
     devices = parse_listing(_read(listing), source=str(listing))
     groups = _group_devices(devices, str(listing))
 
-    worst = None
+    sweep = folder / "vce" / "states.raw"
+    names, table = read_raw(sweep)
+    values = sweep_states(names, table, str(sweep))
+
+    peaks = []
     lowest = {"vga": None, "cb": None, "dac": None}
     for state in range(STATE_COUNT):
-        path = folder / "vce" / f"s{state_name(state)}.txt"
-        voltages = terminal_voltages(devices, parse_print_all(_read(path), source=str(path)), source=str(path))
-        for name in sorted(voltages):
-            collector_emitter, collector_base = voltages[name]
-            if worst is None or collector_emitter > worst[0]:
-                worst = (collector_emitter, state, name)
+        voltages = terminal_voltages(devices, values[state], source=f"{sweep} state {state}")
+        name = max(sorted(voltages), key=lambda device: voltages[device][0])
+        peaks.append((voltages[name][0], state, name))
         # collector-base of the vga and cb devices that are not diode-connected, collector-emitter of conducting dac devices
         for group, index in (("vga", 1), ("cb", 1), ("dac", 0)):
             candidates = [voltages[name][index] for name in groups[group] if _counts(group, devices[name], voltages[name])]
@@ -365,26 +411,33 @@ def post_vce(folder):
     for group, low in lowest.items():
         if low is None:
             raise InputError(f"{listing}: no {group} device to judge")
+    highest = max(peak[0] for peak in peaks)
+    worst = next(peak for peak in peaks if peak[0] >= highest - TIE_V)
 
     raw = folder / "vce" / "powerup.raw"
     names, table = read_raw(raw)
     powerup, powerup_device = _peak_over_time(devices, names, table, str(raw))
 
-    off = folder / "vce" / "biasoff.txt"
-    off_voltages = terminal_voltages(devices, parse_print_all(_read(off), source=str(off)), source=str(off))
-    bias_off = max(collector_emitter for collector_emitter, _ in off_voltages.values())
+    bias_off = _bias_off(devices, folder, "biasoff.txt")
+    alone = {source: _bias_off(devices, folder, f"biasoff_{source}.txt") for source in ("cb", "i", "q")}
 
-    return [
-        _figure("vce_max_v", worst[0]),
+    lines = [
+        _figure("vce_max_v", highest),
         _figure("vce_max_state", worst[1]),
         _figure("vcb_min_v", lowest["vga"]),
         _figure("cb_vcb_min_v", lowest["cb"]),
         _figure("dac_vce_min_v", lowest["dac"]),
         _figure("vce_powerup_max_v", powerup),
-        _figure("vce_bias_off_max_v", bias_off),
+        _figure("vce_bias_off_max_v", bias_off[0]),
+    ]
+    lines += [_figure(f"vce_bias_off_{source}_max_v", alone[source][0]) for source in alone]
+    lines += [
         f"worst device: {worst[2]}",
         f"worst device at power-up: {powerup_device}",
+        f"worst device with the bias off: {bias_off[1]}",
     ]
+    lines += [f"worst device with ib_{source} off: {alone[source][1]}" for source in alone]
+    return lines
 
 
 def post_flip(folder):

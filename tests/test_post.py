@@ -8,6 +8,7 @@ import pytest
 
 from crispvector.codes import SWEEP_HZ
 from crispvector.compression import compression_point
+from crispvector.spicefiles import read_raw
 from crispvector.tables import TABLE_HEADER
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -578,20 +579,42 @@ def ascii_raw(columns):
     return "\n".join(lines) + "\n"
 
 
+CONTROL_PINS = ["drv_sign_i", "drv_mag_i2", "drv_mag_i1", "drv_mag_i0", "drv_sign_q", "drv_mag_q2", "drv_mag_q1", "drv_mag_q0"]
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def state_nodes(state):
+    nodes = dict(NODES)
+    nodes["xdut.xcore.xcb.eip"] = 0.65 - 0.0001 * state
+    if state == 0x2A:
+        nodes["xdut.xcore.xcb.eip"] = 0.30
+    if state == 0x31:
+        nodes["xdut.xcore.vi_p"] = 1.95
+        nodes["xdut.xcore.tsi"] = 0.90
+    return nodes
+
+
+def sweep_raw(order=None, level=1.2):
+    """A dc sweep of the index through the states in gray order, as benches/tb/index.spice drives them."""
+    order = [gray(index) for index in range(256)] if order is None else order
+    columns = {"v(v-sweep)": [float(index) for index in range(len(order))]}
+    for pin, pin_name in enumerate(CONTROL_PINS):
+        columns[f"v({pin_name})"] = [level * ((state >> (7 - pin)) & 1) for state in order]
+    for name in NODES:
+        columns[f"v({name})"] = [state_nodes(state)[name] for state in order]
+    columns["i(vcc)"] = [-2.7e-02] * len(order)
+    return binary_raw(columns)
+
+
 @pytest.fixture
 def vce_case(tmp_path):
     folder = tmp_path / "vce"
     folder.mkdir()
     (folder / "listing.txt").write_text(LISTING)
-    for state in range(256):
-        nodes = dict(NODES)
-        nodes["xdut.xcore.xcb.eip"] = 0.65 - 0.0001 * state
-        if state == 0x2A:
-            nodes["xdut.xcore.xcb.eip"] = 0.30
-        if state == 0x31:
-            nodes["xdut.xcore.vi_p"] = 1.95
-            nodes["xdut.xcore.tsi"] = 0.90
-        (folder / f"s{state:02x}.txt").write_text(print_all(nodes))
+    (folder / "states.raw").write_bytes(sweep_raw())
     ramp = {"time": [0.0, 1e-6, 2e-6], "v(xdut.xcore.xcb.ci_p)": [0.0, 2.2, 1.8]}
     ramp.update({f"v({name})": [0.0, value, value] for name, value in NODES.items() if name != "xdut.xcore.xcb.ci_p"})
     (folder / "powerup.raw").write_text(ascii_raw(ramp))
@@ -599,6 +622,14 @@ def vce_case(tmp_path):
     off["xdut.xcore.xcb.ci_p"] = 2.5
     off["xdut.xcore.xcb.eip"] = 0.0
     (folder / "biasoff.txt").write_text(print_all(off))
+
+    # the cb device alone without its emitter current, then a vga and a dac device each without their own
+    off = dict(NODES, **{"xdut.xcore.xcb.eip": 0.1})
+    (folder / "biasoff_cb.txt").write_text(print_all(off))
+    off = dict(NODES, **{"xdut.xcore.tsi": 0.2})
+    (folder / "biasoff_i.txt").write_text(print_all(off))
+    off = dict(NODES, **{"xdut.xcore.xdaci.es0": -0.6})
+    (folder / "biasoff_q.txt").write_text(print_all(off))
     return tmp_path
 
 
@@ -614,11 +645,42 @@ def test_vce_figures(post, vce_case):
             "dac_vce_min_v": 0.90 - 0.15,
             "vce_powerup_max_v": 2.2 - 0.65,
             "vce_bias_off_max_v": 2.5,
+            "vce_bias_off_cb_max_v": 1.80 - 0.1,
+            "vce_bias_off_i_max_v": 1.84 - 0.2,
+            "vce_bias_off_q_max_v": 0.95 + 0.6,
         },
         rel=1e-6,
     )
     assert "worst device: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
     assert "worst device at power-up: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
+    assert "worst device with the bias off: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
+    assert "worst device with ib_cb off: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
+    assert "worst device with ib_i off: q.xdut.xcore.xvgai.xqsp.qnpn13g2\n" in result.out
+    assert "worst device with ib_q off: q.xdut.xcore.xdaci.xqs0.qnpn13g2\n" in result.out
+
+
+def test_vce_reads_states_from_the_control_pins(post, vce_case):
+    # the same states in plain binary order give the same figures and the same worst state
+    (vce_case / "vce" / "states.raw").write_bytes(sweep_raw(order=list(range(256)), level=1.08))
+    result = post("vce", vce_case)
+    assert result.code == 0, result.message
+    assert result.figures["vce_max_v"] == pytest.approx(1.50)
+    assert result.figures["vce_max_state"] == 0x2A
+
+
+def test_vce_worst_state_ties_go_to_the_lowest_state(post, vce_case):
+    # state 0x2a and 0x54 reach the same collector-emitter voltage within the tie tolerance
+    order = [gray(index) for index in range(256)]
+    raw = sweep_raw(order)
+    (vce_case / "vce" / "states.raw").write_bytes(raw)
+    names, table = read_raw(vce_case / "vce" / "states.raw")
+    column = names.index("v(xdut.xcore.xcb.eip)")
+    table = table.copy()
+    table[order.index(0x54), column] = 0.30 - 1e-8
+    (vce_case / "vce" / "states.raw").write_bytes(binary_raw(dict(zip(names, table.T))))
+    result = post("vce", vce_case)
+    assert result.figures["vce_max_v"] == pytest.approx(1.50, abs=1e-7)
+    assert result.figures["vce_max_state"] == 0x2A
 
 
 def test_vce_ignores_testbench_devices(post, vce_case):
@@ -635,13 +697,16 @@ def test_vce_same_worst_in_either_listing_order(post, vce_case):
     assert "worst device: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
 
 
+def rename_in_files(folder, old, new):
+    for path in folder.glob("*.txt"):
+        path.write_text(path.read_text().replace(old, new))
+    for path in folder.glob("*.raw"):
+        path.write_bytes(path.read_bytes().replace(old.encode(), new.encode()))
+
+
 def test_vce_reads_an_extracted_core(post, vce_case):
     # the extracted core is one flat subcircuit, so a device below cbbuf is xcb_xqipa
-    folder = vce_case / "vce"
-    for path in folder.glob("*.txt"):
-        path.write_text(path.read_text().replace("xcore.xcb.", "xcore.xcb_"))
-    raw = folder / "powerup.raw"
-    raw.write_text(raw.read_text().replace("xcore.xcb.", "xcore.xcb_"))
+    rename_in_files(vce_case / "vce", "xcore.xcb.", "xcore.xcb_")
     result = post("vce", vce_case)
     assert result.code == 0, result.message
     assert result.figures["cb_vcb_min_v"] == pytest.approx(0.30)
@@ -651,23 +716,50 @@ def test_vce_reads_an_extracted_core(post, vce_case):
 def test_vce_finds_merged_vga_devices(post, vce_case):
     # lvs merges the vga's one-emitter devices, and the extraction numbers the drawn device
     folder = vce_case / "vce"
-    for path in folder.glob("*.txt"):
-        path.write_text(path.read_text().replace("xcore.xvgai.xqsp.", "xcore.x355.").replace("xcore.xcb.", "xcore.xcb_"))
-    raw = folder / "powerup.raw"
-    raw.write_text(raw.read_text().replace("xcore.xcb.", "xcore.xcb_"))
+    rename_in_files(folder, "xcore.xvgai.xqsp.", "xcore.x355.")
+    rename_in_files(folder, "xcore.xcb.", "xcore.xcb_")
     result = post("vce", vce_case)
     assert result.code == 0, result.message
     assert result.figures["vcb_min_v"] == pytest.approx(1.84 - 1.95)
 
 
+def sweep_without_last_point(folder):
+    raw = folder / "vce" / "states.raw"
+    names, table = read_raw(raw)
+    raw.write_bytes(binary_raw(dict(zip(names, table[:-1].T))))
+
+
+def sweep_with_a_pin_between_levels(folder):
+    raw = folder / "vce" / "states.raw"
+    names, table = read_raw(raw)
+    table = table.copy()
+    table[40, names.index("v(drv_mag_q1)")] = 0.6
+    raw.write_bytes(binary_raw(dict(zip(names, table.T))))
+
+
+def sweep_with_the_index_stepped_by_two(folder):
+    raw = folder / "vce" / "states.raw"
+    names, table = read_raw(raw)
+    table = table.copy()
+    table[:, 0] *= 2
+    raw.write_bytes(binary_raw(dict(zip(names, table.T))))
+
+
 @pytest.mark.parametrize(
     "fault",
     [
-        lambda folder: (folder / "vce" / "s80.txt").unlink(),
-        lambda folder: (folder / "vce" / "s80.txt").write_text(""),
-        lambda folder: garble_line(folder / "vce" / "s80.txt", 3),
-        lambda folder: (folder / "vce" / "s80.txt").write_text(
-            (folder / "vce" / "s80.txt").read_text().replace("xdut.xcore.tsi =", "xdut.xcore.other =")
+        lambda folder: (folder / "vce" / "states.raw").unlink(),
+        lambda folder: (folder / "vce" / "states.raw").write_bytes((folder / "vce" / "states.raw").read_bytes()[:-8]),
+        sweep_without_last_point,
+        sweep_with_a_pin_between_levels,
+        # one state twice and another never
+        lambda folder: (folder / "vce" / "states.raw").write_bytes(sweep_raw(order=[0] + list(range(1, 255)) + [3])),
+        sweep_with_the_index_stepped_by_two,
+        lambda folder: (folder / "vce" / "states.raw").write_bytes(
+            sweep_raw().replace(b"v(drv_sign_q)", b"v(drv_other)")
+        ),
+        lambda folder: (folder / "vce" / "states.raw").write_bytes(
+            sweep_raw().replace(b"v(xdut.xcore.tsi)", b"v(xdut.xcore.other)")
         ),
         lambda folder: (folder / "vce" / "listing.txt").unlink(),
         lambda folder: (folder / "vce" / "listing.txt").write_text(
@@ -678,6 +770,9 @@ def test_vce_finds_merged_vga_devices(post, vce_case):
             "".join((folder / "vce" / "powerup.raw").read_text().splitlines(keepends=True)[:-1])
         ),
         lambda folder: (folder / "vce" / "biasoff.txt").unlink(),
+        lambda folder: (folder / "vce" / "biasoff_cb.txt").unlink(),
+        lambda folder: (folder / "vce" / "biasoff_q.txt").write_text(""),
+        lambda folder: garble_line(folder / "vce" / "biasoff_i.txt", 3),
     ],
 )
 def test_vce_refuses_bad_input(post, vce_case, fault):
