@@ -1,3 +1,4 @@
+from collections import namedtuple
 import os
 from pathlib import Path
 import re
@@ -9,16 +10,19 @@ from .codes import BANDS, STATE_COUNT, STEP_DEG, SWEEP_HZ, band_mask, state_name
 from .compression import compression_point
 from .errors import InputError, MeasureError
 from .impedance import worst_spread
+from .mixedmode import read_four_port, mixed_mode_two_ports
 from .phase import TIE_DEG, band_figures, circular_mean_deg, wrap_deg
 from .noise import noise_figure_db
 from .schedule import FUNC_INDICES, FUNC_TONE_HZ, NOISE_BAND, NOISE_TONE_HZ, P1DB_BAND, P1DB_TONE_HZ, func_window
 from .spicefiles import parse_listing, parse_print_all, read_raw, terminal_voltages
 from .stability import mu_minimum, reads_open
 from .tables import read_code_table
-from .touchstone import read_states, read_two_port
+from .touchstone import read_states
 from .waveform import read_wrdata, relative_phase_deg, resample, tone, window_grid
 
 CODE_TABLE = Path("tables/code_tables.csv")
+
+TwoPort = namedtuple("TwoPort", "f s")
 
 # ngspice prints six digits
 TIE_DB = 1e-4
@@ -59,17 +63,19 @@ def post_vm(folder):
 
 
 def post_stab(folder):
-    first = read_two_port(folder / "stab" / "dm_s00.s2p")
-    minima = {}
-    for mode in ("dm", "cm"):
-        networks = read_states(folder / "stab", prefix=f"{mode}_s", freqs=first.f)
-        for state, network in networks.items():
-            if reads_open(network.s):
+    first, _ = read_four_port(folder / "stab" / "s00.txt")
+    networks = {"dm": {}, "cm": {}}
+    for state in range(STATE_COUNT):
+        path = folder / "stab" / f"s{state_name(state)}.txt"
+        freqs, s = read_four_port(path, freqs=first)
+        for mode, two_port in zip(("dm", "cm"), mixed_mode_two_ports(s)):
+            if reads_open(two_port):
                 raise InputError(
-                    f"{folder / 'stab' / f'{mode}_s{state_name(state)}.s2p'}: both ports read open at every "
-                    "frequency, so the testbench carries no current through the circuit"
+                    f"{path}: both {mode} ports read open at every frequency, so the testbench carries no current "
+                    "through the circuit"
                 )
-        minima[mode] = mu_minimum(networks)
+            networks[mode][state] = TwoPort(freqs, two_port)
+    minima = {mode: mu_minimum(by_state) for mode, by_state in networks.items()}
     lowest = min(minima.values(), key=lambda minimum: minimum[0])
     return [
         _figure("mu_min", lowest[0]),

@@ -44,9 +44,41 @@ def write_sweep(folder, s, prefix="s", freqs=SWEEP_HZ):
     return folder
 
 
+def impedance(s, reference):
+    """Z-parameters from S-parameters shaped (..., N, N) with one real reference on every port."""
+    identity = np.eye(s.shape[-1])
+    return reference * np.linalg.inv(identity - s) @ (identity + s)
+
+
+def four_port(differential, common):
+    """Single-ended 50 ohm four-ports of a mode-symmetric network with the given differential (100 ohm) and
+    common-mode (25 ohm) two-ports, both shaped (..., 2, 2); ports 1 and 2 are the input pair, 3 and 4 the output."""
+    modes = np.zeros(np.shape(differential)[:-2] + (4, 4), dtype=complex)
+    modes[..., :2, :2] = impedance(np.asarray(differential, dtype=complex), 100.0)
+    modes[..., 2:, 2:] = impedance(np.asarray(common, dtype=complex), 25.0)
+    voltage = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [0.5, 0.5, 0, 0], [0, 0, 0.5, 0.5]])
+    current = np.array([[0.5, -0.5, 0, 0], [0, 0, 0.5, -0.5], [1, 1, 0, 0], [0, 0, 1, 1]])
+    z = np.linalg.inv(voltage) @ modes @ current
+    identity = np.eye(4)
+    return (z - 50 * identity) @ np.linalg.inv(z + 50 * identity)
+
+
+def write_four_port(path, freqs, s):
+    """Write S-parameters shaped (frequency, 4, 4) as ngspice wrdata writes the sixteen S vectors."""
+    names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+    lines = [" frequency       " + " ".join(f"{name:<15} {name:<15}" for name in names)]
+    for freq, matrix in zip(freqs, s):
+        values = matrix.reshape(16)
+        lines.append(f" {freq:.8e} " + " ".join(f"{v.real: .8e} {v.imag: .8e}" for v in values))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 @pytest.fixture(scope="session")
 def synth():
     return SimpleNamespace(
+        four_port=four_port,
+        write_four_port=write_four_port,
         write_s2p=write_s2p,
         vector_modulator=vector_modulator,
         two_port=two_port,

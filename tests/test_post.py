@@ -164,8 +164,8 @@ def stab_case(tmp_path, synth):
     cm[..., 0, 1] = cm[..., 1, 0] = 0.8
     cm[0x42, 3] = [[0.5, 0.1], [2.0, 0.5]]
     cm[0x43, 3] = [[0.5, 0.1], [2.0, 0.5]]
-    synth.write_sweep(tmp_path / "stab", dm, prefix="dm_s", freqs=STAB_HZ)
-    synth.write_sweep(tmp_path / "stab", cm, prefix="cm_s", freqs=STAB_HZ)
+    for state in range(256):
+        synth.write_four_port(tmp_path / "stab" / f"s{state:02x}.txt", STAB_HZ, synth.four_port(dm[state], cm[state]))
     return tmp_path
 
 
@@ -184,14 +184,43 @@ def test_stab_figures(post, stab_case):
     )
 
 
+def test_stab_finds_a_weak_differential_state(post, stab_case, synth):
+    dm = np.zeros((len(STAB_HZ), 2, 2), dtype=complex)
+    dm[..., 0, 1] = dm[..., 1, 0] = 0.5
+    dm[7] = [[0.5, 0.2], [2.0, 0.5]]
+    cm = np.zeros_like(dm)
+    cm[..., 0, 1] = cm[..., 1, 0] = 0.8
+    synth.write_four_port(stab_case / "stab" / "s17.txt", STAB_HZ, synth.four_port(dm, cm))
+    result = post("stab", stab_case)
+    assert result.code == 0, result.message
+    s11, s12, s21, s22 = 0.5, 0.2, 2.0, 0.5
+    expected = (1 - s11**2) / (abs(s22 - s11 * (s11 * s22 - s12 * s21)) + abs(s12 * s21))
+    assert result.figures["mu_min_dm"] == pytest.approx(expected, rel=1e-5)
+    assert result.figures["mu_min"] == pytest.approx(expected, rel=1e-5)
+    assert (result.figures["mu_min_state"], result.figures["mu_min_ghz"]) == (0x17, pytest.approx(STAB_HZ[7] / 1e9))
+
+
+def write_two_port_only(folder):
+    path = folder / "stab" / "s33.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()[:9]
+    path.write_text("\n".join([" ".join(header)] + [" ".join(line.split()[:9]) for line in lines[1:]]) + "\n")
+
+
 @pytest.mark.parametrize(
     "fault",
     [
-        lambda folder, synth: (folder / "stab" / "cm_s10.s2p").unlink(),
-        lambda folder, synth: garble_line(folder / "stab" / "dm_s80.s2p"),
-        lambda folder, synth: cut_line(folder / "stab" / "cm_sff.s2p"),
-        lambda folder, synth: synth.write_s2p(
-            folder / "stab" / "cm_s20.s2p", STAB_HZ[:-1], synth.two_port(np.ones(len(STAB_HZ) - 1))
+        lambda folder, synth: (folder / "stab" / "s10.txt").unlink(),
+        lambda folder, synth: (folder / "stab" / "s00.txt").unlink(),
+        lambda folder, synth: (folder / "stab" / "sff.txt").write_text(""),
+        lambda folder, synth: garble_line(folder / "stab" / "s80.txt"),
+        lambda folder, synth: cut_line(folder / "stab" / "sff.txt"),
+        lambda folder, synth: write_two_port_only(folder),
+        lambda folder, synth: synth.write_four_port(
+            folder / "stab" / "s20.txt", STAB_HZ[:-1], synth.four_port(np.zeros((11, 2, 2)), np.zeros((11, 2, 2)))
+        ),
+        lambda folder, synth: (folder / "stab" / "s21.txt").write_text(
+            (folder / "stab" / "s21.txt").read_text().replace("S_3_2", "S_2_3", 2)
         ),
     ],
 )
@@ -202,24 +231,29 @@ def test_stab_refuses_bad_input(post, stab_case, synth, fault):
     assert result.figures == {}
 
 
-def write_open_ports(folder, synth, name):
-    s = synth.two_port(np.full(len(STAB_HZ), 1e-11), s11=0.99998, s12=1e-11, s22=-0.99998j)
-    synth.write_s2p(folder / "stab" / name, STAB_HZ, s)
+def open_two_port(points=len(STAB_HZ)):
+    return np.array([[[0.99998, 1e-11], [1e-11, -0.99998j]]] * points)
 
 
-@pytest.mark.parametrize("name", ["cm_s00.s2p", "cm_s9c.s2p", "dm_sff.s2p"])
-def test_stab_refuses_open_ports(post, stab_case, synth, name):
-    write_open_ports(stab_case, synth, name)
+def live_two_port(points=len(STAB_HZ)):
+    return np.array([[[0.0, 0.5], [0.5, 0.0]]] * points, dtype=complex)
+
+
+@pytest.mark.parametrize("state, mode", [(0x00, "cm"), (0x9C, "cm"), (0xFF, "dm")])
+def test_stab_refuses_open_ports(post, stab_case, synth, state, mode):
+    pair = (open_two_port(), live_two_port()) if mode == "dm" else (live_two_port(), open_two_port())
+    name = f"s{state:02x}.txt"
+    synth.write_four_port(stab_case / "stab" / name, STAB_HZ, synth.four_port(*pair))
     result = post("stab", stab_case)
     assert result.code != 0
     assert result.figures == {}
-    assert name in result.message and "open" in result.message
+    assert name in result.message and "open" in result.message and mode in result.message
 
 
 def test_stab_accepts_a_port_open_at_some_frequencies(post, stab_case, synth):
-    s = synth.two_port(np.full(len(STAB_HZ), 1e-11), s11=0.99998, s12=1e-11, s22=-0.99998j)
-    s[5] = [[0.2, 0.01], [0.5, 0.2]]
-    synth.write_s2p(stab_case / "stab" / "cm_s9c.s2p", STAB_HZ, s)
+    common = open_two_port()
+    common[5] = [[0.2, 0.01], [0.5, 0.2]]
+    synth.write_four_port(stab_case / "stab" / "s9c.txt", STAB_HZ, synth.four_port(live_two_port(), common))
     result = post("stab", stab_case)
     assert result.code == 0, result.message
     assert result.figures["mu_min_state"] == 0x9C
