@@ -64,7 +64,8 @@ def read_four_port(path, freqs=None):
 def admittance(s, reference=PORT_OHM):
     """Y-parameters of an N-port from S-parameters shaped (..., N, N) with one real reference on every port."""
     identity = np.eye(s.shape[-1])
-    return np.linalg.solve((identity + s).swapaxes(-1, -2), (identity - s).swapaxes(-1, -2)).swapaxes(-1, -2) / reference
+    y = np.linalg.solve((identity + s).swapaxes(-1, -2), (identity - s).swapaxes(-1, -2)).swapaxes(-1, -2)
+    return y / reference
 
 
 def mixed_mode_two_ports(s, reference=PORT_OHM):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .codes import BANDS, STATE_COUNT, STEP_DEG, SWEEP_HZ, band_mask, state_name
+from .codes import BANDS, BIT_NAMES, STATE_COUNT, STEP_DEG, SWEEP_HZ, band_mask, state_name
 from .compression import compression_point
 from .errors import InputError, MeasureError
 from .impedance import worst_spread
@@ -348,7 +348,7 @@ def _peak_over_time(devices, names, table, source):
 
 
 # the drv pins of benches/tb/index.spice, from the state's most significant bit down
-CONTROL_PINS = ("drv_sign_i", "drv_mag_i2", "drv_mag_i1", "drv_mag_i0", "drv_sign_q", "drv_mag_q2", "drv_mag_q1", "drv_mag_q0")
+CONTROL_PINS = tuple(f"drv_{name}" for name in BIT_NAMES)
 
 # states whose worst collector-emitter voltages differ by less than this are tied, and the lowest is named
 TIE_V = 1e-6

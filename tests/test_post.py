@@ -613,7 +613,8 @@ def ascii_raw(columns):
     return "\n".join(lines) + "\n"
 
 
-CONTROL_PINS = ["drv_sign_i", "drv_mag_i2", "drv_mag_i1", "drv_mag_i0", "drv_sign_q", "drv_mag_q2", "drv_mag_q1", "drv_mag_q0"]
+CONTROL_PINS = ["drv_sign_i", "drv_mag_i2", "drv_mag_i1", "drv_mag_i0"]
+CONTROL_PINS += ["drv_sign_q", "drv_mag_q2", "drv_mag_q1", "drv_mag_q0"]
 
 
 def gray(index):
