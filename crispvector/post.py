@@ -404,7 +404,7 @@ def _bias_off(devices, folder, name):
 
 
 def post_vce(folder):
-    """Terminal voltages of every HBT of the IP: per state, at power-up and with the bias missing."""
+    """Terminal voltages of every HBT of the IP in every state."""
     listing = folder / "vce" / "listing.txt"
     devices = parse_listing(_read(listing), source=str(listing))
     groups = _group_devices(devices, str(listing))
@@ -431,29 +431,37 @@ def post_vce(folder):
     highest = max(peak[0] for peak in peaks)
     worst = next(peak for peak in peaks if peak[0] >= highest - TIE_V)
 
-    raw = folder / "vce" / "powerup.raw"
-    names, table = read_raw(raw)
-    powerup, powerup_device = _peak_over_time(devices, names, table, str(raw))
-
-    bias_off = _bias_off(devices, folder, "biasoff.txt")
-    alone = {source: _bias_off(devices, folder, f"biasoff_{source}.txt") for source in ("cb", "i", "q")}
-
-    lines = [
+    return [
         _figure("vce_max_v", highest),
         _figure("vce_max_state", worst[1]),
         _figure("vcb_min_v", lowest["vga"]),
         _figure("cb_vcb_min_v", lowest["cb"]),
         _figure("dac_vce_min_v", lowest["dac"]),
-        _figure("vce_powerup_max_v", powerup),
-        _figure("vce_bias_off_max_v", bias_off[0]),
-    ]
-    lines += [_figure(f"vce_bias_off_{source}_max_v", alone[source][0]) for source in alone]
-    lines += [
         f"worst device: {worst[2]}",
-        f"worst device at power-up: {powerup_device}",
-        f"worst device with the bias off: {bias_off[1]}",
     ]
-    lines += [f"worst device with ib_{source} off: {alone[source][1]}" for source in alone]
+
+
+def post_bias_off(folder):
+    """Highest collector-emitter of any HBT of the IP with each bias current missing, and through power-up."""
+    listing = folder / "vce" / "listing.txt"
+    devices = parse_listing(_read(listing), source=str(listing))
+
+    raw = folder / "vce" / "powerup.raw"
+    names, table = read_raw(raw)
+    powerup, powerup_device = _peak_over_time(devices, names, table, str(raw))
+
+    cases = {"all": _bias_off(devices, folder, "biasoff.txt")}
+    cases.update({source: _bias_off(devices, folder, f"biasoff_{source}.txt") for source in ("cb", "i", "q")})
+    worst = max(cases, key=lambda case: cases[case][0])
+
+    lines = [
+        _figure("vce_powerup_max_v", powerup),
+        _figure("vce_bias_off_max_v", cases[worst][0]),
+        _figure("vce_bias_off_all_max_v", cases["all"][0]),
+    ]
+    lines += [_figure(f"vce_bias_off_{source}_max_v", cases[source][0]) for source in ("cb", "i", "q")]
+    lines += [f"worst device at power-up: {powerup_device}"]
+    lines += [f"worst device with {'every bias current' if case == 'all' else 'ib_' + case} missing: {cases[case][1]}" for case in cases]
     return lines
 
 
@@ -478,6 +486,7 @@ BENCHES = {
     "noise_band": post_noise_band,
     "vce": post_vce,
     "flip": post_flip,
+    "bias_off": post_bias_off,
 }
 
 

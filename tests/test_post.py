@@ -710,20 +710,41 @@ def test_vce_figures(post, vce_case):
             "vcb_min_v": 1.84 - 1.95,
             "cb_vcb_min_v": 0.30,
             "dac_vce_min_v": 0.90 - 0.15,
+        },
+        rel=1e-6,
+    )
+    assert "worst device: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
+
+
+def test_bias_off_figures(post, vce_case):
+    result = post("bias_off", vce_case)
+    assert result.code == 0, result.message
+    assert result.figures == pytest.approx(
+        {
             "vce_powerup_max_v": 2.2 - 0.65,
             "vce_bias_off_max_v": 2.5,
+            "vce_bias_off_all_max_v": 2.5,
             "vce_bias_off_cb_max_v": 1.80 - 0.1,
             "vce_bias_off_i_max_v": 1.84 - 0.2,
             "vce_bias_off_q_max_v": 0.95 + 0.6,
         },
         rel=1e-6,
     )
-    assert "worst device: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
     assert "worst device at power-up: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
-    assert "worst device with the bias off: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
-    assert "worst device with ib_cb off: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
-    assert "worst device with ib_i off: q.xdut.xcore.xvgai.xqsp.qnpn13g2\n" in result.out
-    assert "worst device with ib_q off: q.xdut.xcore.xdaci.xqs0.qnpn13g2\n" in result.out
+    assert "worst device with every bias current missing: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
+    assert "worst device with ib_cb missing: q.xdut.xcore.xcb.xqipa.qnpn13g2\n" in result.out
+    assert "worst device with ib_i missing: q.xdut.xcore.xvgai.xqsp.qnpn13g2\n" in result.out
+    assert "worst device with ib_q missing: q.xdut.xcore.xdaci.xqs0.qnpn13g2\n" in result.out
+
+
+@pytest.mark.parametrize("case, voltage", [("biasoff.txt", 1.0), ("biasoff_q.txt", 1.2)])
+def test_bias_off_takes_the_worst_case_in_either_order(post, vce_case, case, voltage):
+    # the all-missing case made mild, so the worst moves to one current missing alone, whichever file holds it
+    (vce_case / "vce" / "biasoff.txt").write_text(print_all(dict(NODES, **{"xdut.xcore.xcb.ci_p": voltage + 0.65})))
+    (vce_case / "vce" / case).write_text(print_all(dict(NODES, **{"xdut.xcore.xcb.ci_p": 2.4})))
+    result = post("bias_off", vce_case)
+    assert result.code == 0, result.message
+    assert result.figures["vce_bias_off_max_v"] == pytest.approx(2.4 - 0.65)
 
 
 def test_vce_reads_states_from_the_control_pins(post, vce_case):
@@ -832,6 +853,19 @@ def sweep_with_the_index_stepped_by_two(folder):
         lambda folder: (folder / "vce" / "listing.txt").write_text(
             "".join(line for line in LISTING.splitlines(keepends=True) if "xvga" not in line)
         ),
+    ],
+)
+def test_vce_refuses_bad_input(post, vce_case, fault):
+    fault(vce_case)
+    result = post("vce", vce_case)
+    assert result.code != 0
+    assert result.figures == {}
+
+
+@pytest.mark.parametrize(
+    "fault",
+    [
+        lambda folder: (folder / "vce" / "listing.txt").unlink(),
         lambda folder: (folder / "vce" / "powerup.raw").unlink(),
         lambda folder: (folder / "vce" / "powerup.raw").write_text(
             "".join((folder / "vce" / "powerup.raw").read_text().splitlines(keepends=True)[:-1])
@@ -842,9 +876,9 @@ def sweep_with_the_index_stepped_by_two(folder):
         lambda folder: garble_line(folder / "vce" / "biasoff_i.txt", 3),
     ],
 )
-def test_vce_refuses_bad_input(post, vce_case, fault):
+def test_bias_off_refuses_bad_input(post, vce_case, fault):
     fault(vce_case)
-    result = post("vce", vce_case)
+    result = post("bias_off", vce_case)
     assert result.code != 0
     assert result.figures == {}
 
