@@ -1219,3 +1219,72 @@ the off CB devices sit about 1.06 V reverse-biased from base to emitter, which n
 At fast_hot the schematic of 47aef6f lost one operating point in ``vce`` (state 0x5c), and the rest of that sweep
 settled into another solution. The schematic with the fix solved every state there. The cause of the lost state
 was not isolated.
+
+CPU time of the CI run
+----------------------
+
+The whole ``.ci/run`` of commit 47aef6f spent about 3.2 CPU hours on its benches (the table below), and a machine
+with two cores could not finish it within CI's 120 minutes. Each bench now does the work that it judges once, at
+the same corners, samples and planted faults. Every shortcut was checked at tt and at the bench's worst corner
+against the figures of commit 47aef6f, with a tolerance set before the run, and a shortcut that moved a figure by
+more was undone. All figures below are from the extracted core, from ``signoff sim signoff/crispvector.toml BENCH
+--corner C --samples 0 -j 1`` runs, one ngspice thread a run.
+
+``stab`` solved two operating points a state, one for the differential pass and one for the common-mode pass
+after ``alterparam`` and ``reset``, and every ``sp`` of ngspice solves its operating point from the junction
+guess. It now places a single-ended 50 ohm port behind a 1 uF DC block on each of the four RF pins
+(``benches/tb/rfports4.spice``) and runs one ``sp`` a state, and ``crispvector/mixedmode.py`` forms the two
+terminations that the ideal baluns gave: the differential two-port with the common mode open, referred to 100
+ohm, and the common-mode two-port with the differential mode shorted, referred to 25 ohm. These are not the
+textbook mixed-mode parameters, which terminate the other mode in its matched impedance. Over all 256 states and
+41 frequencies at tt the two-ports differ from the old bench's by at most 1.6e-6 in S and 1.0e-5 in mu (tolerance
+0.005), and mu_min, its state and its frequency are the same to the printed digits at every corner.
+
+``vce`` solved 256 separate operating points. Bench-side sources now drive the control pins from an index
+``vindex`` (``benches/tb/index.spice``), read as a Gray code so that each step changes one bit, and one ``dc``
+sweep solves every state from the solution of the one before. The post reads each point's state back from the
+pins and refuses a short sweep, a pin between levels, or a state missing or repeated. A point whose continuation
+fails is solved again by ngspice from the junction guess. ``optran 0 1 1 0 1n 0`` turns off the fallback to a
+transient operating point, so a point that fails even then stops the run. At slow_hot the continuation converges
+on every toggle of mag_i1 and mag_q1, on one direction of a sign bit or of mag_x0, and on no toggle of mag_x2,
+so the Gray code gives its most frequent toggles to the first and its rarest to the last, which cut the points
+solved again there from 121 to 80. Every voltage figure matched the old bench's printed digits at every corner
+(tolerance 0.01 V, largest difference of any device 1.8e-4 V). ``vce_max_state`` now names the lowest state within
+1 uV of the maximum, because many states tie within a nanovolt and the old pick followed the solver's noise. The
+bias-off and power-up cases moved to the review bench ``bias_off``.
+
+``zin`` needs the small-signal solution of every state, so a sweep cannot serve it. Other gmin factors, a longer
+iteration limit, spice3 gmin stepping, source stepping and plain Newton from node sets were tried on 16 states at
+tt and fast_hot, and none was reliably faster. Node sets from a typical solution cut the iterations to a third,
+but each iteration cost three times as much. The bench is unchanged.
+
+``func`` loads eight states through the control logic in d_cosim, and ngspice lowers trtol from 7 to 1 in a deck
+with XSPICE devices, so its transient took steps of 0.37 to 0.65 ps. Its phases follow the step control by more
+than the 0.1 degree that the bench may move: trtol 7 moved the worst phase error at tt from 3.400 to 3.453
+degrees (one state by 0.39) and at fast_hot from 4.081 to 4.275, and fixed steps of 0.5 ps (gear) and 0.9 ps
+(trapezoidal) agreed with each other within 0.03 degrees but lay 0.22 degrees from the error-controlled run. The
+deck now runs the last 1.25 ns of each 3 ns hold, the 1 ns window that the post reads and 0.25 ns of settling, at
+trtol 1 and the first 1.75 ns, where the state is loaded and the pins switch, at trtol 50 with steps of up to 3
+ps. The transient stops at each change (``stop when time > T``), sets ``xtrtol`` and resumes. The worst phase
+error moved from 3.3997 to 3.3972 degrees at tt and from 4.0812 to 4.0851 at fast_hot, no state by more than
+0.011. ngspice 45 crashed at fast_hot when the deck read ``i(v.xbias.vscb)`` after the last resume, so the CB
+bias current is read at the first stop, from the transient's first point as before.
+
+The ``p1db`` staircase keeps its three small-signal steps (-25 to -23 dBm), which set the reference gain, and its
+1 dB steps from -14 to -5 dBm, 13 steps of 0.25 ns where it had 21 of 0.5 ns. The weakest state compresses between
+-11.3 dBm (slow_cold) and -7.1 dBm (slow_hot) of input, and the compression point is interpolated between the
+two steps that bracket it, so the steps between -22 and -15 dBm set no figure. The post refuses a compression
+point between two steps more than 1 dB apart, so a state that compressed below -14 dBm fails the bench. The
+model's two compression staircases step 0.3 ns a step instead of 0.4 ns. Steps of 0.25 ns there moved the model's
+figure at fast_hot by 0.071 dB, where the states settle more slowly, and every looser step control moved the
+figures (chgtol 1e-13 moved op1db by 0.45 dB). op1db moved from -11.208 to -11.215 dBm at tt and from -13.190 to
+-13.223 at slow_cold, the CB swing at compression by at most 0.26 points, and the model's own figure and weakest
+state by at most 0.03 dB and not at all.
+
+``idd`` may step up to 500 ps between the edges of its states, where it took 50 ps. The supply currents are flat
+once a state has settled and the PWL breakpoints cut the step at every edge, so each state is still averaged over
+its second nanosecond. The highest state current stayed 29.7335 mA at tt.
+
+The planted fault ``sign_complement`` still reruns ``zin`` at the five corners, because its drawn slip shows only
+on the extracted core and the port impedance is the figure it is aimed at. Whether a cheaper row of the whole
+circuit also fails under it was not tried. The new fault ``hybrid_ports`` reruns ``agree`` at tt alone.
