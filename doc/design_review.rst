@@ -304,9 +304,9 @@ the same circuit.
        VGA device is split into one-emitter instances and drawn apart, and the hybrid is refitted to the CB port
        (C8). Reruns with the mismatch of one group held found the dump quads' leak and the signal pairs'
        base-collector capacitance, and dump emitter resistors and a capacitive tap were tried (design notes).
-     - ``vm`` ten samples at tt on the extracted core, CI run of commit 3186795: 3.70 to 6.21 degrees, nine above
-       4.0, listed. The netlist that signoff writes joins each group of four dump devices into one device, listed
-       with a reason that starts with 'tool:'. The schematic read 2.88 to 5.44 degrees after the refit.
+     - ``vm`` ten samples at tt on the extracted core, CI run of commit 814aaf7: 2.67 to 4.17 degrees, two above
+       4.0, listed. The netlist of the extraction now keeps every dump device apart (A6 below), and with the dump
+       groups merged the CI run of commit 47aef6f read 3.89 to 5.28 degrees.
    * - W5
      - A sign flip lifted an HBT to 1.68 V at fast_cold, and the other branch took 14.5 to 22 ns to settle.
      - serious
@@ -326,10 +326,11 @@ the same circuit.
    * - W8
      - ``p1db`` stepped one fixed state.
      - moderate
-     - It steps the state of the 37 to 43.5 GHz table with the lowest small-signal gain at 38 GHz, and the post
-       script checks that choice.
-     - ``p1db`` steps 0x0d at tt and the slow corners and 0x3c at the fast ones. pytest cases feed gains in
-       both orders.
+     - It steps the state of the 37 to 43.5 GHz table with the lowest output P1dB as the model fitted at that
+       corner predicts it.
+     - ``p1db`` steps the model's weakest state of the 37 to 43.5 GHz table at each corner, found by the model fitted
+       at that corner: 0x59 at every corner but slow_cold, where it is 0x26, in the CI run of commit 814aaf7.
+       pytest cases feed gains in both orders.
    * - W9
      - ``vm`` swept all 256 states at every corner and sample.
      - moderate
@@ -339,4 +340,86 @@ the same circuit.
        shared with two datasheet runs at a time for its first 40 minutes. The model, its agreement, p1db through
        the model and func through the logic added to the 55.8 minutes of commit 3186795.
        The whole circuit simulates the extracted core, and the CPU time of each bench on it is given in the
-       design notes ('Simulation time on the extracted core').
+       design notes ('CPU time of the CI run', P3 below).
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit signed off on its extracted core (CI run of commit 47aef6f) was read again with its netlists, benches,
+run folders and records, and its audit found the cases below. P1, P2 and X1 to X5 of the same review concern the
+output node of the third revision of the plan and are taken up with it. Unless a row says otherwise, figures come
+from the runs of the extracted core named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - P3
+     - CI spent about 5 CPU hours, so a machine with two cores needed about 150 minutes against CI's limit of
+       120.
+     - serious
+     - Each bench does the work it judges once and no more, at the same corners, samples and faults, every
+       shortcut checked against the figures before it at tt and at the bench's worst corner (design notes, 'CPU
+       time of the CI run').
+     - The CPU time of every bench at every corner before and after is in the design notes. The two-core run
+       of ``.ci/run`` in a fresh clone is quoted in README (Getting started).
+   * - A1
+     - With ib_cb missing every CB device sat at the full supply between collector and emitter (2.62 V at the
+       fast corners), and the DAC's replica and follower would too with ib_i or ib_q missing. No row judged it.
+     - moderate
+     - Without ib_cb an inverter on vddl turns on a fallback leg of the on-level's mirror, so the on-level and the
+       emitters stay up with the sinks off. In each DAC an hv PMOS gated by ib holds the replica's collector near
+       its working level without ib and turns on an hv NMOS clamp on the follower's collector. All are off in
+       operation (design notes, 'HBTs at the full supply without a bias current').
+     - The review bench ``bias_off`` cuts each bias current alone and all three, in state 0x00, and ramps the
+       supplies and bias from zero. Its rows ``bias_off_vce`` and ``powerup_vce`` hold every HBT to the
+       specification's 1.6 V at every corner. CI run of commit 814aaf7: 1.22 to 1.46 V with a bias current missing and 1.20 to 1.42 V through
+       power-up, worst at fast_hot. The scratch deck of the fix read 1.67 to 2.63 V before it.
+   * - A2
+     - The supply row sums vcc and vddl, while the three bias currents (0.3 mA) come from the testbench, so the
+       IP draws more than the row reads.
+     - moderate
+     - ``idd`` prints both totals. The row reads the total of vcc and vddl, as README says, and the plan's
+       budget counts the bias currents too.
+     - ``idd`` at tt prints idd_max_ma and idd_bias_max_ma. CI run of commit 814aaf7: 29.73 mA for the row and 30.04 mA with the bias currents, in state
+       0x00.
+   * - A3
+     - The datasheet labelled 13 rows' source "whole signoff run" and mixed met, pass, fail and missed.
+     - moderate
+     - Every row's source is one of model, extracted, model against extracted, RTL and routed logic, and its
+       status is met or missed, with pending or stretch added where it applies.
+     - pytest cases in ``tests/test_datasheet.py`` (a pending mismatch row, a met one, the model's own row, the
+       agreement row and a missed slack).The datasheet's results table, regenerated with the generator of this change.
+   * - A4
+     - ``make check`` runs three of the four configurations, and README said every one.
+     - minor
+     - README says that ``signoff/crossed.toml`` runs only with ``make crossed`` and why.
+     - README, Getting started.
+   * - A5
+     - Every planted fault patched the layout script, and none was a slip in hand-written SPICE.
+     - moderate
+     - ``tests/faults/hybrid_ports.patch`` swaps the lumped hybrid's through and coupled ports in its subcircuit
+       line. The sign of the collector resonator's coupling was tried first and moved the model's phase error
+       only to 3.33 degrees, which no row catches.
+     - A run of ``agree`` at tt on a copy with the patch read 104.4 degrees against 4.0, in 34 s of CPU. The CI run of commit 814aaf7 caught it with the three other faults of ``signoff/crispvector.toml``
+       (4 of 4).
+   * - A6
+     - The row that blamed signoff for merging the dump groups rested on runs that were not kept.
+     - minor
+     - The two counts and the commands that give them are in the design notes ('Dump groups merged in the netlist
+       of the extraction'). The merge followed the schematic's four-emitter rail diodes, which are now written as
+       four one-emitter devices, so every VGA device stays apart and the row is gone.
+     - The counts on commit 47aef6f (119 devices in Magic's extraction, 95 in the written netlist) and with the
+       rail diodes written apart (119 in both). ``vm`` ten samples at tt on the extracted core of commit 652df80:
+       2.67 to 4.17 degrees, two samples above 4.0, listed.
+   * - A7
+     - W4 and W8 above and README's table of the drawn blocks quoted runs of older commits and states.
+     - minor
+     - Each is quoted from a named run of the present circuit.
+     - W4: the ten samples of the CI run of commit 814aaf7. W8: p1db of the same run. README's drawn blocks: the
+       ``signoff run signoff/core.toml`` of commit 4ca0148.

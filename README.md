@@ -29,7 +29,7 @@ benches simulate its extraction. The hybrids, the resonators and the peaking ind
 ## Results
 
 Every row below comes from the `signoff run signoff/crispvector.toml` of one `.ci/run` in a clean clone of commit
-61b4d90, which ran every bench at the five corners and ten fixed-seed mismatch samples of vm at tt. In the source
+814aaf7, which ran every bench at the five corners and ten fixed-seed mismatch samples of vm at tt. In the source
 column, extracted means the whole circuit with the core taken from its extraction and the hybrids, resonators and
 peaking inductors lumped on its pins, as the specification places them outside the drawn core. signoff prints such
 rows as "on the schematic" because it names the three lumped cells, which have no layout. Model means the Python
@@ -37,26 +37,25 @@ model fitted at that corner from block runs of the same extracted core. The tt c
 2.5 V and 27 C, and rows with one figure are judged at tt alone. One bench at one corner is `make bench BENCH=NAME
 CORNER=tt`.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source | Run (bench of the CI run) |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4 deg | 2.83 | 3.30 | 3.00 | 3.10 | 3.52 | extracted | vm |
-| RMS phase error, ten fixed-seed mismatch samples at tt | at most 4 deg | 3.89 to 5.28, 9 of 10 above 4 |  |  |  |  | extracted | vm |
+| RMS phase error, worst sub-band and frequency | at most 4 deg | 2.83 | 3.27 | 3.00 | 3.05 | 3.52 | extracted | vm |
+| RMS phase error, ten fixed-seed mismatch samples at tt | at most 4 deg | 2.67 to 4.17, 2 of 10 above 4 |  |  |  |  | extracted | vm |
 | RMS gain error, worst sub-band and frequency | at most 0.8 dB | 0.49 | 0.51 | 0.56 | 0.51 | 0.52 | extracted | vm |
-| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -4.64 | -5.49 | -7.32 | -2.07 | -4.01 | extracted | vm |
-| Maximum phase error (stretch) | at most 5.625 deg | 5.91 | 8.77 | 5.78 | 7.23 | 7.00 | extracted | vm |
-| Input impedance spread over 256 states, 38 GHz, magnitude | at most 10 % | 1.96 | 1.68 | 1.51 | 1.88 | 2.00 | extracted | zin |
-| Input impedance spread over 256 states, 38 GHz, phase | at most 5 deg | 0.85 | 0.84 | 0.90 | 0.61 | 0.66 | extracted | zin |
-| Output P1dB at 38 GHz, lowest of the 37 to 43.5 GHz table, model | at least -8 dBm | -10.93 | -12.70 | -11.57 | -10.62 | -10.39 | model | model |
-| Output P1dB at 38 GHz, the model's weakest state, stepped-power transient | at least -8 dBm | -11.21 | -13.19 | -11.25 | -10.68 | -10.68 | extracted | p1db |
-| Stability factor mu, 1 to 110 GHz, every state, both passes | at least 1 | 1.051 | 1.060 | 1.075 | 1.046 | 1.045 | extracted | stab |
-| Supply current, highest state | at most 30 mA | 29.73 |  |  |  |  | extracted | idd |
+| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -4.70 | -5.56 | -7.41 | -2.11 | -4.07 | extracted | vm |
+| Maximum phase error (stretch) | at most 5.625 deg | 5.96 | 8.86 | 5.83 | 7.12 | 7.05 | extracted | vm |
+| Input impedance spread over 256 states, 38 GHz, magnitude | at most 10 % | 1.94 | 1.65 | 1.47 | 1.87 | 1.99 | extracted | zin |
+| Input impedance spread over 256 states, 38 GHz, phase | at most 5 deg | 0.86 | 0.84 | 0.89 | 0.60 | 0.68 | extracted | zin |
+| Output P1dB at 38 GHz, lowest of the 37 to 43.5 GHz table | at least -8 dBm | -11.07 | -12.92 | -11.76 | -10.72 | -10.48 | model | model |
+| Output P1dB at 38 GHz, the model's weakest state, stepped-power transient | at least -8 dBm | -11.36 | -13.40 | -11.41 | -10.81 | -10.79 | extracted | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | at least 1 | 1.056 | 1.065 | 1.079 | 1.050 | 1.050 | extracted | stab |
+| Supply current, highest state, vcc and vddl | at most 30 mA | 29.73 |  |  |  |  | extracted | idd |
 | HBT collector-emitter, every state | at most 1.6 V | 1.20 | 1.10 | 1.03 | 1.39 | 1.42 | extracted | vce |
-| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.71 | 14.81 | 16.92 | 12.56 | 14.49 | extracted | noise |
-| Function at tt, eight table states switched by the logic at 38 GHz | at most 11.25 deg | 3.40 |  |  |  |  | extracted | func |
-| Function, eight table states switched by the logic at 38 GHz | at most 11.25 deg | 3.40 | 1.87 | 3.34 | 3.78 | 4.08 | extracted | func |
-| RMS phase error of the model against the whole circuit, each sub-band | at most 0.7 deg | 0.28 |  |  |  |  | model against extracted | agree |
-| Control logic, testbench failures | at most 0 | 0 |  |  |  |  | RTL in Icarus | logic |
-| Control logic, unknown outputs in the reset test | at most 0 | 0 |  |  |  |  | RTL in Icarus | logic |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.69 | 14.80 | 16.91 | 12.54 | 14.48 | extracted | noise |
+| Function, eight table states switched by the logic at 38 GHz (rows at tt alone and at every corner) | at most 11.25 deg | 3.44 | 1.93 | 3.39 | 3.68 | 4.15 | extracted | func |
+| RMS phase error of the model against the whole circuit, each sub-band | at most 0.7 deg | 0.27 |  |  |  |  | model against extracted | agree |
+| Control logic, testbench failures | at most 0 | 0 |  |  |  |  | RTL | logic |
+| Control logic, unknown outputs in the reset test | at most 0 | 0 |  |  |  |  | RTL | logic |
 | Control logic, setup slack, slow and fast with 5 % derate | at least 0 ns | 0.25 |  |  |  |  | routed logic | flow |
 | Control logic, hold slack, slow and fast with 5 % derate | at least 0 ns | 0.19 |  |  |  |  | routed logic | flow |
 | Control logic, routing violations | at most 0 | 0 |  |  |  |  | routed logic | flow |
@@ -71,12 +70,18 @@ figure for that state lies within 0.5 dB of the transient's at every corner. The
 differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the
 lower of the two. The noise figure takes the source at 290 K at every corner.
 
-The project's own rows from the design reviews are in `signoff/review.toml`. In the same CI run it met every row
-but two, which stand in the pending list after three recorded attempts each. The I branch's phase at 38 GHz moves
-3.49 to 6.76 degrees across codes over the corners (3 degree row, worst at fast_cold), and the unchanged branch
-settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the other corners). The drawn core's
-configuration, `signoff/core.toml`, passed whole (see Drawn blocks). `make crossed` runs the blocks' shortest
-benches at crossed corners outside CI, see the design notes.
+The supply row reads the current that vcc and vddl deliver. With the three bias currents that the testbench feeds
+into ib_cb, ib_i and ib_q, the IP draws 30.04 mA in the same state at tt (idd_bias_max_ma of the same CI
+run).
+
+The project's own rows from the design reviews are in `signoff/review.toml`. Two of them stand in the pending list
+after three recorded attempts each. The I branch's phase at 38 GHz moves 3.28 to 6.60 degrees across codes over
+the corners (3 degree row, worst at fast_cold), and the unchanged branch settles 2.14 ns after a sign flip at
+slow_cold (2 ns row, 1.15 to 1.88 ns at the other corners). With any one bias current missing, or all three, no
+HBT exceeds 1.46 V, and 1.42 V through a power-up ramp (rows bias_off_vce and powerup_vce, fast_hot worst). The
+review figures come from the same CI run of commit 814aaf7, in which the DAC loop deck still had the DAC's old
+pins and gave no figure. The drawn core's configuration, `signoff/core.toml`, passed whole (see Drawn blocks).
+`make crossed` runs the blocks' shortest benches at crossed corners outside CI, see the design notes.
 
 ## Getting started
 
@@ -227,7 +232,7 @@ collector resonators and the peaking inductors are lumped and outside the core, 
 
 ![The drawn core](doc/core_layout.png)
 
-The picture shows the core's metals, MIMs and active areas as drawn at commit 3186795. `make picture` draws it
+The picture shows the core's metals, MIMs and active areas as drawn at commit 4ca0148. `make picture` draws it
 again from the GDS.
 
 The buffer's I half is drawn once and mirrored for Q. Each port comes up from the bottom edge through its rppd onto
@@ -274,9 +279,9 @@ hybrid's through and coupled ports swapped in its subcircuit line, and the contr
 priority, are described under Model and Control logic.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
-the benches below on their extracted netlists at the five corners. One run of the layout at commit 637cc69 passed
-whole in 84 s with two cores (DRC 51 s, LVS 8 s, extraction 7 s, benches 65 s, the planted fault 17 s, which LVS of
-the DAC caught), on a machine shared with other runs.
+the benches below on their extracted netlists at the five corners. `signoff run signoff/core.toml -j 4` on commit
+4ca0148 passed whole (DRC 12 s, LVS 5 s, extraction 4 s, benches 25 s, the planted fault 11 s, which LVS of the
+DAC caught) and gave the figures below.
 
 | Check | core | dac |
 |---|---|---|
