@@ -1220,6 +1220,13 @@ At fast_hot the schematic of 47aef6f lost one operating point in ``vce`` (state 
 settled into another solution. The schematic with the fix solved every state there. The cause of the lost state
 was not isolated.
 
+The DAC's sense PMOS hangs its gate on the reference node ib, beside the 10 um MIM that sets the reference loop's
+dominant pole, and its gate capacitance is about as large. The review deck ``dac_loop`` had to be given the DAC's
+new pins first, because it instantiates the bias and array cells apart, and the CI run of commit 814aaf7 failed on
+it. At tt the loop's phase margin then rose from 70.8 to 94.1 degrees and its unity-gain frequency fell from 367
+to 93 MHz (``signoff sim signoff/review.toml dac_loop --corner tt``, before on commit 47aef6f and after on commit
+4ca0148). The start-up row ``dac_startup`` held at every corner in the CI run of commit 814aaf7.
+
 CPU time of the CI run
 ----------------------
 
