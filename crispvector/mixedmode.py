@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import InputError
+from .waveform import data_lines
 
 PORT_OHM = 50.0
 DIFFERENTIAL_OHM = 2 * PORT_OHM
@@ -20,11 +21,7 @@ CURRENT_MODES = np.array([[0.5, -0.5, 0, 0], [0, 0, 0.5, -0.5], [1, 1, 0, 0], [0
 def read_four_port(path, freqs=None):
     """Frequencies and S-parameters shaped (points, 4, 4) from an ngspice wrdata file of the sixteen S vectors."""
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise InputError(f"{path}: empty")
+    lines = data_lines(path)
 
     # wrdata names each complex vector twice, once for its real and once for its imaginary column
     header = [name.lower() for name in lines[0].split()]

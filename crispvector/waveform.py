@@ -7,14 +7,21 @@ from .errors import InputError, MeasureError
 POINTS_PER_CYCLE = 128
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames, time first."""
+def data_lines(path):
+    """The lines of a text file that hold anything, refusing a missing or empty file."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such file")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if not lines:
         raise InputError(f"{path}: empty")
+    return lines
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames, time first."""
+    path = Path(path)
+    lines = data_lines(path)
     names = lines[0].split()
     if len(names) != columns or names[0].lower() != "time":
         raise InputError(f"{path}: header {lines[0].strip()!r}, expected time and {columns - 1} vectors")
