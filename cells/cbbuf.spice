@@ -75,14 +75,6 @@ xmpo von pg vcc vcc sg13_hv_pmos w=192u l=1u ng=8 as=36.7p ad=36.7p ps=219u pd=2
 xqrep von von erep gnd npn13G2 nx=1
 xrrep erep gnd gnd rppd w=1u l=2.95u
 
-* fallback leg for a missing ib_cb
-* without ib_cb the on-level dies and the emitters fall to ground while the rails stay near vcc, about 2 V
-* across every cb device. The inverter then lets a fixed current through the cascode, which holds the
-* on-level and the emitters up with the sinks off. In operation the leg's source sits above its gate.
-xmdp unbiased ib_cb vddl vddl sg13_lv_pmos w=0.75u l=5u ng=1 as=0.26p ad=0.26p ps=2.18u pd=2.18u  ; weak, under 1 uA against the nmos
-xmdn unbiased ib_cb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfb mm unbiased smn gnd sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.5 to 1.6 times ib_cb over the corners with its gate at vddl
-
 * reservoir for the line charge of a sign change
 * the sinks hold the cb current, but the emitters follow the on-level and their capacitance into the hybrid turns
 * its droop into current, so the reservoir is about 30 pf for a droop under 20 mv

@@ -3,13 +3,13 @@
 * failed to converge at fast_hot. The units, reference and follower share that choice, so their current ratio
 * holds, and their junctions run under 8 k above ambient. The extracted dac self-heats, as signoff drops selft.
 .subckt dac tail_s tail_d rep m2 m1 m0 ib vcc vddl gnd
-xbias ib base base unbiased vcc vddl gnd dac_bias
-xarray tail_s tail_d rep m2 m1 m0 base ib unbiased vddl gnd dac_array
+xbias ib base base vcc vddl gnd dac_bias
+xarray tail_s tail_d rep m2 m1 m0 base vddl gnd dac_array
 .ends dac
 
 * reference leg and base line follower
 * the reference base has its own pin so that a bench can open the loop there
-.subckt dac_bias ib base ref unbiased vcc vddl gnd
+.subckt dac_bias ib base ref vcc vddl gnd
 
 * reference leg
 xqls ib ib cr gnd npn13G2 nx=1 selft=0           ; one vbe of level shift holds the reference near 0.8 V, also while the supply ramps
@@ -24,14 +24,11 @@ xrcf vcc cf gnd rppd w=1u l=17u          ; 0.3 V drop keeps the follower below 1
 xqf cf ib base gnd npn13G2 nx=1 selft=0          ; smallest device, about 80 uA
 xrpd base gnd gnd rppd w=1u l=75u        ; 50 uA floor so the follower never cuts off
 
-* follower collector clamp, on only without ib
-xmcf cf unbiased gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=15.3p ad=15.3p ps=91u pd=91u  ; pulls cf under 0.5 V from a gate of 0.86 V at slow_hot
-
 .ends dac_bias
 
 * switched units, keep-alives and replica on the base line
 * every unit is its own instance so that units mismatch independently and can be laid out common-centroid
-.subckt dac_array tail_s tail_d rep m2 m1 m0 base ib unbiased vddl gnd
+.subckt dac_array tail_s tail_d rep m2 m1 m0 base vddl gnd
 
 * bit complements for the dump set
 xmp0 m0n m0 vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u    ; drives one unit switch
@@ -100,12 +97,6 @@ xrcp rep cp gnd rppd w=2u l=7.7u         ; 0.5 V drop so that a high rep node ca
 xqp cp base ep gnd npn13G2 nx=1 selft=0          ; 0.5 mA, a 22nd of the tail pair
 xrep ep sp gnd rppd w=2u l=1.63u         ; sets 0.5 mA from the base line
 xmp sp vddl gnd gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; a third of a unit switch for a third of the unit current
-
-* bias-loss sense on the replica collector
-* without ib, rep would float up to vcc and lift the tails past 1.6 V over the units. The pmos then holds
-* cp at 1.1 to 1.3 V, which keeps rep and the tails near their working levels. In operation cp sits at least 0.2 V below ib.
-xmpc unbiased ib cp cp sg13_hv_pmos w=80u l=0.45u ng=8 as=15.3p ad=15.3p ps=91u pd=91u  ; wide enough that cp follows the divider below
-xrun unbiased gnd gnd rppd w=1u l=6.5u  ; 1.7 kohm against the 2.3 kohm of the replica loads, cp near 1.1 V
 
 
 .ends dac_array

@@ -344,12 +344,6 @@ TRACKS = {
 }
 # the reference capacitor sits this far above the rows, clear of the unit switches' 10 um fingers
 CAP_Y = 48.0
-# bias-loss clamps in the empty corner left of the follower, cp brought over from the replica under the tracks
-CLAMP_X = -9.0
-CLAMP_Y = 9.0
-LOAD_Y = 20.8
-SENSE_Y = 27.5
-CP_TRACK = (45.4, 46.2)
 
 # signal (s) and dump (d) units by bit, each bit mirrored about the middle, s0 and d0 astride it
 ARRAY = ["d2a", "s2a", "d1a", "s2b", "d2b", "s1a", "s0", "d0", "s1b", "d2c", "s2c", "d1b", "s2d", "d2d"]
@@ -557,8 +551,6 @@ def draw_dac(layout, cell_name="dac", ports=True):
     sheet.box("metal2", xc - 0.5, Y_NPN + 1.8, xc + 0.5, low[3])
     sheet.stack("metal1", "metal3", high[0], high[1], high[2], high[3])
     sheet.port("rep", "metal3", high[0], high[1], high[2], high[3] + 0.6)
-    sheet.stack("metal2", "metal3", xc - 0.5, CP_TRACK[0], xc + 0.5, CP_TRACK[1])
-    sheet.box("metal3", CLAMP_X + 8.0, CP_TRACK[0], xc + 0.5, CP_TRACK[1])
     x += 10.0
     right = x
 
@@ -591,46 +583,6 @@ def draw_dac(layout, cell_name="dac", ports=True):
     bottom, top = TRACKS["cf"]
     sheet.box("metal2", rcf[1][0] - 0.03, rcf[1][1], rcf[1][0] + 0.57, top)
     sheet.stack("metal2", "metal3", rcf[1][0] - 0.03, bottom, rcf[1][0] + 0.57, top)
-
-    # bias-loss clamps left of the follower, the follower's below the ground bus and the replica's above it
-    clamp = Mos(sheet, "nmosHV", 80, 8, CLAMP_X, CLAMP_Y, length=0.45)
-    sheet.box("thickox", clamp.left - 0.34, CLAMP_Y - 0.9, clamp.right + 0.34, clamp.top + 0.52)
-    middle = (clamp.left + clamp.right) / 2
-    sheet.box("metal2", middle - 0.3, RAIL[0], middle + 0.3, clamp.source[3])
-    sheet.stack("metal2", "metal3", middle - 0.3, RAIL[0] + 0.2, middle + 0.3, RAIL[1] - 0.2)
-    tap = clamp.right + 0.8
-    sheet.place(sheet.device("ptap1", w="1u", l="1u"), tap, CLAMP_Y)
-    sheet.stack("metal1", "metal2", tap + 0.08, CLAMP_Y + 0.08, tap + 0.92, CLAMP_Y + 0.92)
-    sheet.box("metal2", clamp.source[0], clamp.source[1], tap + 0.92, clamp.source[3])
-    cf_riser = rcf[1][0] - 0.03
-    sheet.box("metal2", clamp.drain[0], clamp.drain[1], cf_riser + 0.6, clamp.drain[3])
-
-    sense = Mos(sheet, "pmosHV", 80, 8, CLAMP_X, SENSE_Y, flip=True, length=0.45)
-    tap = sense.right + 0.7
-    sheet.place(sheet.device("ntap1", w="1u", l="8u"), tap, SENSE_Y + 1.5)
-    sheet.stack("metal1", "metal2", tap + 0.08, sense.source[1], tap + 0.92, sense.source[3])
-    sheet.box("metal2", sense.source[0], sense.source[1], tap + 0.92, sense.source[3])
-    sheet.box("nwell", sense.left - 0.62, SENSE_Y - 0.62, tap + 1.62, sense.top + 0.62)
-    sheet.box("thickox", sense.left - 0.9, SENSE_Y - 0.9, tap + 1.9, sense.top + 0.9)
-
-    # sensing pmos gate on ib, its drain down to the clamp's gate, its source and well on cp
-    gate = sense.gate
-    bottom, top = TRACKS["ib"]
-    sheet.box("metal2", gate[0], gate[1], gate[2], top)
-    sheet.stack("metal2", "metal3", gate[0], bottom, gate[2], top)
-    sheet.box("metal3", gate[0], bottom, -2.8, top)
-    drop = (clamp.gate[0], clamp.gate[2])
-    sheet.box("metal2", drop[0], clamp.gate[1], drop[1], sense.drain[3])
-    sheet.box("metal2", drop[0], sense.drain[1], sense.drain[2], sense.drain[3])
-    sheet.box("metal2", tap + 0.08, sense.source[1], tap + 0.92, CP_TRACK[1])
-    sheet.stack("metal2", "metal3", tap + 0.08, CP_TRACK[0], tap + 0.92, CP_TRACK[1])
-
-    # sense load from the clamp's gate line to the ground bus
-    load = horizontal_resistor(sheet, "rppd", 1, 6.5, drop[1] + 1.5, LOAD_Y)
-    sheet.stack("metal1", "metal2", *load[0])
-    sheet.box("metal2", drop[0], load[0][1], load[0][2], load[0][3])
-    sheet.stack("metal1", "metal3", *load[1])
-    sheet.box("metal3", load[1][0], load[1][1], load[1][2], GROUND_BUS[1])
 
     # base line pull-down to ground
     start = switch.right + 5.0
@@ -1168,35 +1120,6 @@ def draw_on_level(sheet):
     sheet.stack("metal1", "metal2", *high)
     sheet.box("metal2", min(high[0], leg.source[0]), high[1], max(high[2], leg.source[2]), leg.source[3])
     sheet.stack("metal1", "metal5", low[0] - 0.2, low[1] - 0.7, low[2] + 0.2, low[3])
-
-    # fallback leg beside the mirror leg, drain on mm and source on smn
-    fallback = Mos(sheet, "nmos", 1, 1, -53.5, CB_NMOS_ROW, length=1.0)
-    sheet.box("metal2", leg.source[0], fallback.source[1], fallback.source[2], fallback.source[3])
-    sheet.stack("metal2", "metal3", *fallback.drain)
-    sheet.box("metal3", leg.drain[0], fallback.drain[1], fallback.drain[2], fallback.drain[3])
-
-    # its inverter from ib_cb under the vddl line, input on metal3 so that the supply ties cross it on metal2
-    lower = Mos(sheet, "nmos", 1, 1, -58.0, CB_NMOS_ROW - 11.0, length=0.13)
-    upper = Mos(sheet, "pmos", 0.75, 1, -58.0, CB_NMOS_ROW - 8.5, flip=True, length=5.0)
-    for gate in (lower.gate, upper.gate):
-        sheet.stack("metal2", "metal3", *gate)
-    sheet.box("metal3", lower.gate[0], lower.gate[1], lower.gate[2], CB_IB[1])
-    sheet.box("metal3", lower.gate[0], CB_IB[0], leg.gate[2], CB_IB[1])
-    sheet.box("metal2", -61.0, lower.source[1], lower.source[2], lower.source[3])
-    sheet.stack("metal2", "metal5", -61.0, lower.source[1], -60.2, lower.source[3])
-    tap = -61.3
-    sheet.place(sheet.device("ntap1", w="1u", l="1u"), tap, upper.bottom - 0.45)
-    sheet.stack("metal1", "metal2", tap + 0.08, upper.bottom - 0.37, tap + 0.92, upper.bottom + 0.47)
-    sheet.box("metal2", tap + 0.08, upper.source[1], upper.source[2], upper.source[3])
-    sheet.stack("metal2", "metal4", tap + 0.08, upper.bottom - 0.37, tap + 0.92, upper.bottom + 0.47)
-    sheet.box("metal4", tap + 0.08, upper.bottom - 0.37, tap + 0.92, CB_NMOS_ROW - 6.0)
-    sheet.box("nwell", tap - 0.31, upper.bottom - 0.76, upper.right + 0.31, upper.top + 0.62)
-
-    # output from both drains straight up to the fallback gate
-    riser = (fallback.gate[0], fallback.gate[0] + 0.5)
-    sheet.box("metal2", lower.drain[0], lower.drain[1], riser[1], lower.drain[3])
-    sheet.box("metal2", upper.drain[0], upper.drain[1], riser[1], upper.drain[3])
-    sheet.box("metal2", riser[0], lower.drain[1], riser[1], fallback.gate[3])
 
     # replica from von, its emitter resistor to ground
     replica = Hbt(sheet, 1, -40.0, CB_NMOS_ROW + 3.0)
