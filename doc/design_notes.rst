@@ -1131,13 +1131,13 @@ The schematic keeps the four one-emitter rail diodes, and the row that listed th
 gone.
 
 With every dump device apart in the extracted netlist, the ten fixed-seed samples of ``vm`` at tt read 3.08 to
-3.99 degrees of RMS phase error on the extracted core of commit 7cc0a1b (``signoff sim signoff/crispvector.toml vm
---corner tt --samples 10``), against 3.89 to 5.28 degrees with nine samples above 4.0 in the CI run of commit
-47aef6f, where the dump groups were merged. The devices that hold the HBTs under 1.6 V without a bias current (see
-the next note) then changed the order in which the extracted devices take their draws, and the same run on commit
-652df80 read 2.67 to 4.17 degrees, two samples above 4.0 (4.02 and 4.17). The nominal sample read 2.83 degrees in
-both. The row stays pending, and the ten draws show that it now turns on the draw rather than on a leak that every
-sample shares.
+3.99 degrees of RMS phase error (``signoff sim signoff/crispvector.toml vm --corner tt --samples 10``, on the
+extracted core of commit 7cc0a1b and again after the bias-off fix below was withdrawn), against 3.89 to 5.28
+degrees with nine samples above 4.0 in the CI run of commit 47aef6f, where the dump groups were merged. Every sample
+meets the specification's 4.0 degrees, the worst (sample 4, 3.985 degrees) by 0.015 degrees, and the nominal
+sample read 2.83 degrees as before. The margin rests on the draw: while the bias-off fix stood, its devices changed
+the order in which the extracted devices take their draws, and the same run read 2.67 to 4.17 degrees with two
+samples above 4.0 (CI run of commit 814aaf7). The plan's budget of 3.2 degrees is not met by six of the ten samples.
 
 HBTs at the full supply without a bias current
 ----------------------------------------------
@@ -1151,8 +1151,8 @@ pulled down, because the rail diode itself would then take the supply. Without i
 and base line fall to ground, the follower's and the replica's collectors rise to vcc through their resistors, and
 the VGA's replica node rep lifts the tails to about vcc - 0.45 V, which put 2.0 to 2.3 V across the DAC units.
 
-The fix holds the emitters and tails near their working levels and clamps the two DAC collectors that have nothing
-else to hold them:
+A fix was drawn that holds the emitters and tails near their working levels and clamps the two DAC collectors that
+have nothing else to hold them:
 
 - In the CB buffer an inverter on vddl senses ib_cb and, without it, turns on a fallback leg beside the on-level's
   mirror leg, which feeds the on-level 0.5 to 1.6 times its usual current over the corners, so the emitters follow
@@ -1167,7 +1167,7 @@ broke Metal1 spacing at its gate strap (M1.b) and was redrawn at 0.75/5 um. The 
 outlines, and the core's area is unchanged.
 
 Highest HBT collector-emitter voltage with a bias current missing, scratch deck, before on the schematic of commit
-47aef6f and after on the extraction of commit b347fbf:
+47aef6f and with the fix on the extraction of commit b347fbf:
 
 .. list-table::
    :header-rows: 1
@@ -1190,19 +1190,19 @@ Highest HBT collector-emitter voltage with a bias current missing, scratch deck,
      - 2.38 V
      - 2.63 V
      - 2.63 V
-   * - ib_cb missing, after
+   * - ib_cb missing, with the fix
      - 1.20 V
      - 1.10 V
      - 1.30 V
      - 1.39 V
      - 1.42 V
-   * - ib_i or ib_q missing, after
+   * - ib_i or ib_q missing, with the fix
      - 1.32 V
      - 1.22 V
      - 1.28 V
      - 1.39 V
      - 1.47 V
-   * - all three missing, after
+   * - all three missing, with the fix
      - 1.32 V
      - 1.20 V
      - 1.30 V
@@ -1221,12 +1221,18 @@ settled into another solution. The schematic with the fix solved every state the
 was not isolated.
 
 The DAC's sense PMOS hangs its gate on the reference node ib, beside the 10 um MIM that sets the reference loop's
-dominant pole, and its gate capacitance is about as large. The review deck ``dac_loop`` had to be given the DAC's
-new pins first, because it instantiates the bias and array cells apart, and the CI run of commit 814aaf7 failed on
-it. At tt the loop's phase margin then rose from 70.8 to 94.1 degrees and its unity-gain frequency fell from 367
-to 93 MHz (``signoff sim signoff/review.toml dac_loop --corner tt``, before on commit 47aef6f and after on commit
-4ca0148). The start-up row ``dac_startup`` held at every corner in the CI run of commit 814aaf7.
+dominant pole, and the loop's phase margin at tt rose from 70.8 to 94.1 degrees and its unity-gain frequency fell
+from 367 to 93 MHz (``signoff sim signoff/review.toml dac_loop --corner tt`` on commit 4ca0148). The review deck
+``dac_loop`` instantiates the DAC's bias and array cells apart and first had to be given their new pins.
 
+The fix was withdrawn. In the per-bench runs of commit 4ca0148 every bench that solves operating points took two
+to three times its CPU time (zin 1746 s over the corners against 641 s, vm 518 against 196, noise 251 against
+96), and a two-core run of ``.ci/run`` would have needed about 115 minutes. One operating point of the extracted
+core took 186 iterations where it took 72, with a NaN in an HBT's temperature limiter during gmin stepping. With
+the sense PMOS of both DACs left out of the extracted netlist it took 73 iterations again, and without the
+on-level's fallback leg or the clamps it still took 186, so the sense PMOS, whose source and well sit on the
+replica's collector, is the cause. The bias-off row stays pending until the sense is redrawn so that the
+operating point converges as before.
 CPU time of the CI run
 ----------------------
 

@@ -372,22 +372,23 @@ from the runs of the extracted core named in the row.
      - With ib_cb missing every CB device sat at the full supply between collector and emitter (2.62 V at the
        fast corners), and the DAC's replica and follower would too with ib_i or ib_q missing. No row judged it.
      - moderate
-     - Without ib_cb an inverter on vddl turns on a fallback leg of the on-level's mirror, so the on-level and the
-       emitters stay up with the sinks off. In each DAC an hv PMOS gated by ib holds the replica's collector near
-       its working level without ib and turns on an hv NMOS clamp on the follower's collector. All are off in
-       operation (design notes, 'HBTs at the full supply without a bias current').
      - The review bench ``bias_off`` cuts each bias current alone and all three, in state 0x00, and ramps the
-       supplies and bias from zero. Its rows ``bias_off_vce`` and ``powerup_vce`` hold every HBT to the
-       specification's 1.6 V at every corner. CI run of commit 814aaf7: 1.22 to 1.46 V with a bias current missing and 1.20 to 1.42 V through
-       power-up, worst at fast_hot. The scratch deck of the fix read 1.67 to 2.63 V before it.
+       supplies and bias from zero, and its rows ``bias_off_vce`` and ``powerup_vce`` hold every HBT to the
+       specification's 1.6 V at every corner. A fix at the cause (a fallback leg of the on-level, and in each DAC
+       a sense PMOS that holds the replica's collector and drives a clamp on the follower's) held every case under
+       1.47 V, but its sense PMOS raised the iterations of every operating point of the extracted core from 72 to
+       186, so it was withdrawn and ``bias_off_vce`` is pending (design notes, 'HBTs at the full supply without a
+       bias current').
+     - CI run of commit 814aaf7, which held the fix: 1.22 to 1.46 V with a bias current missing and 1.20 to 1.42 V
+       through power-up. Without the fix the scratch deck read 1.67 to 2.63 V with a bias current missing.
    * - A2
      - The supply row sums vcc and vddl, while the three bias currents (0.3 mA) come from the testbench, so the
        IP draws more than the row reads.
      - moderate
      - ``idd`` prints both totals. The row reads the total of vcc and vddl, as README says, and the plan's
        budget counts the bias currents too.
-     - ``idd`` at tt prints idd_max_ma and idd_bias_max_ma. CI run of commit 814aaf7: 29.73 mA for the row and 30.04 mA with the bias currents, in state
-       0x00.
+     - ``idd`` at tt prints idd_max_ma and idd_bias_max_ma. CI run of commit 814aaf7: 29.73 mA for the row and
+       30.04 mA with the bias currents, in state 0x00.
    * - A3
      - The datasheet labelled 13 rows' source "whole signoff run" and mixed met, pass, fail and missed.
      - moderate

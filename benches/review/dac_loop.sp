@@ -17,10 +17,10 @@ rb1 b1 m1 1k
 rb2 b2 m2 1k
 
 * loop opened between the follower output and the reference base
-xref ib_i base ref unbiased vcc vddl 0 dac_bias
+xref ib_i base ref vcc vddl 0 dac_bias
 vprobe ref base dc 0 ac 0
 iinject 0 base dc 0 ac 0
-xarray ts td rep m2 m1 m0 base ib_i unbiased vddl 0 dac_array
+xarray ts td rep m2 m1 m0 base vddl 0 dac_array
 
 * vga stand-in, emitters on the tails and base replica on rep
 vcol col 0 1.9
