@@ -1301,3 +1301,14 @@ its second nanosecond. The highest state current stayed 29.7335 mA at tt.
 The planted fault ``sign_complement`` still reruns ``zin`` at the five corners, because its drawn slip shows only
 on the extracted core and the port impedance is the figure it is aimed at. Whether a cheaper row of the whole
 circuit also fails under it was not tried. The new fault ``hybrid_ports`` reruns ``agree`` at tt alone.
+
+Operating points lost in the stab bench at slow_hot
+---------------------------------------------------
+
+In the six-core CI run of commit c808815, where every VGA dump device is its own device in the extraction and the
+stab bench solves one four-port a state, stab found no operating point for states 0x48 and 0xc8 at slow_hot. Gmin
+stepping and source stepping failed and the transient operating point stopped on a time step too small, so the
+bench gave no figure there. A deck of the two states alone failed the same way. With ``.option gminfactor=3``,
+which lowers gmin by a factor of 3 a step instead of 10, both states converged, and the operating points of states
+0x00, 0x64 and 0xff took 6.2 s of CPU against 6.2 s without the option, though with more iterations. The stab deck
+now sets the option.
