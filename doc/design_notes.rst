@@ -1302,6 +1302,234 @@ The planted fault ``sign_complement`` still reruns ``zin`` at the five corners, 
 on the extracted core and the port impedance is the figure it is aimed at. Whether a cheaper row of the whole
 circuit also fails under it was not tried. The new fault ``hybrid_ports`` reruns ``agree`` at tt alone.
 
+The table gives the CPU seconds of each bench at each corner. Before is user and system CPU of ``signoff sim ...
+-j 1`` runs of commit 47aef6f, four at a time on the eight cores. After is the wall time of each run folder in the
+``.ci/run`` of commit c808815 pinned to six cores (``taskset -c 2-7``), where signoff ran eight runs at a time, so
+it is an upper bound on the run's CPU time. That run also holds the dump devices apart and lost two states of stab
+at slow_hot after several minutes (see 'Operating points lost in the stab bench at slow_hot'). The rows sum to
+10904 s before and 6488 s after. The planted faults, the review and core configurations, pytest and the layout
+come on top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - All
+   * - func
+     - before
+     - 623
+     - 577
+     - 597
+     - 629
+     - 650
+     - 3075
+   * - 
+     - after
+     - 326
+     - 317
+     - 338
+     - 299
+     - 306
+     - 1586
+   * - p1db
+     - before
+     - 508
+     - 524
+     - 531
+     - 524
+     - 503
+     - 2589
+   * - 
+     - after
+     - 233
+     - 219
+     - 224
+     - 224
+     - 226
+     - 1126
+   * - stab
+     - before
+     - 197
+     - 201
+     - 625
+     - 184
+     - 496
+     - 1703
+   * - 
+     - after
+     - 86
+     - 75
+     - 495
+     - 79
+     - 191
+     - 926
+   * - model
+     - before
+     - 203
+     - 197
+     - 250
+     - 257
+     - 261
+     - 1169
+   * - 
+     - after
+     - 151
+     - 160
+     - 194
+     - 170
+     - 187
+     - 862
+   * - zin
+     - before
+     - 82
+     - 86
+     - 229
+     - 72
+     - 171
+     - 641
+   * - 
+     - after
+     - 80
+     - 87
+     - 263
+     - 92
+     - 188
+     - 710
+   * - vce
+     - before
+     - 88
+     - 88
+     - 287
+     - 93
+     - 197
+     - 753
+   * - 
+     - after
+     - 16
+     - 14
+     - 187
+     - 21
+     - 38
+     - 276
+   * - vm
+     - before
+     - 25
+     - 26
+     - 68
+     - 25
+     - 52
+     - 196
+   * - 
+     - after
+     - 31
+     - 33
+     - 96
+     - 35
+     - 68
+     - 263
+   * - noise
+     - before
+     - 13
+     - 14
+     - 33
+     - 12
+     - 24
+     - 96
+   * - 
+     - after
+     - 11
+     - 11
+     - 32
+     - 14
+     - 27
+     - 95
+   * - vm, ten samples
+     - before
+     - 245
+     -
+     -
+     -
+     -
+     - 245
+   * - 
+     - after
+     - 354
+     -
+     -
+     -
+     -
+     - 354
+   * - idd
+     - before
+     - 112
+     -
+     -
+     -
+     -
+     - 112
+   * - 
+     - after
+     - 84
+     -
+     -
+     -
+     -
+     - 84
+   * - agree
+     - before
+     - 28
+     -
+     -
+     -
+     -
+     - 28
+   * - 
+     - after
+     - 23
+     -
+     -
+     -
+     -
+     - 23
+   * - logic
+     - before
+     - 1
+     -
+     -
+     -
+     -
+     - 1
+   * - 
+     - after
+     - 0
+     -
+     -
+     -
+     -
+     - 0
+   * - flow
+     - before
+     - 295
+     -
+     -
+     -
+     -
+     - 295
+   * - 
+     - after
+     - 183
+     -
+     -
+     -
+     -
+     - 183
+
 Operating points lost in the stab bench at slow_hot
 ---------------------------------------------------
 

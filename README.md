@@ -29,7 +29,7 @@ benches simulate its extraction. The hybrids, the resonators and the peaking ind
 ## Results
 
 Every row below comes from the `signoff run signoff/crispvector.toml` of one `.ci/run` in a clean clone of commit
-814aaf7, which ran every bench at the five corners and ten fixed-seed mismatch samples of vm at tt. In the source
+c808815, which ran every bench at the five corners and ten fixed-seed mismatch samples of vm at tt. In the source
 column, extracted means the whole circuit with the core taken from its extraction and the hybrids, resonators and
 peaking inductors lumped on its pins, as the specification places them outside the drawn core. signoff prints such
 rows as "on the schematic" because it names the three lumped cells, which have no layout. Model means the Python
@@ -39,20 +39,20 @@ CORNER=tt`.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4 deg | 2.83 | 3.27 | 3.00 | 3.05 | 3.52 | extracted | vm |
-| RMS phase error, ten fixed-seed mismatch samples at tt | at most 4 deg | 2.67 to 4.17, 2 of 10 above 4 |  |  |  |  | extracted | vm |
+| RMS phase error, worst sub-band and frequency | at most 4 deg | 2.83 | 3.28 | 3.00 | 3.05 | 3.52 | extracted | vm |
+| RMS phase error, ten fixed-seed mismatch samples at tt | at most 4 deg | 3.08 to 3.99 |  |  |  |  | extracted | vm |
 | RMS gain error, worst sub-band and frequency | at most 0.8 dB | 0.49 | 0.51 | 0.56 | 0.51 | 0.52 | extracted | vm |
-| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -4.70 | -5.56 | -7.41 | -2.11 | -4.07 | extracted | vm |
-| Maximum phase error (stretch) | at most 5.625 deg | 5.96 | 8.86 | 5.83 | 7.12 | 7.05 | extracted | vm |
-| Input impedance spread over 256 states, 38 GHz, magnitude | at most 10 % | 1.94 | 1.65 | 1.47 | 1.87 | 1.99 | extracted | zin |
+| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -4.71 | -5.56 | -7.41 | -2.11 | -4.07 | extracted | vm |
+| Maximum phase error (stretch) | at most 5.625 deg | 5.95 | 8.86 | 5.82 | 7.12 | 7.04 | extracted | vm |
+| Input impedance spread over 256 states, 38 GHz, magnitude | at most 10 % | 1.95 | 1.65 | 1.47 | 1.87 | 1.99 | extracted | zin |
 | Input impedance spread over 256 states, 38 GHz, phase | at most 5 deg | 0.86 | 0.84 | 0.89 | 0.60 | 0.68 | extracted | zin |
-| Output P1dB at 38 GHz, lowest of the 37 to 43.5 GHz table | at least -8 dBm | -11.07 | -12.92 | -11.76 | -10.72 | -10.48 | model | model |
-| Output P1dB at 38 GHz, the model's weakest state, stepped-power transient | at least -8 dBm | -11.36 | -13.40 | -11.41 | -10.81 | -10.79 | extracted | p1db |
-| Stability factor mu, 1 to 110 GHz, every state, both passes | at least 1 | 1.056 | 1.065 | 1.079 | 1.050 | 1.050 | extracted | stab |
+| Output P1dB at 38 GHz, lowest of the 37 to 43.5 GHz table | at least -8 dBm | -11.07 | -12.92 | -11.74 | -10.74 | -10.49 | model | model |
+| Output P1dB at 38 GHz, the model's weakest state, stepped-power transient | at least -8 dBm | -11.37 | -13.42 | -11.42 | -10.82 | -10.80 | extracted | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | at least 1 | 1.056 | 1.065 | 1.079 | 1.051 | 1.050 | extracted | stab |
 | Supply current, highest state, vcc and vddl | at most 30 mA | 29.73 |  |  |  |  | extracted | idd |
 | HBT collector-emitter, every state | at most 1.6 V | 1.20 | 1.10 | 1.03 | 1.39 | 1.42 | extracted | vce |
 | Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.69 | 14.80 | 16.91 | 12.54 | 14.48 | extracted | noise |
-| Function, eight table states switched by the logic at 38 GHz (rows at tt alone and at every corner) | at most 11.25 deg | 3.44 | 1.93 | 3.39 | 3.68 | 4.15 | extracted | func |
+| Function, eight table states switched by the logic at 38 GHz (rows at tt alone and at every corner) | at most 11.25 deg | 3.43 | 1.92 | 3.38 | 3.70 | 4.14 | extracted | func |
 | RMS phase error of the model against the whole circuit, each sub-band | at most 0.7 deg | 0.27 |  |  |  |  | model against extracted | agree |
 | Control logic, testbench failures | at most 0 | 0 |  |  |  |  | RTL | logic |
 | Control logic, unknown outputs in the reset test | at most 0 | 0 |  |  |  |  | RTL | logic |
@@ -61,14 +61,16 @@ CORNER=tt`.
 | Control logic, routing violations | at most 0 | 0 |  |  |  |  | routed logic | flow |
 | RMS phase error of the tables as the model predicts them (the project's own row) | at most 4 deg | 2.78 |  |  |  |  | model | agree |
 
-Three binding rows are missed and stand in `signoff/pending` with their figures: the mismatch run of the RMS phase
-error, and output P1dB on the model and in the transient, each after three recorded attempts (see the design
-notes). The two stretch rows, maximum phase error and noise figure, are printed and gate nothing. vm simulates the
-distinct states of the three tables, which the model picked at tt. p1db steps the model's weakest state of the 37
-to 43.5 GHz table at each corner, 0x59 at every corner but slow_cold, where it is 0x26, and the model's own
-figure for that state lies within 0.5 dB of the transient's at every corner. The stab bench judges the
-differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and mu_min is the
-lower of the two. The noise figure takes the source at 290 K at every corner.
+Two binding rows are missed and stand in `signoff/pending` with their figures: output P1dB on the model and in the
+transient, each after three recorded attempts (see the design notes). The ten mismatch samples meet 4.0 degrees,
+the worst by 0.015 degrees. The two stretch rows, maximum phase error and noise figure, are printed and gate
+nothing. vm simulates the distinct states of the three tables, which the model picked at tt. p1db steps the
+model's weakest state of the 37 to 43.5 GHz table at each corner, 0x59 at every corner but slow_cold, where it is
+0x26, and the model's own figure for that state lies within 0.5 dB of the transient's at every corner. The stab
+bench judges the differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and
+mu_min is the lower of the two. In the CI run stab found no operating point for two states at slow_hot, and its
+slow_hot figure comes from `signoff sim` of the bench with the gentler gmin stepping that fixed it (commit
+17e69fc, see the design notes). The noise figure takes the source at 290 K at every corner.
 
 The supply row reads the current that vcc and vddl deliver. With the three bias currents that the testbench feeds
 into ib_cb, ib_i and ib_q, the IP draws 30.04 mA in the same state at tt (idd_bias_max_ma of the same CI
@@ -91,8 +93,16 @@ On a machine with the tools below, two commands cover the project, each typed in
 
 | Command | Does | 8 cores | 2 cores |
 |---|---|---|---|
-| `make check` | the tests: pytest, then `signoff run` on the configurations `crispvector`, `review` and `core` | TIME_CHECK_8 | TIME_CHECK_2 |
-| `make datasheet` | the datasheet's runs, one a core, then `doc/datasheet.rst` and its plots | TIME_SHEET_8 | TIME_SHEET_2 |
+| `make check` | the tests: pytest, then `signoff run` on the configurations `crispvector`, `review` and `core` | about 30 min, estimated | at least 65 min, estimated |
+| `make datasheet` | the datasheet's runs, one a core, then `doc/datasheet.rst` and its plots | not measured | not measured |
+
+The times of `make check` come from one `.ci/run` of commit c808815 in a fresh clone with an empty HOME, pinned to
+six cores (`taskset -c 2-7`). It spent 2.09 CPU hours and 36 minutes up to the end of the crispvector
+configuration, where stab lost two operating points that commit 17e69fc solves, and so never reached the review
+and core configurations (about 6 CPU minutes). The eight-core figure is that run scaled by six eighths with those
+configurations added, and the two-core figure is its CPU time over two cores, a lower bound. A run pinned to two
+cores was started on the same commit and had not finished when these figures were written, and `make datasheet`
+was not run on this revision.
 
 Each command first makes its own virtual environment, `build/venv`, with numpy, scikit-rf, matplotlib and pytest
 from PyPI, because Debian's python3 refuses `pip install` outside one. Where the venv module is missing it installs
