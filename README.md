@@ -76,16 +76,16 @@ The supply row reads the current that vcc and vddl deliver. With the three bias 
 into ib_cb, ib_i and ib_q, the IP draws 30.04 mA in the same state at tt (idd_bias_max_ma of the same CI
 run).
 
-The project's own rows from the design reviews are in `signoff/review.toml`. Three of them stand in the pending
-list. The I branch's phase at 38 GHz moves 3.28 to 6.60 degrees across codes over the corners (3 degree row, worst
-at fast_cold), and the unchanged branch settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.15 to 1.88 ns
-at the other corners), each after three recorded attempts. With ib_i or ib_q missing, the DAC's follower and
-replica sit at the full supply (2.5 V at tt, row bias_off_vce), and no HBT exceeds 1.42 V through a power-up ramp
-(row powerup_vce). A fix for the bias-off case was drawn and withdrawn, because it slowed every operating point of
-the extracted core (see the design notes). These review figures come from the same CI run of commit 814aaf7, which
-held that fix, so the bias-off and DAC loop figures of the present circuit are those of the design notes. The drawn
-core's configuration, `signoff/core.toml`, passed whole (see Drawn blocks). `make crossed` runs the blocks' shortest
-benches at crossed corners outside CI, see the design notes.
+The project's own rows from the design reviews are in `signoff/review.toml`, and `signoff run signoff/review.toml
+-j 4` on commit eec62ce ended SIGNOFF OPEN with three rows in the pending list. The I branch's phase at 38 GHz
+moves 3.31 to 6.63 degrees across codes over the corners (3 degree row, worst at fast_cold), and the unchanged
+branch settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the other corners), each after
+three recorded attempts. With ib_i or ib_q missing, the DAC's follower and replica sit at the full supply (2.5 V
+at tt, 2.62 V at the fast corners, row bias_off_vce), and no HBT exceeds 1.42 V through a power-up ramp (row
+powerup_vce). A fix for the bias-off case was drawn and withdrawn, because it slowed every operating point of the
+extracted core (see the design notes). The drawn core's configuration, `signoff/core.toml`, passed whole (see
+Drawn blocks). `make crossed` runs the blocks' shortest benches at crossed corners outside CI, see the design
+notes.
 
 ## Getting started
 
