@@ -304,9 +304,9 @@ the same circuit.
        VGA device is split into one-emitter instances and drawn apart, and the hybrid is refitted to the CB port
        (C8). Reruns with the mismatch of one group held found the dump quads' leak and the signal pairs'
        base-collector capacitance, and dump emitter resistors and a capacitive tap were tried (design notes).
-     - ``vm`` ten samples at tt on the extracted core, CI run of commit 814aaf7: 2.67 to 4.17 degrees, two above
-       4.0, listed. The netlist of the extraction now keeps every dump device apart (A6 below), and with the dump
-       groups merged the CI run of commit 47aef6f read 3.89 to 5.28 degrees.
+     - ``vm`` ten samples at tt on the extracted core, CI run of commit c808815: 3.08 to 3.99 degrees, every
+       sample within 4.0. The netlist of the extraction now keeps every dump device apart (A6 below), and with the
+       dump groups merged the CI run of commit 47aef6f read 3.89 to 5.28 degrees.
    * - W5
      - A sign flip lifted an HBT to 1.68 V at fast_cold, and the other branch took 14.5 to 22 ns to settle.
      - serious
@@ -395,7 +395,7 @@ from the runs of the extracted core named in the row.
      - Every row's source is one of model, extracted, model against extracted, RTL and routed logic, and its
        status is met or missed, with pending or stretch added where it applies.
      - pytest cases in ``tests/test_datasheet.py`` (a pending mismatch row, a met one, the model's own row, the
-       agreement row and a missed slack).The datasheet's results table, regenerated with the generator of this change.
+       agreement row and a missed slack). The committed datasheet was not regenerated on this revision.
    * - A4
      - ``make check`` runs three of the four configurations, and README said every one.
      - minor
@@ -407,8 +407,8 @@ from the runs of the extracted core named in the row.
      - ``tests/faults/hybrid_ports.patch`` swaps the lumped hybrid's through and coupled ports in its subcircuit
        line. The sign of the collector resonator's coupling was tried first and moved the model's phase error
        only to 3.33 degrees, which no row catches.
-     - A run of ``agree`` at tt on a copy with the patch read 104.4 degrees against 4.0, in 34 s of CPU. The CI run of commit 814aaf7 caught it with the three other faults of ``signoff/crispvector.toml``
-       (4 of 4).
+     - A run of ``agree`` at tt on a copy with the patch read 104.4 degrees against 4.0, in 34 s of CPU. The CI
+       runs of commits 814aaf7 and c808815 caught it with the three other faults of ``signoff/crispvector.toml``.
    * - A6
      - The row that blamed signoff for merging the dump groups rested on runs that were not kept.
      - minor
@@ -416,11 +416,12 @@ from the runs of the extracted core named in the row.
        of the extraction'). The merge followed the schematic's four-emitter rail diodes, which are now written as
        four one-emitter devices, so every VGA device stays apart and the row is gone.
      - The counts on commit 47aef6f (119 devices in Magic's extraction, 95 in the written netlist) and with the
-       rail diodes written apart (119 in both). ``vm`` ten samples at tt on the extracted core of commit 652df80:
-       2.67 to 4.17 degrees, two samples above 4.0, listed.
+       rail diodes written apart (119 in both). ``vm`` ten samples at tt in the CI run of commit c808815: 3.08 to
+       3.99 degrees, every sample within 4.0.
    * - A7
      - W4 and W8 above and README's table of the drawn blocks quoted runs of older commits and states.
      - minor
      - Each is quoted from a named run of the present circuit.
-     - W4: the ten samples of the CI run of commit 814aaf7. W8: p1db of the same run. README's drawn blocks: the
-       ``signoff run signoff/core.toml`` of commit 4ca0148.
+     - W4: the ten samples of the CI run of commit c808815. W8: p1db of the CI run of commit 814aaf7. README's
+       drawn blocks: ``signoff run signoff/core.toml`` of commit 4ca0148, whose figures a run after the bias-off
+       fix was withdrawn repeated.
