@@ -1540,3 +1540,7 @@ bench gave no figure there. A deck of the two states alone failed the same way. 
 which lowers gmin by a factor of 3 a step instead of 10, both states converged, and the operating points of states
 0x00, 0x64 and 0xff took 6.2 s of CPU against 6.2 s without the option, though with more iterations. The stab deck
 now sets the option.
+
+The same CI run lost one operating point of zin at slow_hot under the planted sign-complement slip, so the fault
+gave no figure there and signoff did not count it as caught. The zin deck sets the same option. A rerun of that
+faulted deck with it solved all 256 states and read a phase spread of 39.6 degrees against the specification's 5.
