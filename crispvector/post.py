@@ -441,14 +441,18 @@ def post_vce(folder):
     ]
 
 
+def _listed_peak(folder, raw_name):
+    """The HBTs of the listing in folder, and the highest collector-emitter of any of them over a raw file."""
+    listing = folder / "listing.txt"
+    devices = parse_listing(_read(listing), source=str(listing))
+    raw = folder / raw_name
+    names, table = read_raw(raw)
+    return devices, _peak_over_time(devices, names, table, str(raw))
+
+
 def post_bias_off(folder):
     """Highest collector-emitter of any HBT of the IP with each bias current missing, and through power-up."""
-    listing = folder / "vce" / "listing.txt"
-    devices = parse_listing(_read(listing), source=str(listing))
-
-    raw = folder / "vce" / "powerup.raw"
-    names, table = read_raw(raw)
-    powerup, powerup_device = _peak_over_time(devices, names, table, str(raw))
+    devices, (powerup, powerup_device) = _listed_peak(folder / "vce", "powerup.raw")
 
     cases = {"all": _bias_off(devices, folder, "biasoff.txt")}
     cases.update({source: _bias_off(devices, folder, f"biasoff_{source}.txt") for source in ("cb", "i", "q")})
@@ -467,11 +471,7 @@ def post_bias_off(folder):
 
 def post_flip(folder):
     """Peak collector-emitter of every HBT of the IP through a sign flip."""
-    listing = folder / "flip" / "listing.txt"
-    devices = parse_listing(_read(listing), source=str(listing))
-    raw = folder / "flip" / "flip.raw"
-    names, table = read_raw(raw)
-    peak, device = _peak_over_time(devices, names, table, str(raw))
+    _, (peak, device) = _listed_peak(folder / "flip", "flip.raw")
     return [_figure("flip_vce_peak_v", peak), f"worst device: {device}"]
 
 
