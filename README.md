@@ -101,8 +101,9 @@ six cores (`taskset -c 2-7`). It spent 2.09 CPU hours and 36 minutes up to the e
 configuration, where stab lost two operating points that commit 17e69fc solves, and so never reached the review
 and core configurations (about 6 CPU minutes). The eight-core figure is that run scaled by six eighths with those
 configurations added, and the two-core figure is its CPU time over two cores, a lower bound. A run pinned to two
-cores was started on the same commit and had not finished when these figures were written, and `make datasheet`
-was not run on this revision.
+cores (`taskset -c 0,1`) on the same commit finished the crispvector rows 57 minutes after its start and was still
+in the planted faults at 68 minutes, when these figures were written. `make datasheet` was not run on this
+revision.
 
 Each command first makes its own virtual environment, `build/venv`, with numpy, scikit-rf, matplotlib and pytest
 from PyPI, because Debian's python3 refuses `pip install` outside one. Where the venv module is missing it installs
