@@ -7,6 +7,9 @@ vm: differential two-port of every state of the three code tables, 24 to 43.5 gh
 xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0
 + ib_cb ib_i ib_q vcc vddl 0 crispvector
 
+* plain newton never converges on the extracted core, so every operating point starts with gmin stepping
+.option noopiter
+
 .control
 set num_threads=1
 
