@@ -65,8 +65,10 @@ review-bench: venv layout
 	signoff sim $(REVIEW) $(BENCH) --corner $(CORNER)
 
 # code tables picked by the model at typical, with the rom and the testbench files written from them
+# signoff sim exits 1 where the model misses a row (op1db_model), and the tables are picked all the same; a run that
+# failed leaves no model.json, which the generator refuses
 tables: venv layout
-	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/tables
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/tables || [ $$? -eq 1 ]
 	python3 -m crispvector.tables --model build/tables/spec/model/tt/model.json
 
 # all 256 states of the whole circuit swept at typical, and the tables the transistors alone would pick,

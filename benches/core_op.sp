@@ -2,6 +2,7 @@ core_op: cb buffer currents of the drawn core in the four sign combinations
 .include $ROOT/benches/tb/bias.spice
 .include $ROOT/cells/cbtank.spice
 .include $ROOT/cells/peaking.spice
+.include $ROOT/cells/outtank.spice
 
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
@@ -21,9 +22,10 @@ rmq1 high mag_q1 1k
 rmq0 high mag_q0 1k
 
 * ports float at dc as behind the hybrids, the lumped inductors and the output load on the core's pins
-xdut ip qp in qn sum_p sum_n ci_p ci_n cq_p cq_n raili railq
+xdut ip qp in qn sum_p sum_n tap tap ci_p ci_n cq_p cq_n raili railq
 + sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0 ib_cb ib_i ib_q vcc vddl 0 core
 xtank ci_p ci_n cq_p cq_n raili railq 0 cbtank
+xout sum_p sum_n tap 0 outtank
 xpeak sum_p sum_n out_p out_n 0 peaking
 rout_p out_p 0 50
 rout_n out_n 0 50

@@ -19,9 +19,10 @@ vsip hip ip 0
 vsqp hqp qp 0
 vsin hin in 0
 vsqn hqn qn 0
-xcore ip qp in qn sum_p sum_n ci_p ci_n cq_p cq_n raili railq
+xcore ip qp in qn sum_p sum_n tap tap ci_p ci_n cq_p cq_n raili railq
 + sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0 ib_cb ib_i ib_q vcc vddl 0 core
 xtank ci_p ci_n cq_p cq_n raili railq 0 cbtank
+xout sum_p sum_n tap 0 outtank
 xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 
 * gmin stepping in steps of 3 rather than 10, because a state of the planted sign-complement slip found no

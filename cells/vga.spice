@@ -1,5 +1,5 @@
 * current-steering vga, signal pair and dump quad on the same inputs
-.subckt vga in_p in_n out_p out_n tail_s tail_d rep vcc gnd
+.subckt vga in_p in_n out_p out_n tap tail_s tail_d rep vcc gnd
 
 * signal pair, eight one-emitter devices a side keep gm times the inner emitter resistance near 0.7 at full code
 * that inner resistance is the pair's only degeneration
@@ -22,24 +22,25 @@ xqsn5 out_n in_n tail_s gnd npn13G2 nx=1
 xqsn6 out_n in_n tail_s gnd npn13G2 nx=1
 xqsn7 out_n in_n tail_s gnd npn13G2 nx=1
 
-* dump quad, four one-emitter devices each, at the signal pair's density when the code is mid-scale
-* each input drives both outputs equally, so the dump adds no differential signal
-xqdpp0 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpp1 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpp2 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpp3 out_p in_p tail_d gnd npn13G2 nx=1
-xqdpn0 out_n in_p tail_d gnd npn13G2 nx=1
-xqdpn1 out_n in_p tail_d gnd npn13G2 nx=1
-xqdpn2 out_n in_p tail_d gnd npn13G2 nx=1
-xqdpn3 out_n in_p tail_d gnd npn13G2 nx=1
-xqdnp0 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnp1 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnp2 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnp3 out_p in_n tail_d gnd npn13G2 nx=1
-xqdnn0 out_n in_n tail_d gnd npn13G2 nx=1
-xqdnn1 out_n in_n tail_d gnd npn13G2 nx=1
-xqdnn2 out_n in_n tail_d gnd npn13G2 nx=1
-xqdnn3 out_n in_n tail_d gnd npn13G2 nx=1
+* dump pair, eight one-emitter devices a side, at the signal pair's density when the code is mid-scale
+* the collectors sit on the output tank's centre tap, because an area error between the sides moves their shares
+* of the dump current with the input, and there it reaches only the common mode
+xqdp0 tap in_p tail_d gnd npn13G2 nx=1
+xqdp1 tap in_p tail_d gnd npn13G2 nx=1
+xqdp2 tap in_p tail_d gnd npn13G2 nx=1
+xqdp3 tap in_p tail_d gnd npn13G2 nx=1
+xqdp4 tap in_p tail_d gnd npn13G2 nx=1
+xqdp5 tap in_p tail_d gnd npn13G2 nx=1
+xqdp6 tap in_p tail_d gnd npn13G2 nx=1
+xqdp7 tap in_p tail_d gnd npn13G2 nx=1
+xqdn0 tap in_n tail_d gnd npn13G2 nx=1
+xqdn1 tap in_n tail_d gnd npn13G2 nx=1
+xqdn2 tap in_n tail_d gnd npn13G2 nx=1
+xqdn3 tap in_n tail_d gnd npn13G2 nx=1
+xqdn4 tap in_n tail_d gnd npn13G2 nx=1
+xqdn5 tap in_n tail_d gnd npn13G2 nx=1
+xqdn6 tap in_n tail_d gnd npn13G2 nx=1
+xqdn7 tap in_n tail_d gnd npn13G2 nx=1
 
 * neutralisation of the signal pair's base-collector capacitance
 xcnp in_p out_n cap_cmim w=1.15u l=1.15u

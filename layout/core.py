@@ -682,8 +682,9 @@ VGA_TAIL_D = (0.0, 4.0)
 VGA_TAIL_S = (5.0, 9.0)
 VGA_IN = (12.9, 13.4)
 VGA_ROW = 15.5
-# the output tracks are narrow and 2.6 um apart to keep the summing nets' coupling low
+# the output tracks are narrow and 2.6 um apart to keep the summing nets' coupling low, the tap track between them
 VGA_INNER = (16.77, 17.97)
+VGA_TAP = (18.87, 19.67)
 VGA_OUTER = (20.57, 21.77)
 VGA_ROW_UPPER = 23.06
 VGA_IN_UPPER = (25.1, 25.6)
@@ -695,14 +696,22 @@ VGA_REP_BAR = (9.3, 9.8)
 VGA_BIAS = 9.83
 VGA_NEUTRAL = (3.4, 20.2)
 
-# one half from the middle out, one-emitter devices sharing their substrate rings: signal (s), dump to this
-# half's output (d) and dump to the other output (x), each kind centred on the half in both rows
-# the x devices share their columns, so that no strap to the inner track meets one to the outer in a column
+# one half from the middle out, one-emitter devices sharing their substrate rings: signal (s) to this half's
+# output on the inner track and dump (d) to the tap, each kind centred on the half in both rows
+# a column holds one kind, because a lower strap to the tap would cross an upper strap to the inner track
 VGA_PITCH = 5.8
 VGA_FIRST = 12.35
-VGA_LOWER = "sdsxxsds"
-VGA_UPPER = "dssxxssd"
+VGA_LOWER = "sdsddsds"
+VGA_UPPER = "sdsddsds"
 VGA_STRAP = 0.5
+# the tap tracks stop short of the output crossing in the middle, where the tank's centre lands
+# the tap carries up to 5.3 ma a half at 2 ma/um, so a metal5 strap over each track carries most of it into a metal5
+# bridge over the crossing, from x1 to x2 of each half and between y1 and y2, clear of the neutralising mims'
+# bottom plates above and the core's replica line below
+VGA_TAP_START = 4.6
+VGA_TAP_END = 48.0
+VGA_TAP_STRAP = (18.27, 20.27)
+VGA_TAP_BRIDGE = (5.6, 6.6, 16.35, 19.35)
 VGA_EDGE = 57.15
 VGA_TAIL_TIES = (-54.0, -20.0, 20.0, 54.0)
 
@@ -723,11 +732,16 @@ def draw_vga_half(layout):
             pad = hbt.base_pad(-1, width=VGA_STRAP, reach=1.6)
             sheet.box("metal2", pad[0], min(pad[1], base[0]), pad[2], max(pad[3], base[1]))
             sheet.stack("metal2", "metal3", pad[0], base[0], pad[2], base[1])
-            hbt.collectors_on_metal1(*(VGA_OUTER if kind == "x" else VGA_INNER), VGA_STRAP)
+            hbt.collectors_on_metal1(*(VGA_INNER if kind == "s" else VGA_TAP), VGA_STRAP)
+            if kind == "d":
+                x = hbt.emitters[0]
+                sheet.stack("metal3", "metal5", x - VGA_STRAP / 2, VGA_TAP[0], x + VGA_STRAP / 2, VGA_TAP[1])
             hbt.emitters_to(*(tail_s if kind == "s" else tail_d), VGA_STRAP)
         sheet.box("metal3", 1.0, base[0], pad[2] + 0.5, base[1])
     for track in (VGA_INNER, VGA_OUTER):
         sheet.box("metal3", 3.0, track[0], VGA_EDGE, track[1])
+    sheet.box("metal3", VGA_TAP_START, VGA_TAP[0], VGA_TAP_END, VGA_TAP[1])
+    sheet.box("metal5", VGA_TAP_BRIDGE[0], VGA_TAP_STRAP[0], VGA_TAP_END, VGA_TAP_STRAP[1])
     for track in (VGA_TAIL_S_UPPER, VGA_TAIL_D_UPPER):
         sheet.box("metal3", VGA_FIRST - 4.0, track[0], VGA_EDGE, track[1])
 
@@ -781,6 +795,13 @@ def draw_vga(layout, cell_name="vga", ports=True):
     sheet.box("metal2", -2.0, VGA_INNER[0], 2.0, VGA_OUTER[1])
     sheet.box("metal2", 2.0, VGA_OUTER[0], 4.0, VGA_OUTER[1])
     sheet.stack("metal2", "metal3", 3.0, VGA_OUTER[0], 4.0, VGA_OUTER[1])
+
+    # the tap tracks bridged on metal5 beside the neutralising mims' bottom plates, the tap's pin in the middle
+    for side in (-1, 1):
+        x1, x2 = sorted((side * VGA_TAP_BRIDGE[0], side * VGA_TAP_BRIDGE[1]))
+        sheet.stack("metal3", "metal5", x1, VGA_TAP[0], x2, VGA_TAP[1])
+    sheet.box("metal5", -VGA_TAP_BRIDGE[1], VGA_TAP_BRIDGE[2], VGA_TAP_BRIDGE[1], VGA_TAP_BRIDGE[3])
+    sheet.port("tap", "metal5", -1.0, VGA_TAP_BRIDGE[2], 1.0, VGA_TAP_BRIDGE[3])
     sheet.port("out_n", "metal3", VGA_EDGE - 3.0, VGA_INNER[0], VGA_EDGE, VGA_INNER[1])
     sheet.port("out_p", "metal3", VGA_EDGE - 3.0, VGA_OUTER[0], VGA_EDGE, VGA_OUTER[1])
     sheet.port("in_n", "metal3", 4.5, VGA_IN[0], 6.5, VGA_IN[1])
@@ -1290,6 +1311,10 @@ def draw_core(layout):
             metal, box = vga.pins[name]
             box = at_vga * box
             sheet.label(label, metal, box.center().x, box.center().y)
+
+        # the vga's tap, where the output tank's centre meets it
+        metal, box = vga.pins["tap"]
+        sheet.port("tap" + branch, metal, at_vga * box)
 
         # dac pins of the core
         pins = {"ib": "ib_" + branch, "m2": f"mag_{branch}2", "m1": f"mag_{branch}1", "m0": f"mag_{branch}0"}

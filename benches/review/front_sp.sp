@@ -24,9 +24,10 @@ vsqp hqp qp 0
 vsin hin in 0
 vsqn hqn qn 0
 
-xdut ip qp in qn sum_p sum_n ci_p ci_n cq_p cq_n raili railq
+xdut ip qp in qn sum_p sum_n tap tap ci_p ci_n cq_p cq_n raili railq
 + sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0 ib_cb ib_i ib_q vcc vddl 0 core
 xtank ci_p ci_n cq_p cq_n raili railq 0 cbtank
+xout sum_p sum_n tap 0 outtank
 xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 xnext rfout_p rfout_n 0 tb_next_driver
 rlp rfout_p 0 50

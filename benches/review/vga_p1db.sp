@@ -1,4 +1,4 @@
-vga_p1db: the vgas, dacs, adder loads and peaking alone, stepped through compression at 38 ghz
+vga_p1db: the vgas, dacs, adder loads, output tank and peaking alone, stepped through compression at 38 ghz
 .include $ROOT/benches/tb/bias.spice
 .include $ROOT/benches/tb/state.spice
 .include $ROOT/benches/tb/ports.spice
@@ -26,11 +26,12 @@ xcin kin vi_n cap_cmim w=26u l=26u
 xcqp kqp vq_p cap_cmim w=26u l=26u
 xcqn kqn vq_n cap_cmim w=26u l=26u
 
-xvgai vi_p vi_n sum_p sum_n tsi tdi repi vcc 0 vga
-xvgaq vq_p vq_n sum_p sum_n tsq tdq repq vcc 0 vga
+xvgai vi_p vi_n sum_p sum_n tap tsi tdi repi vcc 0 vga
+xvgaq vq_p vq_n sum_p sum_n tap tsq tdq repq vcc 0 vga
 xdaci tsi tdi repi mag_i2 mag_i1 mag_i0 ib_i vcc vddl 0 dac
 xdacq tsq tdq repq mag_q2 mag_q1 mag_q0 ib_q vcc vddl 0 dac
 xload sum_p sum_n vcc 0 adder_load
+xout sum_p sum_n tap 0 outtank
 xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 rout_p rfout_p 0 50 noisy=0
 rout_n rfout_n 0 50 noisy=0
