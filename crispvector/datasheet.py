@@ -32,7 +32,7 @@ REPORT = Path("build/signoff/crispvector/report.json")
 CODE_TABLE = Path("tables/code_tables.csv")
 TOP = Path("cells/crispvector.spice")
 CONTROL = Path("logic/crispvector_ctrl.sv")
-LUMPED_CELLS = ("qhybrid", "cbtank", "peaking")
+LUMPED_CELLS = ("qhybrid", "cbtank", "outtank", "peaking")
 CORE_PICTURE = Path("doc/core_layout.png")
 LOGIC_PICTURE = Path("doc/logic_layout.png")
 
@@ -729,17 +729,20 @@ def design_section(context):
         "load on the hybrid does not change with the code.",
         "",
         "The I and Q phases drive two current-steering VGAs. A 3-bit binary-weighted HBT current DAC sets each "
-        "VGA's gain by moving units between its signal pair and a dump quad, which keeps the VGA's current and "
-        "input capacitance the same in every code. The VGAs sum their collector currents in rsil loads behind "
-        "series peaking inductors and DC blocks. The state vector is I at 0 degrees plus Q at -90 degrees, and a "
-        "set sign bit turns its branch by 180 degrees.",
+        "VGA's gain by moving units between its signal pair and its dump devices, which keeps the VGA's current "
+        "and input capacitance the same in every code. The VGAs sum their collector currents in rsil loads behind "
+        "series peaking inductors and DC blocks. The dump devices' collectors sit on the centre tap of a lumped "
+        "inductor across the summing nodes, which returns their current to the loads, so the loads carry the same "
+        "current in every code and an area error between the dump devices reaches only the common mode. The state "
+        "vector is I at 0 degrees plus Q at -90 degrees, and a set sign bit turns its branch by 180 degrees.",
         "",
         "A code table picks 32 of the 256 raw states for each of three sub-bands, and the control logic applies an "
         "entry of it from a band and a phase index. The tables were picked at tt by the model, which predicts all "
         "256 states from block runs of the drawn core, and apply unchanged at every corner.",
         "",
-        "The core (CB buffer, VGAs, DACs and adder loads) is drawn. The hybrids, the CB collector resonators and "
-        "the peaking inductors are lumped cells on its pins. Every simulated figure below comes from the whole "
+        "The core (CB buffer, VGAs, DACs and adder loads) is drawn. The hybrids, the CB collector resonators, the "
+        "output inductor and the peaking inductors are lumped cells on its pins. Every simulated figure below "
+        "comes from the whole "
         f"circuit with the core taken from its extraction and is labelled \"{LABEL.lower()}\" in the plots and "
         f"\"{EXTRACTED}\" in the tables. signoff names these runs schematic because lumped cells without layout "
         "are in the netlist. Figures of the Python model are labelled \"model\".",
@@ -756,7 +759,7 @@ def ports_section(context):
     vddl = _corner_values(context.limits, "vddl", params=True)["tt"]
     return heading("Ports") + list_table(["Port", "Direction", "Description"], rows, [15, 10, 60]) + [
         f"The state bits are CMOS levels on vddl ({vddl:g} V high). Magnitude code m steers m of the seven units "
-        "of a DAC to its signal pair and the rest to its dump quad.",
+        "of a DAC to its signal pair and the rest to its dump devices.",
         "",
     ]
 
@@ -901,8 +904,8 @@ def passives_section(context):
             ]
         )
     lines += [
-        "The resonator halves share a centre tap, so each pair is given as the differential inductance and Q "
-        "between its ends.",
+        "The halves of the CB collector resonators and of the output inductor share a centre tap, so each pair is "
+        "given as the differential inductance and Q between its ends.",
         "",
     ]
     lines += list_table(["Cell", "Inductors", "k", "Centre-tapped pair"], rows)

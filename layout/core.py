@@ -705,12 +705,12 @@ VGA_LOWER = "sdsddsds"
 VGA_UPPER = "sdsddsds"
 VGA_STRAP = 0.5
 # the tap tracks stop short of the output crossing in the middle, where the tank's centre lands
-# the tap carries up to 5.3 ma a half at 2 ma/um, so a metal5 strap over each track carries most of it into a metal5
-# bridge over the crossing, from x1 to x2 of each half and between y1 and y2, clear of the neutralising mims'
-# bottom plates above and the core's replica line below
+# the tap carries up to 5.7 ma a half at fast_hot against 2 ma/um, so a metal5 strap as wide as the gap between the
+# output tracks carries it into a metal5 bridge over the crossing, from x1 to x2 of each half and between y1 and y2,
+# clear of the neutralising mims' bottom plates above and the core's replica line below
 VGA_TAP_START = 4.6
 VGA_TAP_END = 48.0
-VGA_TAP_STRAP = (18.27, 20.27)
+VGA_TAP_STRAP = (VGA_INNER[1], VGA_OUTER[0])
 VGA_TAP_BRIDGE = (5.6, 6.6, 16.35, 19.35)
 VGA_EDGE = 57.15
 VGA_TAIL_TIES = (-54.0, -20.0, 20.0, 54.0)
