@@ -6,10 +6,6 @@ stab: differential and common-mode two-ports of every state, 1 to 110 ghz
 xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0
 + ib_cb ib_i ib_q vcc vddl 0 crispvector
 
-* gmin stepping in steps of 3 rather than 10, because states 0x48 and 0xc8 found no operating point at slow_hot
-* with the default, and the gentler steps cost no more time
-.option gminfactor=3
-
 .control
 set num_threads=1
 set wr_singlescale

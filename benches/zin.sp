@@ -25,10 +25,6 @@ xtank ci_p ci_n cq_p cq_n raili railq 0 cbtank
 xout sum_p sum_n tap 0 outtank
 xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 
-* gmin stepping in steps of 3 rather than 10, because a state of the planted sign-complement slip found no
-* operating point at slow_hot with the default
-.option gminfactor=3
-
 .control
 set num_threads=1
 shell sh $ROOT/benches/tb/cbpath.sh

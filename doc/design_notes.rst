@@ -1544,3 +1544,81 @@ now sets the option.
 The same CI run lost one operating point of zin at slow_hot under the planted sign-complement slip, so the fault
 gave no figure there and signoff did not count it as caught. The zin deck sets the same option. A rerun of that
 faulted deck with it solved all 256 states and read a phase spread of 39.6 degrees against the specification's 5.
+
+The option was not cheap. On the circuit with the dump tap (see below) ``zin`` at tt took 770 s of CPU with it and
+125 s without it (``signoff sim signoff/crispvector.toml zin --corner tt --samples 0 -j 1`` and a copy of its run
+folder without the option, on a machine running eight other simulations), and ``stab`` was slowed about as much.
+Copies of the run folders of a whole ``signoff run signoff/crispvector.toml`` of that circuit without the option
+solved every state of ``stab`` and of ``zin`` at every corner, and of ``zin`` under the planted sign-complement slip
+at every corner, with the same figures to the printed digits, so both decks are back to the default gmin steps.
+
+Dump devices on the output inductor's tap
+-----------------------------------------
+
+The review row ``rms_phase_error_mismatch_30`` holds thirty fixed-seed samples of ``vm`` at tt to the
+specification's 4.0 degrees, and its first ten seeds are those of the specification's own ten-sample row. On the
+extracted core of commit 16f3fd8 (``signoff sim signoff/review.toml vm --corner tt --samples 30``) the thirty read
+2.50 to 5.05 degrees, with sample 28 at 5.05 and sample 24 at 4.16, while the first ten read 3.08 to 3.99. The
+cause is the one found in 'Mismatch carried by the dump quads'. An area error between the dump groups moves each
+group's share of the dump current with its input and leaks that input into the output, in proportion to the dump
+current, which is most of the tail at low codes.
+
+The dump devices' collectors now sit on a node of their own, ``tap``, and a lumped centre-tapped inductor across the
+summing nodes (cell ``outtank``) returns their current to the adder loads. The loads therefore carry the same
+current in every code, as before, and an area error between the dump devices reaches the summing nodes only in the
+common mode. The core has two new pins, tapi and tapq, which meet at the inductor's centre.
+
+The value of the inductor was chosen from what-if runs on copies of the run folders of commit 16f3fd8 (not kept).
+The copies moved the dump collectors in the extracted netlist and added the new parts as ideal elements, which draw
+no mismatch, so every sample kept its draw. Each circuit was given the tables that a 256-state sweep of it at tt
+picks. The table gives the worst RMS phase error at tt, over the thirty samples and at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Nominal at tt
+     - Thirty samples
+     - slow_cold
+   * - as on commit 16f3fd8
+     - 2.73 deg
+     - 2.51 to 4.75 deg
+     - not run
+   * - dump collectors on a node held at AC ground, 1 uH chokes from the summing nodes
+     - 2.69 deg
+     - 2.66 to 3.65 deg
+     - 3.57 deg
+   * - summing node resonated in the band (2 x 87 pH, k 0.5, 240 ohm across), loads from the tap
+     - 3.83 deg
+     - not run
+     - not run
+   * - 2 x 400 pH, k 0.5, loads on the summing nodes
+     - 2.80 deg
+     - 2.76 to 3.73 deg
+     - 3.61 deg
+
+The node resonated in the band, which the plan's third revision proposed for output P1dB, raised the nominal error in
+the 30 to 37 GHz table to 3.6 to 3.8 degrees for halves of 87 to 115 pH, because the higher summing-node impedance
+raises the signal pairs' Miller capacitance and the output's feedback into the CB nodes, both of which move with
+the code. It was not built.
+
+The first build drew the tap and used 2 x 400 pH. The thirty samples read 2.89 to 3.68 degrees on the extracted
+core with tables picked by the model, but ``vm`` at slow_cold read 3.96 degrees in the 30 to 37 GHz table, against
+3.28 before, and tables picked from the transistors' own sweep read 4.07 there, so the drift is the circuit's and not
+the model's. What-if runs on that build, with tables from its sweep, read 3.56 degrees at slow_cold with 2 x 800 pH
+and 3.76 and 3.81 with a 400 or 250 ohm resistor across the summing nodes. The smaller inductor cancels more of the
+nodes' capacitance in the band, which raises their impedance as the resonance did. The inductor is now 2 x 800 pH,
+resonating with the summing nodes well below the band.
+
+The tap carries up to 5.7 mA a VGA half at fast_hot in code 0. A 0.8 um track between the output tracks, as first
+drawn, is more than three times over the kit's average current density of 2 mA/um (technology LEF), so a metal5
+strap as wide as the gap between the output tracks now lies over each half's track, with a via stack at every dump
+device, and the halves meet on a 3 um metal5 bridge in the middle.
+
+With the dump devices off the summing nodes, those nodes carry only the signal pairs' collectors, whose capacitance
+grows with their current, so the nodes' capacitance moves with the sum of the two codes. The output inductor's
+series loss, which sets its Q at 38 GHz, also carries the dump current, so the tap sits up to 0.25 V below the
+summing nodes in code 0. ``vce`` reads the lowest VGA collector-base voltage, a dump device's, at -0.35 V at
+fast_cold and -0.28 V at fast_hot, where it read -0.01 V at fast_hot before (runs of ``signoff run
+signoff/crispvector.toml`` in the working tree before and after the change). No row judges that voltage, and a
+drawn inductor with a lower DC resistance would raise it.
