@@ -592,9 +592,18 @@ PORTS = {
     "mag_q2": ("in", "Q magnitude, state bit 2"),
     "mag_q1": ("in", "Q magnitude, state bit 1"),
     "mag_q0": ("in", "Q magnitude, state bit 0"),
-    "ib_cb": ("in", "CB bias current into the pin"),
-    "ib_i": ("in", "I DAC reference current into the pin"),
-    "ib_q": ("in", "Q DAC reference current into the pin"),
+    "ib_cb": (
+        "in",
+        "CB bias current into the pin, 1.2 V at 300 K, proportional to absolute temperature, over an rppd of 1 by "
+        "46 um (100 uA at 27 C)",
+    ),
+    "ib_i": (
+        "in",
+        "I DAC reference current into the pin, 1.2 V over an rppd (1 by 32.4 um) and an rsil (0.5 by 257 um) in "
+        "series (100 uA at tt). A reference held at 100 uA over the corners takes the DAC's replica over the "
+        "collector-emitter limit at fast_cold",
+    ),
+    "ib_q": ("in", "Q DAC reference current into the pin, as ib_i"),
     "vcc": ("supply", "analog supply"),
     "vddl": ("supply", "switch and control supply, also the logic high level of the state bits"),
     "gnd": ("supply", "ground and substrate"),
@@ -618,8 +627,8 @@ BIAS = {
 }
 
 ROWS = {
-    "rms_phase_error": "RMS phase error, worst sub-band and frequency",
-    "rms_phase_error_mismatch": "RMS phase error, fixed-seed mismatch samples at tt",
+    "rms_phase_error": "RMS phase error (common offset removed), worst sub-band and frequency",
+    "rms_phase_error_mismatch": "RMS phase error (common offset removed), fixed-seed mismatch samples at tt",
     "rms_gain_error": "RMS gain error, worst sub-band and frequency",
     "mean_gain": "Mean gain of the 32 states, lowest sub-band and frequency",
     "max_phase_error": "Maximum phase error",
@@ -758,6 +767,9 @@ def ports_section(context):
     rows = [[f"``{port}``", PORTS[port][0], PORTS[port][1]] for port in ports]
     vddl = _corner_values(context.limits, "vddl", params=True)["tt"]
     return heading("Ports") + list_table(["Port", "Direction", "Description"], rows, [15, 10, 60]) + [
+        "The supported power-up ramps vcc, vddl and the bias currents over 1 us or longer, with vddl no later than "
+        "vcc. Faster ramps, and vddl after vcc, take the CB devices over the collector-emitter limit.",
+        "",
         f"The state bits are CMOS levels on vddl ({vddl:g} V high). Magnitude code m steers m of the seven units "
         "of a DAC to its signal pair and the rest to its dump devices.",
         "",
@@ -841,8 +853,9 @@ def conditions_section(context):
         values = [f"{run.figure(pin + '_ua'):.1f}" for run in measured.values() if run]
         rows.append([f"``{pin}``", nominal, law] + values)
     lines += [
-        "The bias currents come from a generator in the testbench, outside the IP. The table gives the current "
-        "into each pin in uA as the vm run at each corner measured it.",
+        "The bias currents come from outside the IP, and each must follow the law of the table over the corners, "
+        "as the testbench's generator does, because the collector-emitter row holds only with those currents. The "
+        "table gives the current into each pin in uA as the vm run at each corner measured it.",
         "",
     ]
     lines += list_table(header, rows) + [provenance(run for run in measured.values() if run), ""]

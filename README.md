@@ -39,8 +39,8 @@ CORNER=tt`.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| RMS phase error, worst sub-band and frequency | at most 4 deg | 2.83 | 3.28 | 3.00 | 3.05 | 3.52 | extracted | vm |
-| RMS phase error, ten fixed-seed mismatch samples at tt | at most 4 deg | 3.08 to 3.99 |  |  |  |  | extracted | vm |
+| RMS phase error (common offset removed), worst sub-band and frequency | at most 4 deg | 2.83 | 3.28 | 3.00 | 3.05 | 3.52 | extracted | vm |
+| RMS phase error (common offset removed), ten fixed-seed mismatch samples at tt | at most 4 deg | 3.08 to 3.99 |  |  |  |  | extracted | vm |
 | RMS gain error, worst sub-band and frequency | at most 0.8 dB | 0.49 | 0.51 | 0.56 | 0.51 | 0.52 | extracted | vm |
 | Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -4.71 | -5.56 | -7.41 | -2.11 | -4.07 | extracted | vm |
 | Maximum phase error (stretch) | at most 5.625 deg | 5.95 | 8.86 | 5.82 | 7.12 | 7.04 | extracted | vm |
@@ -81,8 +81,8 @@ The project's own rows from the design reviews are in `signoff/review.toml`, and
 moves 3.31 to 6.63 degrees across codes over the corners (3 degree row, worst at fast_cold), and the unchanged
 branch settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the other corners), each after
 three recorded attempts. With ib_i or ib_q missing, the DAC's follower and replica sit at the full supply (2.5 V
-at tt, 2.62 V at the fast corners, row bias_off_vce), and no HBT exceeds 1.42 V through a power-up ramp (row
-powerup_vce). A fix for the bias-off case was drawn and withdrawn, because it slowed every operating point of the
+at tt, 2.62 V at the fast corners, row bias_off_vce), and no HBT exceeds 1.42 V while vcc, vddl and the bias ramp
+up together over 1 us (row powerup_vce). A fix for the bias-off case was drawn and withdrawn, because it slowed every operating point of the
 extracted core (see the design notes). The drawn core's configuration, `signoff/core.toml`, passed whole (see
 Drawn blocks). `make crossed` runs the blocks' shortest benches at crossed corners outside CI, see the design
 notes.
@@ -133,11 +133,14 @@ minutes at commit 4efdcce, see the design notes).
 | rfout_p, rfout_n | out | 100 ohm differential output, AC coupled |
 | sign_i, mag_i2, mag_i1, mag_i0 | in | I polarity and magnitude, 1.2 V CMOS levels on vddl |
 | sign_q, mag_q2, mag_q1, mag_q0 | in | Q polarity and magnitude |
-| ib_cb | in | CB bias current into the pin, 100 uA at 27 C, proportional to absolute temperature |
-| ib_i, ib_q | in | DAC reference currents into the pins, 100 uA at typical |
+| ib_cb | in | CB bias current into the pin, 1.2 V at 300 K, proportional to absolute temperature, over an rppd of 1 by 46 um (100 uA at 27 C) |
+| ib_i, ib_q | in | DAC reference currents into the pins, each 1.2 V over an rppd (1 by 32.4 um) and an rsil (0.5 by 257 um) in series (100 uA at typical). A reference held at 100 uA over the corners fails the collector-emitter row at fast_cold |
 | vcc | supply | 2.5 V, 2.375 to 2.625 V |
 | vddl | supply | 1.2 V switch supply, 1.08 to 1.32 V |
 | gnd | supply | ground and substrate |
+
+The supported power-up ramps vcc, vddl and the bias currents over 1 us or longer, with vddl no later than vcc.
+Faster ramps, and vddl after vcc, take the CB devices over the specification's 1.6 V.
 
 The raw state is `{sign_i, mag_i, sign_q, mag_q}` with sign_i as bit 7. Magnitude code m steers m of the seven
 units of a DAC to its signal pair and the rest to its dump quad. A set sign bit turns its branch by 180 degrees.
