@@ -6,6 +6,10 @@ stab: differential and common-mode two-ports of every state, 1 to 110 ghz
 xdut rfin_p rfin_n rfout_p rfout_n sign_i mag_i2 mag_i1 mag_i0 sign_q mag_q2 mag_q1 mag_q0
 + ib_cb ib_i ib_q vcc vddl 0 crispvector
 
+* up to 500 newton iterations a gmin step, as in zin, where a state found no operating point at slow_hot with the
+* default 100; this deck lost two states there before and solves all of them either way now, at the same cost
+.option itl1=500
+
 .control
 set num_threads=1
 set wr_singlescale

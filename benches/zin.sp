@@ -25,6 +25,10 @@ xtank ci_p ci_n cq_p cq_n raili railq 0 cbtank
 xout sum_p sum_n tap 0 outtank
 xpeak sum_p sum_n rfout_p rfout_n 0 peaking
 
+* up to 500 newton iterations a gmin step, because state 0x55 found no operating point at slow_hot with the
+* default 100, and 200 were not enough; gmin steps of 3 in place of 10 solved it too but ran four to six times slower
+.option itl1=500
+
 .control
 set num_threads=1
 shell sh $ROOT/benches/tb/cbpath.sh

@@ -1552,6 +1552,15 @@ Copies of the run folders of a whole ``signoff run signoff/crispvector.toml`` of
 solved every state of ``stab`` and of ``zin`` at every corner, and of ``zin`` under the planted sign-complement slip
 at every corner, with the same figures to the printed digits, so both decks are back to the default gmin steps.
 
+The next clean-clone CI run, of commit fba3164, found no operating point for state 0x55 of ``zin`` at slow_hot with
+the default gmin steps, so both the row and the planted sign-complement slip gave no figure there. A deck of that
+state alone failed with the default 100 Newton iterations a gmin step and with 200, and converged with 500
+(``.option itl1=500``). Both decks now set that limit and keep the default gmin steps. Copies of that run's folders
+with the limit solved every state of ``zin`` (114 s at tt, 139 s at slow_cold, 146 s at fast_cold, 320 s at
+fast_hot and 437 s at slow_hot, one thread each, on a machine running five other simulations) and of ``stab`` at
+every corner, with the figures of the run to the printed digits, and ``zin`` under the planted sign-complement slip
+solved every state at every corner and read a phase spread of 38.8 to 44.3 degrees against the specification's 5.
+
 Dump devices on the output inductor's tap
 -----------------------------------------
 
