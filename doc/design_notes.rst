@@ -1557,7 +1557,7 @@ the default gmin steps, so both the row and the planted sign-complement slip gav
 state alone failed with the default 100 Newton iterations a gmin step and with 200, and converged with 500
 (``.option itl1=500``). Both decks now set that limit and keep the default gmin steps. Copies of that run's folders
 with the limit solved every state of ``zin`` (114 s at tt, 139 s at slow_cold, 146 s at fast_cold, 320 s at
-fast_hot and 437 s at slow_hot, one thread each, on a machine running five other simulations) and of ``stab`` at
+fast_hot and 437 s at slow_hot, one thread each, five corners at once on eight cores) and of ``stab`` at
 every corner, with the figures of the run to the printed digits, and ``zin`` under the planted sign-complement slip
 solved every state at every corner and read a phase spread of 38.8 to 44.3 degrees against the specification's 5.
 
@@ -1631,3 +1631,51 @@ summing nodes in code 0. ``vce`` reads the lowest VGA collector-base voltage, a 
 fast_cold and -0.28 V at fast_hot, where it read -0.01 V at fast_hot before (runs of ``signoff run
 signoff/crispvector.toml`` in the working tree before and after the change). No row judges that voltage, and a
 drawn inductor with a lower DC resistance would raise it.
+
+The clean-clone ``.ci/run`` of commit 9560592 (two cores) gave the figures below for the built change, with
+``signoff/crispvector.toml`` and ``signoff/review.toml`` on the extracted core. Before is the clean-clone CI run of
+commit c808815 for the specification's rows, the review run of commit 16f3fd8 for the thirty samples and ``signoff
+run signoff/review.toml`` of commit eec62ce for vga_am_pm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - RMS phase error, thirty fixed-seed samples at tt
+     - 2.50 to 5.05 deg
+     - 2.87 to 3.68 deg
+   * - RMS phase error, the specification's ten samples
+     - 3.08 to 3.99 deg
+     - 2.87 to 3.62 deg
+   * - RMS phase error, nominal, five corners
+     - 2.83 to 3.52 deg
+     - 2.92 to 3.74 deg
+   * - Mean gain, lowest corner (slow_hot)
+     - -7.41 dB
+     - -5.63 dB
+   * - Output P1dB, model, tt / slow_cold / slow_hot / fast_cold / fast_hot
+     - -11.07 / -12.92 / -11.74 / -10.74 / -10.49 dBm
+     - -9.20 / -11.52 / -10.61 / -9.07 / -8.60 dBm
+   * - Output P1dB, stepped-power transient, same corners
+     - -11.37 / -13.42 / -11.42 / -10.82 / -10.80 dBm
+     - -10.25 / -12.11 / -10.09 / -8.32 / -8.40 dBm
+   * - mu, lowest over the corners
+     - 1.050
+     - 1.120
+   * - Input impedance spread, worst
+     - 1.99 %, 0.89 deg
+     - 2.27 %, 0.98 deg
+   * - Model against the whole circuit
+     - 0.27 deg
+     - 0.23 deg
+   * - vga_am_pm (review)
+     - 4.00 deg at tt, 6.53 at slow_hot, 6.63 at fast_cold, 3.31 to 4.27 at slow_cold and fast_hot
+     - 3.87 deg at tt, 3.79 at slow_hot, 8.82 at fast_cold, 2.99 at slow_cold, 5.13 at fast_hot
+
+The output P1dB rose by 1.1 to 2.5 dB at every corner, close to the rise of the mean gain (1.2 to 1.8 dB), and at
+slow_cold the CB emitters swing 81 percent of their bias at compression, as before. Both rows still miss -8 dBm. The weakest states are now 0x34 at tt
+and the slow corners and 0x50 at the fast corners, from the new tables. vga_am_pm fell at tt and slow_hot and rose at
+the fast corners. The summing nodes' capacitance, which now moves with the signal pairs' current, is the likely
+cause; no run has separated it. The row was already missed at four corners and stays pending.

@@ -347,8 +347,8 @@ Review of the signed-off circuit
 
 The circuit signed off on its extracted core (CI run of commit 47aef6f) was read again with its netlists, benches,
 run folders and records, and its audit found the cases below. P1, P2 and X1 to X5 of the same review concern the
-output node of the third revision of the plan and are taken up with it. Unless a row says otherwise, figures come
-from the runs of the extracted core named in the row.
+output node of the third revision of the plan, which 'Output inductor and dump tap' below replaces. Unless a row says
+otherwise, figures come from the runs of the extracted core named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -425,3 +425,112 @@ from the runs of the extracted core named in the row.
      - W4: the ten samples of the CI run of commit c808815. W8: p1db of the CI run of commit 814aaf7. README's
        drawn blocks: ``signoff run signoff/core.toml`` of commit 4ca0148, whose figures a run after the bias-off
        fix was withdrawn repeated.
+   * - M1
+     - Thirty fixed-seed samples of ``vm`` at tt read 2.50 to 5.05 degrees, while the specification's ten
+       passed.
+     - serious
+     - Dump collectors on the output inductor's tap (below).
+     - Review row ``rms_phase_error_mismatch_30``: 2.87 to 3.68 degrees (CI run of commit 9560592).
+   * - M2
+     - The ports tables allowed ib_i and ib_q held at 100 uA (1.64 V at fast_cold) and named neither the supported
+       power-up nor the phase error's common offset.
+     - minor
+     - README and datasheet state each.
+     - Scratch ``vce`` and ``bias_off`` runs, quoted in the commit.
+
+Output inductor and dump tap
+----------------------------
+
+Thirty fixed-seed samples showed the dump devices' area errors still reaching the output (M1). The plan's third
+revision, which resonates the summing nodes in the band and moves the adder loads to a tap, was replaced by the
+change below before it was built. The change was read by a reviewer who had only the specification, the plan and
+the change with its first measured figures, and who worked by hand and with scratch simulations of a single kit
+device. P2 of the earlier review is taken up by this change, P1 stays open (D3), and X1 to X5 concerned the
+replaced revision.
+
+T1. Every dump device's collector moves from the summing nodes to a tap, one pin of the core for each VGA (tapi,
+tapq).
+
+T2. A lumped centre-tapped inductor across the summing nodes, outside the core, has its centre on both taps and
+returns the dump current to the adder loads, which stay 60 ohm rsil on each summing node.
+
+T3. Each VGA half draws a tap track between its output tracks, every column of its two rows of one kind.
+
+T4. The code tables are picked again by the model at tt.
+
+The inductor was reviewed at 2 x 400 pH and is built at 2 x 800 pH, for the reason in the design notes ('Dump
+devices on the output inductor's tap'). Figures below come from the CI run named in README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - The change put the taps' crossing on metal5 under the neutralising MIMs, whose bottom plates are metal5, so
+       it would short the tap to an output.
+     - serious
+     - The crossing is a metal5 bridge beside the plates, 0.25 um below them and 0.25 um above the core's replica
+       line.
+     - LVS and DRC of ``signoff/core.toml``: LVS matches and DRC finds no error, core and DAC.
+   * - D2
+     - The tap carries up to 5.3 mA a VGA half at tt, and a 0.8 um metal3 track allows 1.6 mA at the kit's 2 mA/um.
+       The output tracks (1.2 um, 5.3 mA in code 7) and the metal1 collector straps are over the limit as well.
+     - serious
+     - A metal5 strap as wide as the gap between the output tracks lies over each tap track, with a via stack at
+       every dump device, and the halves meet on a 3 um bridge where the pin lies, which holds 5.7 mA a half at
+       fast_hot. The output tracks and collector straps are not changed here, because widening them moves the
+       summing nodes' capacitance, on which the tables and the mean gain rest.
+     - No check of CI reads current density. The widths against the operating-point currents are given in
+       README (Drawn blocks).
+   * - D3
+     - Output P1dB still misses -8 dBm at slow_cold.
+     - serious
+     - None in this change. Resonating the summing nodes in the band, as the third revision did, raised the RMS
+       phase error at tt to 3.6 to 3.8 degrees, which leaves no room for mismatch (design notes).
+     - ``op1db_model`` and ``op1db_transient`` at every corner: still missed and pending; the model reads -8.60 to
+       -11.52 dBm (-10.49 to -12.92 in the CI run of commit c808815) and the transient -8.32 to -12.11 dBm (-10.80
+       to -13.42).
+   * - D4
+     - The tap's common-mode path (about 100 pH to the summing nodes against some 150 fF of dump collectors)
+       peaks near 40 to 55 GHz, and the 100 ohm differential ports of ``stab`` do not excite it.
+     - moderate
+     - None. The common-mode pass of ``stab`` drives the summing nodes' common mode, which the tap follows. The
+       wiring from the core to the inductor is not modelled.
+     - ``stab`` at every corner, mu of the common-mode pass: 1.120 to 1.133, the lower of the two passes at every
+       corner, in state 0x77 at 79 or 89 GHz.
+   * - D5
+     - The plan budgets 3.2 degrees in every one of the ten samples, and the thirty read up to 3.68.
+     - moderate
+     - None. The budget stays a goal, and the rows hold the specification's 4.0 degrees.
+     - ``rms_phase_error_mismatch``: 2.87 to 3.62 degrees, worst sample 3.
+   * - D6
+     - The supply current with the bias currents, 30.04 mA at tt, is over the plan's 28.5 mA budget, and the change
+       saves nothing.
+     - moderate
+     - None in this change, which adds no current.
+     - ``idd`` at tt: 29.73 mA for the row, 30.04 mA with the bias currents.
+   * - D7
+     - The summing nodes now carry only the signal pairs' collectors, whose capacitance grows with current, so the
+       nodes' capacitance moves with the sum of both codes, which the model fitted from one branch at a time does
+       not see.
+     - minor
+     - None. The model's agreement with the transistors is the check.
+     - ``agree`` at tt: 0.23 degrees against the specification's 0.7.
+   * - D8
+     - The inductor's series loss, which sets its Q at 38 GHz, also carries the dump current, so the tap sits up
+       to 0.25 V below the summing nodes in code 0.
+     - minor
+     - Kept, because it errs towards less headroom for the dump devices, and recorded in the design notes.
+     - ``vce`` prints the lowest VGA collector-base voltage: -0.35 V at fast_cold, -0.28 V at fast_hot, -0.26 V at
+       tt, -0.25 V at slow_cold and -0.14 V at slow_hot.
+   * - D9
+     - The change's figures came from different tables and circuits.
+     - minor
+     - Every figure above and in README is from one run of the built change with its own tables.
+     - README, Results.
+
