@@ -1530,6 +1530,16 @@ come on top.
      -
      - 183
 
+The ``.ci/run`` of commit 9560592 in a fresh clone, pinned to two cores (``taskset -c 0,1``), passed in 2 h 10 min
+and 3.95 CPU hours (13895 s user and 340 s system, from ``/usr/bin/time``): pytest 136 s, the crispvector rows
+5591 s, their planted faults 1099 s, the review rows 830 s (thirty mismatch samples of ``vm`` among them) and the
+core configuration about 2 minutes. For its first ten minutes the other six cores ran the datasheet's runs. That
+is over CI's 120 minutes and over the project's 2.5 CPU hours. ``func`` at tt, ``signoff sim
+signoff/crispvector.toml func --corner tt --samples 0 -j 1``, took 600 s of CPU on commit c808815 and 590 s on
+commit 9560592 on this machine, the two runs side by side, against at most 326 s in the table above. So this
+machine runs a bench about 1.8 times slower than the one of the table, and func costs no more on the circuit with
+the dump tap than before it; the other benches were not timed side by side. The time was not cut further here.
+
 Operating points lost in the stab bench at slow_hot
 ---------------------------------------------------
 

@@ -5,87 +5,92 @@ IHP SG13G2, designed at transistor level. Two lumped transformer hybrids split t
 quadrature phases. A common-base buffer of npn13G2 devices takes each phase at an emitter and selects its polarity
 with its base voltages. Every hybrid port always sees one device on and one off, so the hybrid's load does not
 change with the code. The I and Q phases drive current-steering VGAs, whose 3-bit binary-weighted HBT current DACs
-move units between a signal pair and a dump quad, so a VGA's current and input capacitance stay the same in every
-code. The two VGAs sum their collector currents into rsil loads behind series peaking inductors. Code tables pick
-32 of the 256 raw states for each of three sub-bands (24 to 30, 30 to 37 and 37 to 43.5 GHz).
+move units between a signal pair and its dump devices, so a VGA's current and input capacitance stay the same in
+every code. The two VGAs sum their collector currents into rsil loads behind series peaking inductors. The dump
+devices' collectors sit on the centre tap of a lumped inductor across the summing nodes, which returns their current
+to the loads, so the loads carry the same current in every code while an area error between the dump devices
+reaches only the common mode. Code tables pick 32 of the 256 raw states for each of three sub-bands (24 to 30, 30
+to 37 and 37 to 43.5 GHz).
 
 ```
-                 ip (0)   +-----------------+ vi_p,vi_n  +--------+
- rfin_p -->[hybrid P]---->|                 |--||------->| VGA I  |--+
-                 qp (-90) |  CB buffer      |            +---++---+  |  sum_p,sum_n
-                          |  8 x npn13G2    |                ||      +--->[adder: rsil loads]--[peaking L, DC block]--> rfout_p,n
-                 in (180) |  bases select   |            DAC I (steering) <-- mag_i<2:0>
- rfin_n -->[hybrid N]---->|  the quadrant   | vq_p,vq_n  +--------+  |
-                 qn (90)  |                 |--||------->| VGA Q  |--+
-                          +-----------------+            +---++---+
-                            ^ sign_i  ^ sign_q              DAC Q (steering) <-- mag_q<2:0>
+                 ip (0)   +-----------------+ vi_p,vi_n  +--------+ signal pair
+ rfin_p -->[hybrid P]---->|                 |--||------->| VGA I  |-------------+
+                 qp (-90) |  CB buffer      |            +---++---+ dump         |
+                          |  8 x npn13G2    |     DAC I <--+  +------> tapi      +--> sum_p,sum_n --[peaking L, DC block]--> rfout_p,n
+                 in (180) |  bases select   |  mag_i<2:0>                        |    [adder: rsil loads from vcc]
+ rfin_n -->[hybrid N]---->|  the quadrant   | vq_p,vq_n  +--------+ dump         |    [output inductor across sum_p,sum_n,
+                 qn (90)  |                 |--||------->| VGA Q  |------> tapq  |     its centre on tapi and tapq]
+                          +-----------------+            +---++---+-------------+
+                            ^ sign_i  ^ sign_q     DAC Q <--+      signal pair
+                                                mag_q<2:0>
 ```
 
 Each CB collector pair is resonated by a lumped centre-tapped inductor outside the drawn core, and lv NMOS sinks
-set the CB emitter currents, so a sign change moves only the emitter voltages. Every block is transistors and kit
-passives. The core (CB buffer, VGAs, DACs and adder loads) is drawn and passes DRC and LVS, and the whole-circuit
-benches simulate its extraction. The hybrids, the resonators and the peaking inductors stay lumped on its pins.
+set the CB emitter currents, so a sign change moves only the emitter voltages. The output inductor (2 x 800 pH, k
+0.5) resonates with the summing nodes below the band, so in the band it only trims their capacitance. Every block
+is transistors and kit passives. The core (CB buffer, VGAs, DACs and adder loads) is drawn and passes DRC and LVS,
+and the whole-circuit benches simulate its extraction. The hybrids, the resonators, the output inductor and the
+peaking inductors stay lumped on its pins.
 
 ## Results
 
 Every row below comes from the `signoff run signoff/crispvector.toml` of one `.ci/run` in a clean clone of commit
-c808815, which ran every bench at the five corners and ten fixed-seed mismatch samples of vm at tt. In the source
-column, extracted means the whole circuit with the core taken from its extraction and the hybrids, resonators and
-peaking inductors lumped on its pins, as the specification places them outside the drawn core. signoff prints such
-rows as "on the schematic" because it names the three lumped cells, which have no layout. Model means the Python
-model fitted at that corner from block runs of the same extracted core. The tt column is the nominal sample at
-2.5 V and 27 C, and rows with one figure are judged at tt alone. One bench at one corner is `make bench BENCH=NAME
-CORNER=tt`.
+9560592, pinned to two cores, which ran every bench at the five corners and ten fixed-seed mismatch samples of vm at
+tt. In the source column, extracted means the whole circuit with the core taken from its extraction and the
+hybrids, resonators, output inductor and peaking inductors lumped on its pins, as the specification places them
+outside the drawn core. signoff prints such rows as "on the schematic" because it names the four lumped cells,
+which have no layout. Model means the Python model fitted at that corner from block runs of the same extracted
+core. The tt column is the nominal sample at 2.5 V and 27 C, and rows with one figure are judged at tt alone. One
+bench at one corner is `make bench BENCH=NAME CORNER=tt`.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| RMS phase error (common offset removed), worst sub-band and frequency | at most 4 deg | 2.83 | 3.28 | 3.00 | 3.05 | 3.52 | extracted | vm |
-| RMS phase error (common offset removed), ten fixed-seed mismatch samples at tt | at most 4 deg | 3.08 to 3.99 |  |  |  |  | extracted | vm |
-| RMS gain error, worst sub-band and frequency | at most 0.8 dB | 0.49 | 0.51 | 0.56 | 0.51 | 0.52 | extracted | vm |
-| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -4.71 | -5.56 | -7.41 | -2.11 | -4.07 | extracted | vm |
-| Maximum phase error (stretch) | at most 5.625 deg | 5.95 | 8.86 | 5.82 | 7.12 | 7.04 | extracted | vm |
-| Input impedance spread over 256 states, 38 GHz, magnitude | at most 10 % | 1.95 | 1.65 | 1.47 | 1.87 | 1.99 | extracted | zin |
-| Input impedance spread over 256 states, 38 GHz, phase | at most 5 deg | 0.86 | 0.84 | 0.89 | 0.60 | 0.68 | extracted | zin |
-| Output P1dB at 38 GHz, lowest of the 37 to 43.5 GHz table | at least -8 dBm | -11.07 | -12.92 | -11.74 | -10.74 | -10.49 | model | model |
-| Output P1dB at 38 GHz, the model's weakest state, stepped-power transient | at least -8 dBm | -11.37 | -13.42 | -11.42 | -10.82 | -10.80 | extracted | p1db |
-| Stability factor mu, 1 to 110 GHz, every state, both passes | at least 1 | 1.056 | 1.065 | 1.079 | 1.051 | 1.050 | extracted | stab |
+| RMS phase error (common offset removed), worst sub-band and frequency | at most 4 deg | 2.92 | 3.74 | 3.15 | 3.34 | 3.74 | extracted | vm |
+| RMS phase error (common offset removed), worst of ten fixed-seed mismatch samples at tt | at most 4 deg | 3.62 |  |  |  |  | extracted | vm |
+| RMS gain error, worst sub-band and frequency | at most 0.8 dB | 0.52 | 0.53 | 0.62 | 0.50 | 0.50 | extracted | vm |
+| Mean gain of the 32 states, lowest sub-band and frequency | at least -8 dB | -3.12 | -3.98 | -5.63 | -0.95 | -2.55 | extracted | vm |
+| Maximum phase error (stretch) | at most 5.625 deg | 6.24 | 7.24 | 6.11 | 8.16 | 6.97 | extracted | vm |
+| Input impedance spread over 256 states, 38 GHz, magnitude | at most 10 % | 2.21 | 1.88 | 1.74 | 2.08 | 2.27 | extracted | zin |
+| Input impedance spread over 256 states, 38 GHz, phase | at most 5 deg | 0.87 | 0.89 | 0.98 | 0.67 | 0.66 | extracted | zin |
+| Output P1dB at 38 GHz, lowest of the 37 to 43.5 GHz table | at least -8 dBm | -9.20 | -11.52 | -10.61 | -9.07 | -8.60 | model | model |
+| Output P1dB at 38 GHz, the model's weakest state, stepped-power transient | at least -8 dBm | -10.25 | -12.11 | -10.09 | -8.32 | -8.40 | extracted | p1db |
+| Stability factor mu, 1 to 110 GHz, every state, both passes | at least 1 | 1.120 | 1.126 | 1.128 | 1.128 | 1.133 | extracted | stab |
 | Supply current, highest state, vcc and vddl | at most 30 mA | 29.73 |  |  |  |  | extracted | idd |
 | HBT collector-emitter, every state | at most 1.6 V | 1.20 | 1.10 | 1.03 | 1.39 | 1.42 | extracted | vce |
-| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.69 | 14.80 | 16.91 | 12.54 | 14.48 | extracted | noise |
-| Function, eight table states switched by the logic at 38 GHz (rows at tt alone and at every corner) | at most 11.25 deg | 3.43 | 1.92 | 3.38 | 3.70 | 4.14 | extracted | func |
-| RMS phase error of the model against the whole circuit, each sub-band | at most 0.7 deg | 0.27 |  |  |  |  | model against extracted | agree |
+| Noise figure, 38 GHz, source at 290 K (stretch) | at most 16 dB | 14.16 | 14.17 | 16.17 | 12.36 | 14.10 | extracted | noise |
+| Function, eight table states switched by the logic at 38 GHz (rows at tt alone and at every corner) | at most 11.25 deg | 2.62 | 1.21 | 2.37 | 2.18 | 3.64 | extracted | func |
+| RMS phase error of the model against the whole circuit, each sub-band | at most 0.7 deg | 0.23 |  |  |  |  | model against extracted | agree |
 | Control logic, testbench failures | at most 0 | 0 |  |  |  |  | RTL | logic |
 | Control logic, unknown outputs in the reset test | at most 0 | 0 |  |  |  |  | RTL | logic |
-| Control logic, setup slack, slow and fast with 5 % derate | at least 0 ns | 0.25 |  |  |  |  | routed logic | flow |
-| Control logic, hold slack, slow and fast with 5 % derate | at least 0 ns | 0.19 |  |  |  |  | routed logic | flow |
+| Control logic, setup slack, slow and fast with 5 % derate | at least 0 ns | 0.29 |  |  |  |  | routed logic | flow |
+| Control logic, hold slack, slow and fast with 5 % derate | at least 0 ns | 0.20 |  |  |  |  | routed logic | flow |
 | Control logic, routing violations | at most 0 | 0 |  |  |  |  | routed logic | flow |
-| RMS phase error of the tables as the model predicts them (the project's own row) | at most 4 deg | 2.78 |  |  |  |  | model | agree |
+| RMS phase error of the tables as the model predicts them (the project's own row) | at most 4 deg | 2.83 |  |  |  |  | model | agree |
 
 Two binding rows are missed and stand in `signoff/pending` with their figures: output P1dB on the model and in the
-transient, each after three recorded attempts (see the design notes). The ten mismatch samples meet 4.0 degrees,
-the worst by 0.015 degrees. The two stretch rows, maximum phase error and noise figure, are printed and gate
-nothing. vm simulates the distinct states of the three tables, which the model picked at tt. p1db steps the
-model's weakest state of the 37 to 43.5 GHz table at each corner, 0x59 at every corner but slow_cold, where it is
-0x26, and the model's own figure for that state lies within 0.5 dB of the transient's at every corner. The stab
-bench judges the differential two-port and a common-mode two-port whose ports are 25 ohm (50 ohm each side), and
-mu_min is the lower of the two. In the CI run stab found no operating point for two states at slow_hot, and its
-slow_hot figure comes from `signoff sim` of the bench with the gentler gmin stepping that fixed it (commit
-17e69fc, see the design notes). The noise figure takes the source at 290 K at every corner.
+transient, each after three recorded attempts (see the design notes). The two stretch rows, maximum phase error and
+noise figure, are printed and gate nothing. vm simulates the distinct states of the three tables, which the model
+picked at tt. p1db steps the model's weakest state of the 37 to 43.5 GHz table at each corner, 0x34 at tt and the
+slow corners and 0x50 at the fast corners, and the model's own figure for that state lies within 1.1 dB of the
+transient's at every corner. The stab bench judges the differential two-port and a common-mode two-port whose ports
+are 25 ohm (50 ohm each side), and mu_min is the lower of the two, the common-mode one at every corner. The noise
+figure takes the source at 290 K at every corner.
 
 The supply row reads the current that vcc and vddl deliver. With the three bias currents that the testbench feeds
 into ib_cb, ib_i and ib_q, the IP draws 30.04 mA in the same state at tt (idd_bias_max_ma of the same CI
 run).
 
-The project's own rows from the design reviews are in `signoff/review.toml`, and `signoff run signoff/review.toml
--j 4` on commit eec62ce ended SIGNOFF OPEN with three rows in the pending list. The I branch's phase at 38 GHz
-moves 3.31 to 6.63 degrees across codes over the corners (3 degree row, worst at fast_cold), and the unchanged
-branch settles 2.14 ns after a sign flip at slow_cold (2 ns row, 1.17 to 1.88 ns at the other corners), each after
-three recorded attempts. With ib_i or ib_q missing, the DAC's follower and replica sit at the full supply (2.5 V
-at tt, 2.62 V at the fast corners, row bias_off_vce), and no HBT exceeds 1.42 V while vcc, vddl and the bias ramp
-up together over 1 us (row powerup_vce). A fix for the bias-off case was drawn and withdrawn, because it slowed every operating point of the
-extracted core (see the design notes). The drawn core's configuration, `signoff/core.toml`, passed whole (see
-Drawn blocks). `make crossed` runs the blocks' shortest benches at crossed corners outside CI, see the design
-notes.
+The project's own rows from the design reviews are in `signoff/review.toml`, whose `signoff run` in the same
+`.ci/run` ended SIGNOFF OPEN with three rows in the pending list. Thirty fixed-seed mismatch samples of vm at tt,
+whose first ten are the ten above, read 2.87 to 3.68 degrees, every one within 4.0 (row
+rms_phase_error_mismatch_30). The I branch's phase at 38 GHz moves 2.99 to 8.82 degrees across codes over the
+corners (3 degree row vga_am_pm, worst at fast_cold), and the unchanged branch settles 2.13 ns after a sign flip at
+slow_cold (2 ns row, 1.17 to 1.88 ns at the other corners), each after three recorded attempts. With ib_i or ib_q
+missing, the DAC's follower and replica sit at the full supply (2.5 V at tt, 2.62 V at the fast corners, row
+bias_off_vce), and no HBT exceeds 1.42 V while vcc, vddl and the bias ramp up together over 1 us (row powerup_vce).
+A fix for the bias-off case was drawn and withdrawn, because it slowed every operating point of the extracted core
+(see the design notes). The drawn core's configuration, `signoff/core.toml`, passed whole in the same `.ci/run` (see
+Drawn blocks). `make crossed` runs the blocks' shortest benches at crossed corners outside CI, see the design notes.
 
 ## Getting started
 
@@ -93,17 +98,19 @@ On a machine with the tools below, two commands cover the project, each typed in
 
 | Command | Does | 8 cores | 2 cores |
 |---|---|---|---|
-| `make check` | the tests: pytest, then `signoff run` on the configurations `crispvector`, `review` and `core` | about 30 min, estimated | at least 65 min, estimated |
-| `make datasheet` | the datasheet's runs, one a core, then `doc/datasheet.rst` and its plots | not measured | not measured |
+| `make check` | the tests: pytest, then `signoff run` on the configurations `crispvector`, `review` and `core` | at least 30 min, estimated | 130 min, measured |
+| `make datasheet` | the datasheet's runs, one a core, then `doc/datasheet.rst` and its plots | 8 min, measured | not measured |
 
-The times of `make check` come from one `.ci/run` of commit c808815 in a fresh clone with an empty HOME, pinned to
-six cores (`taskset -c 2-7`). It spent 2.09 CPU hours and 36 minutes up to the end of the crispvector
-configuration, where stab lost two operating points that commit 17e69fc solves, and so never reached the review
-and core configurations (about 6 CPU minutes). The eight-core figure is that run scaled by six eighths with those
-configurations added, and the two-core figure is its CPU time over two cores, a lower bound. A run pinned to two
-cores (`taskset -c 0,1`) on the same commit finished the crispvector rows 57 minutes after its start and was still
-in the planted faults at 68 minutes, when these figures were written. `make datasheet` was not run on this
-revision.
+The two-core time comes from one `.ci/run` of commit 9560592 in a fresh clone with an empty HOME, pinned to two
+cores (`taskset -c 0,1`) of an eight-core machine, whose other cores ran the datasheet's runs in its first ten
+minutes and were idle after. It took 2 h 10 min and 3.95 CPU hours (13895 s user, 340 s system): pytest 136 s, the
+crispvector rows 5591 s, their planted faults 1099 s, the review rows 830 s and the core configuration about 2
+minutes. That is over the 120 minutes that CI allows on a two-core machine and over the 2.5 CPU hours that the
+project allows its CI. The func bench at tt took 590 s of CPU on this commit and 600 s on commit c808815, before the
+dump tap, on the same machine, against at most 326 s on the machine of the design notes' table ('CPU time of the CI
+run'), so this machine is about 1.8 times slower and func costs no more on the circuit with the dump tap. The
+eight-core figure is the CPU time over eight cores, a lower bound. `make datasheet` took 8 min and 0.74 CPU hours on
+all eight cores of the same machine, in a clean clone of commit ffaea44 whose `build/venv` was already made.
 
 Each command first makes its own virtual environment, `build/venv`, with numpy, scikit-rf, matplotlib and pytest
 from PyPI, because Debian's python3 refuses `pip install` outside one. Where the venv module is missing it installs
@@ -143,7 +150,7 @@ The supported power-up ramps vcc, vddl and the bias currents over 1 us or longer
 Faster ramps, and vddl after vcc, take the CB devices over the specification's 1.6 V.
 
 The raw state is `{sign_i, mag_i, sign_q, mag_q}` with sign_i as bit 7. Magnitude code m steers m of the seven
-units of a DAC to its signal pair and the rest to its dump quad. A set sign bit turns its branch by 180 degrees.
+units of a DAC to its signal pair and the rest to its dump devices. A set sign bit turns its branch by 180 degrees.
 The state vector is I at 0 degrees plus Q at -90 degrees.
 
 ## Control logic
@@ -172,11 +179,11 @@ load. From the first assertion of reset on, the unknown output bits are counted 
 the state into reset_unknown, and a change of the state away from a rising edge while reset is released is a
 failure. No corner bears on the bench, so its rows are judged at tt, where `signoff sim signoff/crispvector.toml
 logic --corner tt` printed 0 failures and 0 unknown bits over 841 checks on commit 34dbcdd, and the CI run of
-commit 61b4d90 gave 0 and 0 (see Results).
+commit 9560592 gave 0 and 0 (see Results).
 
 The planted fault `tests/faults/raw_priority.patch` makes the logic try the table before raw mode, so logic_bench
 must fail. `signoff run --only faults` on a copy of the configuration without the layout fault caught it with 399
-failures.
+failures, and the CI run of commit 9560592 with 403.
 
 The func bench drives the control pins from this logic. Its deck compiles the RTL with
 `benches/logic/crispvector_ctrl_cosim.sv`, a wrapper of one input and one output vector, in its run folder and
@@ -184,8 +191,8 @@ runs it in Icarus through ngspice's d_cosim. PULSE sources through ADC bridges m
 state, the period that the flow closes, the reset, the load strobe and band 2 at phase indices 0, 4 to
 28, each loaded on the edge that starts its 3 ns hold. DAC bridges with 50 ps edges drive the 1 kohm resistors into
 the pins. Reset is held through the operating point and released before the first edge, so each state's edge runs
-from 7 to 57 ps after its 3 ns boundary. The CI run of commit 61b4d90 read a worst phase error of 1.87 to 4.08
-degrees over the corners on the extracted core (3.40 at tt), against 11.25, see Results.
+from 7 to 57 ps after its 3 ns boundary. The CI run of commit 9560592 read a worst phase error of 1.21 to 3.64
+degrees over the corners on the extracted core (2.62 at tt), against 11.25, see Results.
 
 ## Model
 
@@ -213,7 +220,7 @@ state to find its output P1dB.
 |---|---|---|
 | model | the block runs at one corner, then every state predicted | op1db_min_dbm and its state over the 37 to 43.5 GHz table, the tables' RMS phase and gain errors, mean gain and worst noise figure as the model sees them |
 | agree | the AC block runs and the whole circuit's 96 table states at tt | rms_phase_diff_deg, the largest difference of RMS phase error at any frequency of the three tables, and each side's own figure |
-| p1db | the model, then its weakest state of the 37 to 43.5 GHz table stepped from -25 to -5 dBm in 1 dB steps of 0.5 ns | op1db_dbm, the CB emitter swing at compression and the model's figure for that state |
+| p1db | the model, then its weakest state of the 37 to 43.5 GHz table stepped from -25 to -5 dBm, in 1 dB steps of 0.25 ns from -14 dBm | op1db_dbm, the CB emitter swing at compression and the model's figure for that state |
 
 `make tables` runs the model at tt and picks the three tables from its 256 predicted states
 (`python3 -m crispvector.tables --model`), which also writes the ROM, `tables/band_states.spice` and the code table.
@@ -227,15 +234,15 @@ noise figure of the three tables reached 19.32 dB in the 24 to 30 GHz table, whe
 
 A planted fault, `tests/faults/unit_degeneration.patch`, draws the degeneration resistor of the I and Q DACs' bit 0
 signal unit 2 um wide instead of 6 um, so every odd code falls short. The project's own row model_phase_error
-holds the model's RMS phase error of the tables to the specification's 4.0 degrees at tt, and must fail. In a run
-of the agree bench on a copy with the patch and the present tables, the model read 4.86 degrees (the whole circuit
-4.89), and the CI run of commit 61b4d90 caught all three planted faults of `signoff/crispvector.toml`.
+holds the model's RMS phase error of the tables to the specification's 4.0 degrees at tt, and must fail. In the CI
+run of commit 9560592 the model read 4.67 degrees with the patch, and that run caught all four planted faults of
+`signoff/crispvector.toml`.
 
 A second planted fault of the model, `tests/faults/hybrid_ports.patch`, is a slip in a lumped cell outside the
 core. The quadrature hybrid's subcircuit line swaps its through and coupled ports, so each hybrid feeds the I half of
 the buffer from its -90 degree output and the Q half from its 0 degree output, and every state's phase turns the
-wrong way. The row model_phase_error must fail. In a run of the agree bench at tt on a copy with the patch, the model
-read 104.4 degrees (the whole circuit 104.5) in 34 s of CPU. The sign of the collector resonator's coupling,
+wrong way. The row model_phase_error must fail. In the CI run of commit 9560592 the model read 104.5 degrees with
+the patch. The sign of the collector resonator's coupling,
 also tried as a slip, moved the model's figure only from 2.78 to 3.33 degrees, which no row catches.
 
 ## Drawn blocks
@@ -244,11 +251,11 @@ also tried as a slip, moved the model's figure only from 2.78 to 3.33 degrees, w
 one GDS a cell under `build/gds`, the top cell `core` among them. The layout is the subcircuit `core` of
 `cells/core.spice`. The CB buffer is placed in the middle, the I DAC on its left and the Q DAC mirrored on its right,
 each VGA over the inner end of its DAC, and the adder loads on the summing lines above the buffer. The hybrids, the
-collector resonators and the peaking inductors are lumped and outside the core, on its pins.
+collector resonators, the output inductor and the peaking inductors are lumped and outside the core, on its pins.
 
 ![The drawn core](doc/core_layout.png)
 
-The picture shows the core's metals, MIMs and active areas as drawn at commit 4ca0148. `make picture` draws it
+The picture shows the core's metals, MIMs and active areas as drawn at commit 73f9cde. `make picture` draws it
 again from the GDS.
 
 The buffer's I half is drawn once and mirrored for Q. Each port comes up from the bottom edge through its rppd onto
@@ -262,16 +269,23 @@ DAC, which makes the core 57 um wider on the Q side. Their top plates reach the 
 
 Each VGA is two mirrored halves, and each half draws its sixteen devices of the schematic as one-emitter npn13G2 in
 two rows of eight at a pitch of 5.8 um, where neighbours in a row share their substrate ring. The upper row is
-flipped, so the collectors of both rows reach the two output tracks between them on short metal1 straps. Each row has
-its base track and its tail tracks on its far side, and the upper tails are fed from the lower ones through one
-metal4 riser each. The columns hold the signal devices (s), the dump devices to the half's own output (d) and those
-to the other output (x) as below, counted from the middle out, so each kind is centred on the half in both directions
-and a linear gradient does not skew the pair against the dump.
+flipped, so the collectors of both rows reach the three tracks between them on short metal1 straps: the half's own
+output (inner), the tap, and the other half's output passing through (outer). Each row has its base track and its
+tail tracks on its far side, and the upper tails are fed from the lower ones through one metal4 riser each. The
+columns hold the signal devices (s) and the dump devices (d) as below, counted from the middle out, the same in
+both rows. Each kind is centred on the half in both directions, so a linear gradient does not skew the pair against
+the dump, and each column holds one kind, because a lower strap to the tap would cross an upper strap to the inner
+track.
 
 | Row | Columns from the middle out |
 |---|---|
-| upper, flipped | d s s x x s s d |
-| lower | s d s x x s d s |
+| upper, flipped, and lower | s d s d d s d s |
+
+The tap track is 0.8 um wide between the two 1.2 um output tracks. A metal5 strap over it, as wide as the gap
+between the output tracks (2.6 um), carries the dump current, up to 5.7 mA a half in code 0 at fast_hot, and the two
+halves' straps meet on a 3 um metal5 bridge over the middle, where the core's pin tapi (tapq) lies, so the tap stays
+within the kit's average current density of 2 mA/um. The output tracks and the metal1 collector straps are narrower
+than that limit asks for at full code, which the design review records.
 
 The halves' output tracks cross in the middle, and each half's neutralising MIM sits on its outer track beside the
 input riser. The VGA's lower tail_d track lies on the DAC's, and its lower tail_s track is tied to the DAC's on
@@ -289,15 +303,16 @@ Five faults are planted, each a patch under `tests/faults` that signoff applies 
 `signoff/core.toml` a missing via in the DAC's reference leg must fail LVS of the DAC. In
 `signoff/crispvector.toml` the gates of the push-pull of base line b are drawn onto the sign line sia instead of
 sib, so both base lines of a branch move together and the port load changes with the sign. The layout is drawn
-again and the whole circuit simulated on its extraction, where the input impedance spread must fail its phase row.
+again and the whole circuit simulated on its extraction, where the input impedance spread must fail its phase row
+(38.8 to 44.3 degrees over the corners in the CI run of commit 9560592).
 The three other faults of that configuration, one DAC unit's degeneration drawn at the wrong size, the lumped
 hybrid's through and coupled ports swapped in its subcircuit line, and the control logic's raw mode losing its
 priority, are described under Model and Control logic.
 
 `signoff run signoff/core.toml` checks the core, and the DAC once more on its own for its steering-law rows, and runs
-the benches below on their extracted netlists at the five corners. `signoff run signoff/core.toml -j 4` on commit
-4ca0148 passed whole (DRC 12 s, LVS 5 s, extraction 4 s, benches 25 s, the planted fault 11 s, which LVS of the
-DAC caught) and gave the figures below.
+the benches below on their extracted netlists at the five corners. Its `signoff run` in the two-core `.ci/run` of
+commit 9560592 passed whole (DRC 40 s, LVS 8 s, extraction 7 s, benches 52 s, the planted fault 12 s, which LVS of
+the DAC caught) and gave the figures below.
 
 | Check | core | dac |
 |---|---|---|
@@ -368,7 +383,7 @@ Every target that runs Python makes the virtual environment `build/venv` first, 
 
 | Folder | Contents |
 |---|---|
-| `cells` | one subcircuit a file: qhybrid, cbbuf, cbtank, vga, dac, adder_load, peaking, and the levels front, core (the drawn part), crispvector |
+| `cells` | one subcircuit a file: qhybrid, cbbuf, cbtank, vga, dac, adder_load, outtank, peaking, and the levels front, core (the drawn part), crispvector |
 | `benches` | the row benches as plain ngspice decks, `benches/tb` the testbench parts, `benches/review` the review decks, `benches/logic` the control logic's testbench and its d_cosim wrapper |
 | `logic` | the control logic in SystemVerilog and its ROM, generated by `python3 -m crispvector.tables` |
 | `crispvector` | the measurement package: Touchstone reading, phase and gain errors, mu, impedance spread, compression, code selection, post scripts, the model and its block runs, the control logic's bench, the datasheet generator |
